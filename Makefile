@@ -1,0 +1,40 @@
+# Benches, tests and sign-off of the 2.4 GHz up-conversion mixer
+
+CORNER ?= tt
+SIGNOFF ?= signoff
+CONFIG := signoff/mixer.toml
+BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+.PHONY: all test measure-test signoff tran p1db blocks $(addprefix block-,$(BLOCKS)) clean
+
+all: test
+
+# main job: the whole mixer at one corner
+tran:
+	$(SIGNOFF) sim $(CONFIG) mixer_tran --corner $(CORNER)
+
+p1db:
+	$(SIGNOFF) sim $(CONFIG) mixer_p1db --corner $(CORNER)
+
+# own tests, then the whole sign-off
+test: measure-test signoff
+
+measure-test:
+	tclsh tests/all.tcl
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# block benches, plain ngspice on one thread
+blocks: $(addprefix block-,$(BLOCKS))
+
+$(addprefix block-,$(BLOCKS)): block-%:
+	@mkdir -p build/blocks/$*/$(CORNER)
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/blocks/$*/$(CORNER)/.spiceinit
+	{ echo "* $* at $(CORNER)"; tclsh scripts/corner.tcl $(CORNER); \
+	  echo ".include $(CURDIR)/benches/blocks/$*.sp"; echo ".end"; } > build/blocks/$*/$(CORNER)/run.sp
+	cd build/blocks/$*/$(CORNER) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^[a-z_0-9]+ = ' build/blocks/$*/$(CORNER)/run.log
+
+clean:
+	rm -rf build

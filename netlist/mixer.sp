@@ -1,0 +1,12 @@
+* 2.4 GHz up-conversion mixer
+.include mixer_core.sp
+.include lo_buffer.sp
+.include bias.sp
+.include tank.sp
+
+.subckt mixer if_p if_n lo_p lo_n out_p out_n iref vdd vss
+xcore if_p if_n lo_gp lo_gn out_p out_n tail_g vss mixer_core
+xbuffer lo_p lo_n lo_gp lo_gn vdd vss lo_buffer
+xbias iref if_p if_n lo_gp lo_gn tail_g vdd vss bias
+xtank out_p out_n vdd tank
+.ends
