@@ -3,6 +3,7 @@
 CORNER ?= tt
 SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 .PHONY: all test measure-test signoff tran p1db blocks $(addprefix block-,$(BLOCKS)) clean
@@ -16,14 +17,17 @@ tran:
 p1db:
 	$(SIGNOFF) sim $(CONFIG) mixer_p1db --corner $(CORNER)
 
-# own tests, then the whole sign-off
-test: measure-test signoff
+# own tests, then the whole sign-off, both run whatever the first gives
+test:
+	@status=0; $(MAKE) --no-print-directory measure-test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
 measure-test:
 	tclsh tests/all.tcl
 
+# every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # block benches, plain ngspice on one thread
 blocks: $(addprefix block-,$(BLOCKS))

@@ -1,0 +1,33 @@
+Design failures
+===============
+
+Each failure met while designing the mixer, with its cause and fix.
+
+Transconductor compressed below 200 mV
+   The first cut (40 ohm a leg, 4 mA tail) compressed by 1 dB at about
+   210 mV peak differential at ss_hot, with 12 dB of gain, in the core bench
+   with ideal gate drive. The pair's linear range (tail current times
+   degeneration) was too small, and the output swing at that gain ran the quad
+   drains into the source nodes. We doubled the degeneration to 80 ohm a leg
+   and cut the tail to 3 mA, which keeps the drop across the degeneration at
+   0.12 V. Gain at 300 mV fell by 0.75 dB instead of 2.1 dB, and the small-signal
+   gain at ss_hot went from 12.0 to 8.4 dB (make block-core CORNER=ss_hot, with
+   gate_cm = 1.3 V and if_amp stepped from 0.05 to 0.3 V).
+
+Tail wider than the model bins
+   ngspice stopped with "could not find a valid modelname" for the 1,200 um tail
+   in one instance. The kit's nfet_01v8 bins end at W = 1,010 um. The tail is now
+   two instances of 450 um.
+
+Tank peaked at 2.47 GHz
+   With a 15 x 15 um MIM the output node held 691 fF and the tank peaked at
+   2.471 GHz at tt. The MIM is 15.48 x 15.48 um now, and the tank peaks at
+   2.420 GHz with 721 fF on the node (make block-tank CORNER=tt).
+
+Replica gate level out of headroom at ss_hot
+   The first bias cut took the replica switch as one 1 um finger at the crossing
+   density of a real switch. Narrow-width Vth put gate_cm at 1.44 V at ss_hot,
+   leaving the PMOS source that feeds it 0.104 V of Vsd above Vdsat. A 1.5 um
+   replica finger at 25 uA/um gives 1.37 V and 0.176 V of margin at ss_hot,
+   0.227 V at ss_cold (make block-bias at both corners). Conversion gain moves
+   by less than 0.15 dB over gate_cm from 1.2 to 1.5 V.
