@@ -1,34 +1,5 @@
 Mixer transient, 2.4 GHz LO and 20 MHz IF, whole circuit
-.include ../netlist/mixer.sp
-
-.param lo_period={1/2.4e9} lo_edge=62.5p if_amp=0.1
-
-* supply
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* bench reference, counted in the supply current
-iref vdd iref 100u
-
-* LO legs, 0 V to vdd, 50 ps 10-90 % edges, 50 ohm a leg
-vlo_p lo_src_p 0 pulse(0 {vdd} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-vlo_n lo_src_n 0 pulse({vdd} 0 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
-
-* IF legs, 1.20 V common mode, 50 ohm a leg
-vif_p if_src_p 0 sin(1.2 {if_amp/2} 20e6)
-vif_n if_src_n 0 sin(1.2 {-if_amp/2} 20e6)
-rif_p if_src_p if_p 50
-rif_n if_src_n if_n 50
-
-xdut if_p if_n lo_p lo_n out_p out_n iref vdd vss mixer
-
-* next-stage input
-cload_p out_p vss 200f
-cload_n out_n vss 200f
-
-.save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
+.include mixer_fixture.sp
 
 .control
 set num_threads=1

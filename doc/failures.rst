@@ -31,3 +31,19 @@ Replica gate level out of headroom at ss_hot
    replica finger at 25 uA/um gives 1.37 V and 0.176 V of margin at ss_hot,
    0.227 V at ss_cold (make block-bias at both corners). Conversion gain moves
    by less than 0.15 dB over gate_cm from 1.2 to 1.5 V.
+
+LO buffer gate skew drifted over the corners
+   The first sizings of the three-stage chains kept the gate crossings aligned at
+   tt but moved them apart by 12 to 20 ps between ss_hot and ss_cold, because the
+   weak PMOS at 1.62 V and -40 C shifts each stage's rise and fall delays by 15 to
+   40 ps. Stage 2 enters the skew with the opposite sign to stages 1 and 3, so it
+   is now loaded hard (fan-out about 5) until its drift cancels theirs. The skew
+   stays within 3 ps at every corner (make block-lo_buffer at tt, ss_hot, ss_cold
+   and ff_cold). With mismatch on at tt its sigma is about 1.6 ps, and the worst of
+   12 seeds reached 5.1 ps.
+
+Reference diode behind a series resistor
+   The first bias cut joined the iref pin to the tail_g line through 1 kohm that
+   carried the reference current, which cost 0.1 V of the reference's compliance.
+   The diode's drain is now on iref and its gate on tail_g, with the resistor
+   between them, so it carries no DC and only filters the tail line with its MIM.

@@ -143,7 +143,7 @@ proc measure::mixer {path lo if window} {
     dict set figures lo_if_iso_db [db [expr {$gates / max($atPinP, $atPinN)}]]
     dict set figures idd_ma [expr {1e3 * $idd}]
     set mixes [expr {[dict get $figures cg_db] > -10
-        && abs([dict get $figures lsb_db] - [dict get $figures cg_db]) < 3
+        && abs([dict get $figures lsb_db] - [dict get $figures cg_db]) <= 3
         && [dict get $figures lo_leak_db] >= 10}]
     dict set figures mixes $mixes
     return $figures

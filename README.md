@@ -18,18 +18,21 @@ transconductor pair sits between the LO routing and the IF inputs, so the LO
 reaches the IF pins only through the pair's drains.
 
 ```
-             lo_p  lo_n
-               |    |
-          +----v----v----+   lo_gp, lo_gn    +-----------+   out_p, out_n
-          |  lo_buffer   |------------------>|           |------------------+--> next stage
-          +--------------+   (MIM coupled)   |   quad    |                  |   (200 fF)
-                                  ^          |           |              +---+---+
-          +--------------+        |          +-----^-----+              | tank  |--- vdd
- iref --->|     bias     |--------+                | src_p, src_n       +-------+
-          |              |--- tail_g --->    +-----+-----+
- if_p, if_n ---+-------->|                   | gm_stage  |<--- if_p, if_n
-               |         +--------------+    +-----------+
-               +----------------------------------^
+                lo_p, lo_n
+                    |
+             +------v------+  lo_gp, lo_gn   +-------------+  out_p, out_n
+             |  lo_buffer  |---------------->|             |-------+------> next stage (200 fF)
+             +-------------+   (MIM coupled) |    quad     |       |
+                                   ^         |             |   +---+---+
+             +-------------+  gate |         +------^------+   | tank  |--- vdd
+  iref ----->|    bias     |-------+                | src_p,   +-------+
+             |             |  level                 | src_n
+             |             |--- tail_g ---->  +-----+-------+
+        +--->|             |                  |   gm_stage   |
+        |    +-------------+                  +------^-------+
+        |  IF common mode                            |
+  ------+--------------------------------------------+
+  if_p, if_n
 ```
 
 ## Blocks
