@@ -76,7 +76,7 @@ Findings on the plan
      - Sign-off on an extraction with merged fingers, three compression
        amplitudes, one extracted run timed first.
      - Schematic: one mixer_tran run takes about 21 s on one thread, mixer_p1db
-       29 s, the whole ``signoff run signoff/mixer.toml`` 2 min 46 s on 8 cores (34 mixer_tran runs, mixer_p1db and the fault), and the whole ``bash .ci/run`` from a clean clone 3 min 7 s. The extracted timing waits for
+       29 s, the whole ``signoff run signoff/mixer.toml`` 2 min 46 s on 8 cores (34 mixer_tran runs, mixer_p1db and the fault), and the whole ``bash .ci/run`` from a clean clone 2 min 39 s to 3 min 7 s over two runs. The extracted timing waits for
        the drawn core.
 
 Cases from a second review
