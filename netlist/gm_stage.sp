@@ -56,7 +56,7 @@ xrn19 deg_n tail vss sky130_fd_pr__res_high_po w=5.73 l=27
 xrn20 deg_n tail vss sky130_fd_pr__res_high_po w=5.73 l=27
 
 * tail, 30 units of the bias diode in two halves (the model bins stop at W = 1,010 um)
-xmt1 tail tail_g vss vss sky130_fd_pr__nfet_01v8 w=450 l=0.5 nf=15 ad=69.6 as=69.6 pd=484.6 ps=484.6 ; 1.5 mA each, Vds above 0.25 V at ss_cold
+xmt1 tail tail_g vss vss sky130_fd_pr__nfet_01v8 w=450 l=0.5 nf=15 ad=69.6 as=69.6 pd=484.6 ps=484.6 ; 1.4 mA each after the mirror's Vds error, Vds above 0.25 V at ss_cold
 xmt2 tail tail_g vss vss sky130_fd_pr__nfet_01v8 w=450 l=0.5 nf=15 ad=69.6 as=69.6 pd=484.6 ps=484.6
 
 * wire-load estimates, removed once drawn
