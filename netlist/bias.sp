@@ -41,7 +41,7 @@ cw_sense sense vss 10f ; 50 um of met1 from the resistors at the IF pins
 cw_if_p if_p vss 2f ; resistor stub at the pin
 cw_if_n if_n vss 2f ; resistor stub at the pin
 cw_pmos_gate pmos_gate vss 8f ; strap across both PMOS
-cw_replica_src replica_src vss 4f
+cw_replica_src replica_src vss 4f ; 20 um of met1 between the follower and the replica switch
 cw_gate_cm gate_cm vss 30f ; 150 um of met2 to the resistors at the quad
 cw_lo_gp lo_gp vss 2f ; resistor stub at the quad gates
 cw_lo_gn lo_gn vss 2f ; resistor stub at the quad gates

@@ -44,7 +44,7 @@ cw2p gp2 vss 2f ; 10 um of met1 to the stage 3 gates
 cw2n gn2 vss 2f
 cw3p gp3 vss 3f ; 15 um of met1 and met2 to the capacitor
 cw3n gn3 vss 3f
-cw4p gp3 vss 6f ; bottom plate, 15 x 15 um of met3 over field
+cw4p gp3 vss 6f ; bottom plate, 14 x 14 um of met3 over field
 cw4n gn3 vss 6f
 cw5p lo_gp vss 2f ; 10 um of met4 to the port
 cw5n lo_gn vss 2f
