@@ -6,7 +6,7 @@ CONFIG := signoff/mixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all test measure-test signoff tran p1db blocks $(addprefix block-,$(BLOCKS)) clean
+.PHONY: all test measure-test signoff layout tran p1db blocks $(addprefix block-,$(BLOCKS)) clean
 
 all: test
 
@@ -26,7 +26,7 @@ measure-test:
 	tclsh tests/all.tcl
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # block benches, plain ngspice on one thread
@@ -39,6 +39,16 @@ $(addprefix block-,$(BLOCKS)): block-%:
 	  echo ".include $(CURDIR)/benches/blocks/$*.sp"; echo ".end"; } > build/blocks/$*/$(CORNER)/run.sp
 	cd build/blocks/$*/$(CORNER) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '^[a-z_0-9]+ = ' build/blocks/$*/$(CORNER)/run.log
+
+# drawn core, from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/mixer_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/mixer_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 
 clean:
 	rm -rf build
