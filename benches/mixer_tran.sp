@@ -1,6 +1,9 @@
 Mixer transient, 2.4 GHz LO and 20 MHz IF, whole circuit
 .include mixer_fixture.sp
 
+* quad source nodes, for the switch voltages
+.save v(xdut.xcore.src_p) v(xdut.xcore.src_n)
+
 .control
 set num_threads=1
 
@@ -13,8 +16,14 @@ let if_p = v(if_p)
 let if_n = v(if_n)
 let lo_d = v(xdut.lo_gp) - v(xdut.lo_gn)
 let idd = -i(vdd)
+let out_p = v(out_p)
+let out_n = v(out_n)
+let lo_gp = v(xdut.lo_gp)
+let lo_gn = v(xdut.lo_gn)
+let src_p = v(xdut.xcore.src_p)
+let src_n = v(xdut.xcore.src_n)
 set wr_singlescale
 set wr_vecnames
-wrdata mixer_tran.dat out_d if_d if_p if_n lo_d idd
+wrdata mixer_tran.dat out_d if_d if_p if_n lo_d idd out_p out_n lo_gp lo_gn src_p src_n
 .endc
 .end

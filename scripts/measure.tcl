@@ -1,4 +1,4 @@
-# Spectral figures of the mixer benches, from ngspice wrdata files
+# Figures of the mixer benches, from ngspice wrdata files
 
 namespace eval measure {
     variable pi [expr {acos(-1.0)}]
@@ -116,7 +116,10 @@ proc measure::db {ratio} {
 #   if_p and if_n: each IF pin, lo_d: differential LO at the quad gates,
 #   idd: current into vdd
 proc measure::mixer {path lo if window} {
-    set columns [read_columns $path]
+    return [spectra [read_columns $path] $lo $if $window]
+}
+
+proc measure::spectra {columns lo if window} {
     foreach name {time out_d if_d if_p if_n lo_d idd} {
         set wave($name) [column $columns $name]
     }
@@ -147,6 +150,55 @@ proc measure::mixer {path lo if window} {
         && [dict get $figures lo_leak_db] >= 10}]
     dict set figures mixes $mixes
     return $figures
+}
+
+# Quad switches as drain, gate and source nodes (netlist/quad.sp)
+namespace eval measure {
+    variable switches {
+        M1 {out_p lo_gp src_p}
+        M2 {out_n lo_gn src_p}
+        M3 {out_p lo_gn src_n}
+        M4 {out_n lo_gp src_n}
+    }
+}
+
+# Largest |Vgs|, |Vgd| or |Vds| of any quad switch over the last window of the
+# file, with the switch, terminal pair, signed voltage and time that set it
+proc measure::switch_peak {columns window} {
+    variable switches
+    set times [column $columns time]
+    set stop [lindex $times end]
+    set start [expr {$stop - $window}]
+    set nodes {out_p out_n lo_gp lo_gn src_p src_n}
+    foreach node $nodes {
+        set wave($node) [column $columns $node]
+    }
+    foreach node $nodes {
+        lassign [clip $times $wave($node) $start $stop] clipped wave($node)
+    }
+
+    set peak -1.0
+    dict for {name terminals} $switches {
+        lassign $terminals drain gate source
+        foreach {pair plus minus} [list vgs $gate $source vgd $gate $drain vds $drain $source] {
+            foreach time $clipped high $wave($plus) low $wave($minus) {
+                set value [expr {$high - $low}]
+                if {abs($value) > $peak} {
+                    set peak [expr {abs($value)}]
+                    set found [dict create volts $peak switch $name pair $pair \
+                        plus $plus minus $minus value $value time $time]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc measure::describe_peak {peak} {
+    dict with peak {
+        return [format "quad_vmax_v set by %s %s (%s minus %s), %+.4f V at %.3f ns" \
+            $switch $pair $plus $minus $value [expr {1e9 * $time}]]
+    }
 }
 
 # IF-referred 1 dB compression from gains at rising amplitudes; the first
@@ -197,7 +249,12 @@ proc measure::main {arguments} {
             if {[llength $files] != 1} {
                 error "usage: measure.tcl tran FILE"
             }
-            print [mixer [lindex $files 0] $lo $if $window]
+            set columns [read_columns [lindex $files 0]]
+            set figures [spectra $columns $lo $if $window]
+            set peak [switch_peak $columns $window]
+            dict set figures quad_vmax_v [dict get $peak volts]
+            print $figures
+            puts [describe_peak $peak]
         }
         p1db {
             set amplitudes {}

@@ -152,6 +152,138 @@ check mixer_one_sideband {
     if {[dict get [measure::mixer $path 2.4e9 20e6 50e-9] mixes] != 0} { error "mixes with the lower sideband 14 dB down" }
 }
 
+# quad switch voltages
+# Six quad nodes at 1.0 V on a 5 to 11 ps grid, with flat-topped pulses
+#   pulses: list of {node time height}, each with 0.1 ns edges and a 0.3 ns top
+proc write_nodes {path stop pulses} {
+    set nodes {out_p out_n lo_gp lo_gn src_p src_n}
+    set channel [open $path w]
+    puts $channel " [join [concat time $nodes] { }]"
+    set time 0.0
+    set step 0
+    while {$time <= $stop} {
+        set row [list [format %.9e $time]]
+        foreach node $nodes {
+            set value 1.0
+            foreach pulse $pulses {
+                lassign $pulse pulseNode at height
+                set offset [expr {abs($time - $at)}]
+                if {$pulseNode eq $node && $offset < 0.25e-9} {
+                    set value [expr {$value + $height * min(1.0, (0.25e-9 - $offset) / 0.1e-9)}]
+                }
+            }
+            lappend row [format %.9e $value]
+        }
+        puts $channel " [join $row { }]"
+        if {$time == $stop} {
+            break
+        }
+        set time [expr {min($stop, $time + (5.0 + 6.0 * (($step * 7) % 11) / 10.0) * 1e-12)}]
+        incr step
+    }
+    close $channel
+}
+
+proc quad_peak {path} {
+    return [measure::switch_peak [measure::read_columns $path] 50e-9]
+}
+
+proc expect_peak {peak switch pair volts} {
+    near [dict get $peak volts] $volts 1e-6 "peak"
+    if {[dict get $peak switch] ne $switch || [dict get $peak pair] ne $pair} {
+        error "peak is [dict get $peak switch] [dict get $peak pair], expected $switch $pair"
+    }
+}
+
+# drain, gate and source of each switch, read here from the netlist itself
+check quad_switches_match_netlist {
+    set channel [open [file join $here .. netlist quad.sp]]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {- number drain gate source} [regexp -all -inline -line {^xm([0-9]+) (\S+) (\S+) (\S+) } $text] {
+        lappend found M$number [list $drain $gate $source]
+    }
+    if {[dict create {*}$found] ne [dict create {*}$measure::switches]} {
+        error "netlist has $found, measurement has $measure::switches"
+    }
+}
+
+# Each pair in turn peaks at 1.9 V, every other pair stays at 0.95 V or less.
+# The sign alternates, and the nodes sit at 1.0 V, so a sum in place of a
+# difference reads 2 V or more.
+set sign 1
+foreach {switch pair plus minus} {
+    M1 vgs lo_gp src_p   M1 vgd lo_gp out_p   M1 vds out_p src_p
+    M2 vgs lo_gn src_p   M2 vgd lo_gn out_n   M2 vds out_n src_p
+    M3 vgs lo_gn src_n   M3 vgd lo_gn out_p   M3 vds out_p src_n
+    M4 vgs lo_gp src_n   M4 vgd lo_gp out_n   M4 vds out_n src_n
+} {
+    set path [file join $work quad_$switch$pair.dat]
+    write_nodes $path 60e-9 [list [list $plus 35e-9 [expr {0.95 * $sign}]] [list $minus 35e-9 [expr {-0.95 * $sign}]]]
+    check quad_peak_$switch$pair {
+        set peak [quad_peak $path]
+        expect_peak $peak $switch $pair 1.9
+        near [dict get $peak value] [expr {1.9 * $sign}] 1e-6 "signed peak"
+        near [dict get $peak time] 35e-9 0.15e-9 "time of the peak"
+    }
+    set sign [expr {-$sign}]
+}
+
+# two pairs at different times, larger first and larger last
+foreach {order first second switch pair} {
+    earlier_larger 0.9 0.8 M1 vgs
+    later_larger 0.8 0.9 M4 vds
+} {
+    set path [file join $work quad_$order.dat]
+    write_nodes $path 60e-9 [list \
+        [list lo_gp 20e-9 $first] [list src_p 20e-9 -$first] \
+        [list out_n 40e-9 $second] [list src_n 40e-9 -$second]]
+    check quad_peak_$order {
+        expect_peak [quad_peak $path] $switch $pair 1.8
+    }
+}
+
+check quad_peak_before_window {
+    set path [file join $work quad_before_window.dat]
+    write_nodes $path 60e-9 {
+        {lo_gn 5e-9 0.95} {out_n 5e-9 -0.95}
+        {out_n 30e-9 0.6} {src_p 30e-9 -0.6}
+    }
+    expect_peak [quad_peak $path] M2 vds 1.2
+}
+check quad_missing_column {
+    fails_with "*no column 'src_n'*" { quad_peak [file join $here cases quad_missing_column.dat] }
+}
+check quad_garbled_value {
+    fails_with "*'0.8l3' is not a number*" { quad_peak [file join $here cases quad_garbled_value.dat] }
+}
+
+# the tran command line on a whole run's columns
+set script [file join $here .. scripts measure.tcl]
+set path [file join $work tran.dat]
+write_waveform $path 0 60e-9 [dict create \
+    out_d {2.42e9 0.25 0 2.38e9 0.2 1 2.4e9 0.005 2} if_d {20e6 0.1 0} \
+    if_p {0 1.2 0 2.4e9 0.002 0} if_n {0 1.2 0 2.4e9 0.001 0} lo_d {2.4e9 1.5 0} idd {0 6e-3 0} \
+    out_p {0 1.7 0} out_n {0 1.7 0} \
+    lo_gp {0 1.3 0 2.4e9 0.8 0} lo_gn {0 1.3 0 2.4e9 0.7 3.14159265} \
+    src_p {0 0.75 0} src_n {0 0.7 0}]
+check command_line_tran {
+    set output [exec [info nameofexecutable] $script tran $path]
+    foreach {name expected tolerance} {cg_db 7.9588 0.1 lo_leak_db 33.979 0.1 idd_ma 6.0 0.01 mixes 1 0 quad_vmax_v 1.4 1e-3} {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            error "no line '$name = ...' in:\n$output"
+        }
+        near $value $expected $tolerance $name
+    }
+    if {![regexp -line {^quad_vmax_v set by M4 vgs \(lo_gp minus src_n\), \+1\.4} $output]} {
+        error "no M4 vgs line in:\n$output"
+    }
+}
+check command_line_tran_needs_switch_nodes {
+    fails_with "*no column 'out_p'*" { exec [info nameofexecutable] $script tran [file join $work mixer_p_larger.dat] }
+}
+
 # malformed input
 foreach {name pattern} {
     garbled_value "*not a number*"
