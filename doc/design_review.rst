@@ -105,6 +105,19 @@ Cases from a second review
        at each corner from a core block run at the LO rate, never from the
        transistor run it is compared with.
      - Not built yet, listed in signoff/pending.
+   * - V1
+     - Quad device voltages. The quad gates swing above the supply, to
+       2.16 V at tt and 2.21 V at ff_cold, so a switch can see more than the
+       1.98 V that a 1.8 V device is allowed across two terminals.
+     - Row quad_voltage in signoff/mixer.toml holds quad_vmax_v of mixer_tran,
+       the largest magnitude of Vgs, Vgd or Vds of the four switches over the
+       50 ns window, to at most 1.98 V at every corner.
+     - Met at every corner with 1.594 V at tt, 1.312 V at ss_hot, 1.299 V at
+       ss_cold and 1.914 V at ff_cold (``signoff sim signoff/mixer.toml
+       mixer_tran --corner CORNER --samples 0``). Vgd sets it at tt and
+       ff_cold (M3, lo_gn against out_p), Vgs at ss_hot and ss_cold (M1,
+       lo_gp against src_p). The four switches agree within 0.4 mV on the
+       schematic.
 
 Changes found while designing
 -----------------------------

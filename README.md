@@ -62,7 +62,19 @@ one corner of them is `signoff sim signoff/mixer.toml BENCH --corner CORNER`.
 | LO-to-IF isolation | at least 40 dB | 169.8 dB | 138.2 dB | 145.7 dB | 201.7 dB | mixer_tran |
 | IF-referred 1 dB compression, peak differential | at least 200 mV | | 346 mV | | | mixer_p1db |
 | Supply current, iref included | at most 8 mA | 4.40 mA | | | | mixer_tran |
+| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.59 V | 1.31 V | 1.30 V | 1.91 V | mixer_tran |
 | Model against transistors, conversion gain | at most 0.5 dB | not built | | | | model_cg |
+
+The quad voltage row was made one corner at a time by
+`signoff sim signoff/mixer.toml mixer_tran --corner CORNER --samples 0`. It
+takes the magnitude of every gate-source, gate-drain and drain-source voltage
+of the four switches from the six quad nodes over the 50 ns window and keeps
+the largest. The quad gates swing above the supply (2.16 V at tt, 2.21 V at
+ff_cold). At tt and ff_cold the worst pair is a gate at its low point against
+a drain at the top of the output swing (Vgd), and at the slow corners a gate at
+its top against the source node (Vgs). The four switches of the schematic agree
+within 0.4 mV, so the switch that the run log names is arbitrary until the core
+is extracted. The limit of 1.98 V is the top of the 1.8 V devices' supply range.
 
 The schematic is exactly symmetric, so its LO leakage and isolation at the
 corners show only what the layout will spoil. The mismatch row is the honest
