@@ -32,13 +32,20 @@ signoff: layout
 # block benches, plain ngspice on one thread
 blocks: $(addprefix block-,$(BLOCKS))
 
-$(addprefix block-,$(BLOCKS)): block-%:
-	@mkdir -p build/blocks/$*/$(CORNER)
-	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/blocks/$*/$(CORNER)/.spiceinit
-	{ echo "* $* at $(CORNER)"; tclsh scripts/corner.tcl $(CORNER); \
-	  echo ".include $(CURDIR)/benches/blocks/$*.sp"; echo ".end"; } > build/blocks/$*/$(CORNER)/run.sp
-	cd build/blocks/$*/$(CORNER) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@grep -E '^[a-z_0-9]+ = ' build/blocks/$*/$(CORNER)/run.log
+# CORE=extracted runs a block bench on the drawn core's extraction
+CORE ?= schematic
+EXTRACTED := build/extracted/mixer_core.spice
+RUN = build/blocks/$*/$(CORNER)$(if $(filter extracted,$(CORE)),-extracted)
+BENCH_INCLUDES = $(if $(filter extracted,$(CORE)),-e 's|\.\./\.\./netlist/mixer_core\.sp|$(CURDIR)/$(EXTRACTED)|') -e '/^\.include/s|\.\./\.\./|$(CURDIR)/|'
+
+$(addprefix block-,$(BLOCKS)): block-%: $(if $(filter extracted,$(CORE)),$(EXTRACTED))
+	@mkdir -p $(RUN)
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(RUN)/.spiceinit
+	sed $(BENCH_INCLUDES) benches/blocks/$*.sp > $(RUN)/bench.sp
+	{ echo "* $* at $(CORNER), $(CORE) core"; tclsh scripts/corner.tcl $(CORNER); \
+	  echo ".include bench.sp"; echo ".end"; } > $(RUN)/run.sp
+	cd $(RUN) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^[a-z_0-9]+ = ' $(RUN)/run.log
 
 # drawn core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -49,6 +56,9 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/mixer_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+$(EXTRACTED): build/layout/mixer_core.gds netlist/mixer_core.sp netlist/gm_stage.sp netlist/quad.sp
+	$(SIGNOFF) extract signoff/core.toml mixer_core
 
 clean:
 	rm -rf build
