@@ -6,7 +6,7 @@ CONFIG := signoff/mixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all test measure-test signoff layout tran p1db blocks $(addprefix block-,$(BLOCKS)) clean
+.PHONY: all test measure-test signoff layout figures tran p1db blocks $(addprefix block-,$(BLOCKS)) clean
 
 all: test
 
@@ -23,7 +23,7 @@ test:
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
 measure-test:
-	tclsh tests/all.tcl
+	@status=0; tclsh tests/all.tcl || status=1; tclsh tests/core_coupling.tcl || status=1; exit $$status
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
 signoff: layout
@@ -56,6 +56,13 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/mixer_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# layout pictures for doc/, outside CI
+PYTHON_EXE ?= python3
+
+figures: build/layout/mixer_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/mixer_core_layout.png 640 720
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/quad_crossing.png 800 480 -17 153.5 17 168.5
 
 $(EXTRACTED): build/layout/mixer_core.gds netlist/mixer_core.sp netlist/gm_stage.sp netlist/quad.sp
 	$(SIGNOFF) extract signoff/core.toml mixer_core

@@ -33,8 +33,9 @@ ac lin 1 2.4e9 2.4e9
 let c_net_lo_gn_ff = -1e15 * imag(i(vout_p) - i(vout_n)) / (2 * pi * 2.4e9)
 
 * the figure is the larger magnitude of the two lines
-compose lines values $lo_gp_ff $&c_net_lo_gn_ff
-let lo_coupling_ff = vecmax(abs(lines))
+let first = abs($lo_gp_ff)
+let second = abs(c_net_lo_gn_ff)
+let lo_coupling_ff = (first + second + abs(first - second)) / 2
 echo "c_net_lo_gp_ff = $lo_gp_ff"
 echo "c_net_lo_gn_ff = $&c_net_lo_gn_ff"
 echo "lo_coupling_ff = $&lo_coupling_ff"

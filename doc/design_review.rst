@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan. They worked concrete cases through it and reported
 the faults they could show. The table keeps each fault, its fix, and the run
-that covers it with that run's result on the first-cut schematic. Figures come
-from the schematic (no layout is drawn yet) and name the command that made them.
+that covers it with that run's result. Each figure names the command that made
+it and says whether it comes from the schematic or from the extracted core
+(transconductor and quad drawn in layout/mixer_core.tcl, the other blocks
+schematic).
 
 Findings on the plan
 --------------------
@@ -41,10 +43,12 @@ Findings on the plan
        net feedthrough.
      - blocks a row
      - Compensation per LO line, on the switch of the same line.
-     - ``make block-coupling`` drives each LO line alone with the tail off and
-       reads the net coupling into the outputs: 0.000004 fF on each line from
-       the schematic's 0.55 fF crossings and landings. The extracted figure waits
-       for the drawn core.
+     - The core row (``signoff run signoff/core.toml``, bench core_coupling)
+       drives each LO line alone with the tail off and reads its net coupling
+       into out_p against out_n. Extracted, the drawn crossing leaves 0.209 fF
+       on lo_gp and 0.451 fF on lo_gn. With the landings at the switch of the
+       same line (1.02 um at M4 for lo_gp, 3.555 um at M2 for lo_gn) it reads
+       -0.0025 fF and 0.00003 fF at tt, and at most 0.0029 fF at any corner.
    * - R4
      - A diode-connected switch on a diode-connected leg needs 2.06 V at
        ss_cold for the quad gate level.
@@ -61,23 +65,35 @@ Findings on the plan
      - blocks the fault check
      - The drawn core gets its own row in signoff/core.toml, on the net
        coupling per LO line.
-     - Waits for the drawn core, listed in signoff/pending.
+     - tests/faults/layout_no_landing.patch leaves the lo_gn landing out of
+       layout/mixer_core.tcl. signoff/core.toml rebuilds the layout with it and
+       the core row reads 0.451 fF at every corner against 0.14 fF, so the
+       fault is caught (``signoff run signoff/core.toml``).
    * - R6
      - The offset budget of 0.25 mV leaves the 30-sample statistic below 20 dB
        for about one seed set in three.
      - blocks a row one time in three
      - sigma(Vos) budgeted at 0.16 mV.
      - ``make block-offset``: the transconductor's own offset sigma is
-       0.147 mV over 200 fixed seeds. lo_leakage_mismatch reads 28.87 dB
-       (mean minus 3 sigma of 30 samples) at tt, 20 dB needed.
+       0.147 mV over 200 fixed seeds on the schematic. The whole core reads
+       0.149 mV on the schematic and 0.146 mV on the extraction, which has a
+       device and a mismatch draw a finger (``make block-offset_core
+       CORNER=tt`` and ``make block-offset_core CORNER=tt CORE=extracted``).
+       lo_leakage_mismatch reads 36.3 dB on the extracted core (mean minus
+       3 sigma of 30 samples at tt, 20 dB needed), 28.9 dB on the schematic.
    * - R7
      - Extracting every finger makes a CI run about 35 minutes.
      - costs the CI target
      - Sign-off on an extraction with merged fingers, three compression
        amplitudes, one extracted run timed first.
-     - Schematic: one mixer_tran run takes about 21 s on one thread, mixer_p1db
-       29 s, the whole ``signoff run signoff/mixer.toml`` 2 min 46 s on 8 cores (34 mixer_tran runs, mixer_p1db and the fault), and the whole ``bash .ci/run`` from a clean clone 2 min 39 s to 3 min 7 s over two runs. The extracted timing waits for
-       the drawn core.
+     - We sign off on signoff's own extraction, a device a finger (236 devices
+       in the core), with no merged fingers. One extracted mixer_tran run takes
+       2 min 4 s on one thread at tt (``signoff sim signoff/mixer.toml
+       mixer_tran --corner tt --samples 0``), against about 21 s on the
+       schematic. The whole ``signoff run signoff/mixer.toml`` took 19 min 0 s
+       on 8 cores that were also running other block simulations, 87 min of
+       CPU time. ``signoff run signoff/core.toml`` takes 22 s with its fault.
+       CI_TIME
 
 Cases from a second review
 --------------------------
@@ -96,8 +112,11 @@ Cases from a second review
        them, nor the planted layout fault.
      - The core bench turns the tail off and drives one LO line at a time,
        holding each line's net coupling to 0.28 fF.
-     - ``make block-coupling`` does this on the schematic now. The core's row
-       in signoff/core.toml takes the same form once the core is drawn.
+     - Row lo_coupling of signoff/core.toml holds the larger magnitude of the
+       two lines to 0.14 fF on the extracted core. It reads 0.0025 fF at tt
+       and 0.0017 to 0.0029 fF over the corners (``signoff run
+       signoff/core.toml``). The schematic form stays as ``make
+       block-coupling``.
    * - C2
      - The model has no source-node loss, so its gain would read about 4.7 dB
        high against the transistors.
@@ -105,19 +124,77 @@ Cases from a second review
        at each corner from a core block run at the LO rate, never from the
        transistor run it is compared with.
      - Not built yet, listed in signoff/pending.
+
+Cases from the review of the drawn core
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - L1
+     - An extraction with merged fingers and m would give each input side one
+       mismatch draw at 8 times the schematic's sigma.
+     - Sign-off on signoff's own extraction, a device and a draw a finger.
+     - Offset sigma 0.146 mV on the extraction against 0.149 mV on the
+       schematic core over 200 seeds, and lo_leakage_mismatch 36.3 dB on the
+       extraction (R6). No merged extraction is used (R7).
+   * - L2
+     - A circuit fault that patches only the schematic no longer reaches the
+       rows once they simulate the extraction.
+     - tests/faults/quad_parallel_pairs.patch patches netlist/quad.sp and
+       layout/mixer_core.tcl together, and its entry rebuilds the layout
+       (``make -B layout``).
+     - Caught by function_typical on the extracted core (``signoff run
+       signoff/mixer.toml``).
+   * - L3
+     - ext2spice drops capacitors below its threshold unless cthresh is 0.
+     - We use signoff's extraction, which sets it. The project writes no
+       extraction of its own.
+     - The layout fault is caught by the core row (R5), which needs couplings
+       well under 1 fF.
+   * - L4
+     - A signed figure fails a balanced core and passes lines at +0.28 and
+       -0.28 fF.
+     - The figure is the larger magnitude of the two lines, at most 0.14 fF.
+     - Row lo_coupling at every corner. tests/core_coupling.tcl runs the
+       bench on stand-in cores with known capacitors, the larger line first
+       and last and of either sign, and on a missing and a garbled stand-in.
+   * - L5
+     - A strap resistance difference of 1.1 ohm between the degeneration legs
+       costs the 30 dB row, and a capacitance-only extraction cannot see it.
+     - Both resistor rows interleave the legs so that the mirror about the
+       core's axis swaps them, and the input pair uses the same mirror (D5).
+       The deg_n straps are the deg_p straps mirrored about that axis, each
+       pair of straps at two heights. The heights leave 2.95 um more metal3
+       riser on deg_n between the source bus and the first resistor row and
+       1.8 um more on each deg_p source riser, together about 0.04 ohm
+       against the 1.1 ohm that costs the 30 dB row.
+     - No extracted run can show this, because resistance is not extracted.
+       It rests on the construction in layout/mixer_core.tcl.
    * - V1
-     - Quad device voltages. The quad gates swing above the supply, to
-       2.16 V at tt and 2.21 V at ff_cold, so a switch can see more than the
-       1.98 V that a 1.8 V device is allowed across two terminals.
+     - The quad gates swing above the supply, to 2.16 V at tt and 2.21 V at
+       ff_cold, so a switch can see more than the 1.98 V that a 1.8 V device
+       is allowed across two terminals.
      - Row quad_voltage in signoff/mixer.toml holds quad_vmax_v of mixer_tran,
        the largest magnitude of Vgs, Vgd or Vds of the four switches over the
        50 ns window, to at most 1.98 V at every corner.
-     - Met at every corner with 1.594 V at tt, 1.312 V at ss_hot, 1.299 V at
-       ss_cold and 1.914 V at ff_cold (``signoff sim signoff/mixer.toml
-       mixer_tran --corner CORNER --samples 0``). Vgd sets it at tt and
-       ff_cold (M3, lo_gn against out_p), Vgs at ss_hot and ss_cold (M1,
-       lo_gp against src_p). The four switches agree within 0.4 mV on the
-       schematic.
+     - Extracted: 1.609 V at tt, 1.317 V at ss_hot, 1.303 V at ss_cold and
+       1.928 V at ff_cold (``signoff run signoff/mixer.toml``). On the
+       schematic it read 1.594, 1.312, 1.299 and 1.914 V. Vgd sets it at tt and
+       ff_cold (M3, lo_gn against out_p), Vgs at the slow corners (M1, lo_gp
+       against src_p). The gate against the body reaches 2.21 V at ff_cold,
+       but only while the switch is on, when the channel screens the oxide.
+   * - V2
+     - The symmetric schematic's corner leakage and isolation show only
+       symmetry.
+     - The README gives the worst of the 30 mismatch samples beside each row.
+     - Extracted at tt, the corner leakage is 62.2 dB and the worst sample
+       45.1 dB; the isolation 83.0 dB and the worst sample 65.7 dB.
 
 Changes found while designing
 -----------------------------
@@ -143,5 +220,19 @@ D3. Tail current. The tail mirrors a diode at 0.69 to 0.76 V with its own Vds at
 Every figure above includes that error, and no row depends on the exact current.
 
 D4. Gate voltage. The quad gates swing about 1.65 V peak to peak around 1.33 V at
-tt, so they peak near 2.2 V, and near 2.4 V at ff_cold. The channel sits at the
-source node then, so the oxide sees at most about 1.3 V.
+tt, so they peak at 2.16 V, and at 2.21 V at ff_cold. The channel sits at the
+source node then, so the gate against the channel stays at the quad_voltage
+row's figure (V1).
+
+D5. Input pair placement. The plan put the input units in common centroid as
+A B B A over B A A B. The mirror about the core's axis maps that pattern onto
+itself, A to A, so the source straps of the two sides could not be drawn as
+mirror images. We use A B A B over B A B A, which keeps the common centroid of
+each side at the array centre and swaps the sides under the mirror, exactly as
+the degeneration rows do. Then every strap of deg_p, src_p and if_p is the
+mirror image of its n-side twin.
+
+D6. Tank tuning on the extracted node. Without the quad's wire-load estimates
+the schematic tank peaks at 2.443 GHz at tt. On the extracted core it peaks at
+2.4205 GHz with 721 fF on the node, so the MIM stays at 15.48 um
+(``make block-tank CORNER=tt CORE=extracted``).

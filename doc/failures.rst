@@ -47,3 +47,36 @@ Reference diode behind a series resistor
    carried the reference current, which cost 0.1 V of the reference's compliance.
    The diode's drain is now on iref and its gate on tail_g, with the resistor
    between them, so it carries no DC and only filters the tail line with its MIM.
+
+Via procedure short of metal3 around via2
+   The first build of the drawn core had 64 Magic DRC errors (met3.4, metal3
+   overlap of via2) at the resistor feet. The via procedure widened metal3
+   only across the via, so a via as wide as its metal3 line lost the 0.065 um
+   enclosure on two sides. It now grows each metal by the kit's own amounts,
+   metal3 by 0.025 um all round and 0.05 um along the via. Magic's full DRC
+   went from 64 errors to none (development DRC run of layout/mixer_core.tcl).
+
+LO via stacks under the metal3 minimum area
+   The via stacks that take lo_gp and lo_gn from metal4 down to metal1 left
+   metal3 pads of 0.125 um2, under the 0.24 um2 minimum (met3.6, six errors).
+   The stacks are 0.5 um square now, and Magic's full DRC found none.
+
+Core coupling bench lost its first line
+   The first core_coupling deck failed at every corner with "no such
+   variable", because each ac analysis opens a new plot and the lo_gp result
+   stayed in the first one. The bench now carries it as a variable
+   (signoff sim signoff/core.toml core_coupling --corner tt).
+
+Core coupling bench summed the two lines
+   The bench took the larger magnitude with compose, which read the two values
+   "-0.1 -0.3" as one expression, -0.4. A stand-in core with -0.10 and
+   -0.30 fF gave 0.40 fF instead of 0.30 fF (tclsh tests/core_coupling.tcl).
+   The larger magnitude is now (a + b + |a - b|) / 2 of the two magnitudes, and
+   the test reads 0.30 fF.
+
+lo_gp landing too long
+   Landings set by linear interpolation between two extracted lengths left
+   lo_gp at -0.028 fF and lo_gn at 0.00003 fF at tt, because the stub's end
+   and via add coupling that the interpolation did not carry. The lo_gp
+   landing went from 1.245 to 1.02 um, and lo_gp reads -0.0025 fF
+   (signoff sim signoff/core.toml core_coupling --corner tt).

@@ -1,6 +1,6 @@
-# Mixer core layout: transconductor and switch quad, from the kit's device generators
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl
-# writes build/layout/mixer_core.gds. Units are um, x = 0 on the core's axis, y = 0 at the IF edge.
+# Drawn mixer core, transconductor and switch quad, from the kit's Magic device generators
+# (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl
+# writes build/layout/mixer_core.gds). Units are um, x = 0 on the core's axis, y = 0 at the IF edge.
 
 drc off
 snap internal
@@ -95,7 +95,6 @@ proc sign {value} {
 
 # floorplan, IF edge to LO edge
 
-set core_half 76.0
 set if_x 74.0
 set y_tail 20.0
 set y_r2 55.3

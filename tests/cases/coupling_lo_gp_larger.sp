@@ -1,0 +1,9 @@
+* Stand-in core: 0.30 fF from lo_gp to out_p, 0.10 fF from lo_gn to out_n
+.subckt mixer_core if_p if_n lo_gp lo_gn out_p out_n tail_g vss
+c1 lo_gp out_p 0.30f
+c2 lo_gn out_n 0.10f
+c3 lo_gp out_n 0.50f
+c4 lo_gn out_p 0.50f
+c5 lo_gp vss 20f
+c6 if_p vss 1f
+.ends

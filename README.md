@@ -41,7 +41,7 @@ reaches the IF pins only through the pair's drains.
 |---|---|---|
 | Transconductor | netlist/gm_stage.sp | if_p if_n src_p src_n tail_g vss |
 | Switch quad | netlist/quad.sp | lo_gp lo_gn src_p src_n out_p out_n vss |
-| Core (drawn part) | netlist/mixer_core.sp | if_p if_n lo_gp lo_gn out_p out_n tail_g vss |
+| Core (drawn part) | netlist/mixer_core.sp, layout/mixer_core.tcl | if_p if_n lo_gp lo_gn out_p out_n tail_g vss |
 | LO buffer | netlist/lo_buffer.sp | lo_p lo_n lo_gp lo_gn vdd vss |
 | Bias | netlist/bias.sp | iref if_p if_n lo_gp lo_gn tail_g vdd vss |
 | Tank | netlist/tank.sp | out_p out_n vdd |
@@ -49,37 +49,73 @@ reaches the IF pins only through the pair's drains.
 
 ## Results
 
-All figures are from the schematic with its wire-load estimates, since the core
-is not drawn yet. They were made by `make test` (`signoff run signoff/mixer.toml`);
-one corner of them is `signoff sim signoff/mixer.toml BENCH --corner CORNER`.
+The rows run on the extracted core (transconductor and quad, drawn and
+extracted with its capacitance) with the LO buffer, bias and tank as
+schematics. They were made by `signoff run signoff/mixer.toml` (mixer_tran at
+every corner and 30 mismatch samples at tt, mixer_p1db at ss_hot). One corner
+of them is `signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0`.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Mixes (upper sideband above -10 dB, sidebands within 3 dB, LO 10 dB down) | 1 | 1 | 1 | 1 | 1 | mixer_tran |
-| Conversion gain to the upper sideband | at least 0 dB | 10.88 dB | 7.21 dB | 8.82 dB | 11.43 dB | mixer_tran |
-| LO leakage below the upper sideband | at least 30 dB | 98.0 dB | 80.9 dB | 93.8 dB | 108.2 dB | mixer_tran |
-| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 28.9 dB | | | | mixer_tran |
-| LO-to-IF isolation | at least 40 dB | 169.8 dB | 138.2 dB | 145.7 dB | 201.7 dB | mixer_tran |
-| IF-referred 1 dB compression, peak differential | at least 200 mV | | 346 mV | | | mixer_p1db |
-| Supply current, iref included | at most 8 mA | 4.40 mA | | | | mixer_tran |
-| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.59 V | 1.31 V | 1.30 V | 1.91 V | mixer_tran |
-| Model against transistors, conversion gain | at most 0.5 dB | not built | | | | model_cg |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst of 30 mismatch samples at tt | Bench |
+|---|---|---|---|---|---|---|---|
+| Mixes (upper sideband above -10 dB, sidebands within 3 dB, LO 10 dB down) | 1 | 1 | 1 | 1 | 1 | 1 | mixer_tran |
+| Conversion gain to the upper sideband | at least 0 dB | 10.95 dB | 7.22 dB | 8.92 dB | 11.45 dB | 10.88 dB | mixer_tran |
+| LO leakage below the upper sideband | at least 30 dB | 62.2 dB | 61.6 dB | 60.9 dB | 63.3 dB | 45.1 dB | mixer_tran |
+| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 36.3 dB | | | | | mixer_tran |
+| LO-to-IF isolation | at least 40 dB | 83.0 dB | 82.6 dB | 82.8 dB | 79.9 dB | 65.7 dB | mixer_tran |
+| IF-referred 1 dB compression, peak differential | at least 200 mV | | 342 mV | | | | mixer_p1db |
+| Supply current, iref included | at most 8 mA | 4.41 mA | | | | 4.49 mA | mixer_tran |
+| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.65 V | mixer_tran |
+| LO leakage, stretch goal (gates nothing) | at least 40 dB | 62.2 dB | | | | | mixer_tran |
+| Model against transistors, conversion gain | at most 0.5 dB | not built | | | | | model_cg |
 
-The quad voltage row was made one corner at a time by
-`signoff sim signoff/mixer.toml mixer_tran --corner CORNER --samples 0`. It
-takes the magnitude of every gate-source, gate-drain and drain-source voltage
-of the four switches from the six quad nodes over the 50 ns window and keeps
-the largest. The quad gates swing above the supply (2.16 V at tt, 2.21 V at
-ff_cold). At tt and ff_cold the worst pair is a gate at its low point against
-a drain at the top of the output swing (Vgd), and at the slow corners a gate at
-its top against the source node (Vgs). The four switches of the schematic agree
-within 0.4 mV, so the switch that the run log names is arbitrary until the core
-is extracted. The limit of 1.98 V is the top of the 1.8 V devices' supply range.
+The extracted corners are symmetric except for the drawn wiring, so their LO
+leakage and isolation show how well the layout balances. Mismatch does the
+rest, and the worst sample column shows what one unlucky die gives. The quad
+voltage row takes the magnitude of every gate-source, gate-drain and
+drain-source voltage of the four switches over the 50 ns window and keeps the
+largest. The gates swing above the supply (2.16 V at tt, 2.21 V at ff_cold),
+and the worst pair is a gate at its low point against a drain at the top of
+the output swing (M3, lo_gn against out_p) at tt and ff_cold.
 
-The schematic is exactly symmetric, so its LO leakage and isolation at the
-corners show only what the layout will spoil. The mismatch row is the honest
-leakage figure until the core is extracted. signoff/pending lists what is not
-built yet.
+## The drawn core
+
+![Core layout](doc/mixer_core_layout.png)
+
+The core is drawn by layout/mixer_core.tcl from the kit's Magic device
+generators (`make layout` writes build/layout/mixer_core.gds). From the IF edge
+at the bottom to the LO edge at the top it holds the tail, the degeneration
+resistors in two rows, the input pair in two rows and the switch quad. The IF
+lines run up the sides to the gate buses between the input rows, so the LO
+lines stay over the quad and the transconductor sits between them and the IF
+pins. signoff/core.toml signs the core off on its own: DRC in KLayout and
+Magic, LVS, extraction and the LO coupling row (`signoff run
+signoff/core.toml`).
+
+![Quad and its crossing](doc/quad_crossing.png)
+
+The quad crosses its drains. M3's drain reaches out_p through a metal1 strap
+that runs between the lo_gn bar and the lo_gp link, while out_n crosses above
+in metal3. Each LO line therefore couples more into out_p than into out_n. A
+landing, a metal1 stub of out_n beside the gate ring of the switch on the same
+LO line (M4 for lo_gp, M2 for lo_gn), evens it out. Its length is set from the
+extracted coupling. The core row drives one LO line at a time with the tail
+off and reads each line's net coupling into out_p against out_n
+(benches/core_coupling.sp, `signoff sim signoff/core.toml core_coupling
+--corner tt`):
+
+| Drawn core | lo_gp | lo_gn | Row (larger magnitude, at most 0.14 fF) |
+|---|---|---|---|
+| Without landings | 0.209 fF | 0.451 fF | 0.451 fF |
+| Without the lo_gn landing (the planted layout fault) | 0.041 fF | 0.451 fF | 0.451 fF |
+| With both landings (1.02 um at M4, 3.555 um at M2) | -0.0025 fF | 0.00003 fF | 0.0025 fF |
+
+The figures barely move between corners (0.0017 to 0.0029 fF with both
+landings), because the wiring capacitance does not depend on them and the
+switches' own capacitances cancel by symmetry.
+
+The mixer has no feedback amplifier and no self-biased block (the bias
+mirrors the bench's reference current), so it has no stability or start-up
+row. It has no logic, so it has no logic bench, logic fault or OpenROAD flow.
 
 ## Running it
 
@@ -101,8 +137,10 @@ signoff/pending, which lists every unmet row and every part not built yet.
 
 Block benches run on plain ngspice with the kit's models at any corner of the
 limits file, for example `make block-tank CORNER=ss_hot` or
-`make block-tank CORNER=tt+res=high+cap=high`.
+`make block-tank CORNER=tt+res=high+cap=high`. With `CORE=extracted` they run
+on the drawn core's extraction (`make block-tank CORE=extracted`).
 
 ## Tools
 
-ngspice 45, the sky130A kit under $PDK_ROOT, Tcl 8.6 and `signoff`.
+ngspice 45, Magic, the sky130A kit under $PDK_ROOT, Tcl 8.6 and `signoff`.
+KLayout's Python module draws the layout pictures (`make figures`).
