@@ -6,7 +6,13 @@ CONFIG := signoff/mixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all test measure-test signoff tran p1db blocks $(addprefix block-,$(BLOCKS)) clean
+# crossings of the supply and temperature ranges, and passives against transistors
+CROSSINGS := ss_cold+vdd=1.98 ff_cold+vdd=1.62+temp=125 ss_hot+res=low+cap=low ff_cold+res=high+cap=high
+# longest benches first, so that make -j ends sooner
+CROSSING_BENCHES := bias core lo_buffer tank
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach index,$(shell seq $(words $(CROSSINGS))),crossing-$(bench)-$(index)))
+
+.PHONY: all test measure-test signoff tran p1db blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
 
 all: test
 
@@ -39,6 +45,16 @@ $(addprefix block-,$(BLOCKS)): block-%:
 	  echo ".include $(CURDIR)/benches/blocks/$*.sp"; echo ".end"; } > build/blocks/$*/$(CORNER)/run.sp
 	cd build/blocks/$*/$(CORNER) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '^[a-z_0-9]+ = ' build/blocks/$*/$(CORNER)/run.log
+
+# each block's shortest bench at every crossing, outside CI (make -j3 crossings)
+crossings: $(CROSSING_RUNS)
+
+# A target name cannot hold '=', so a run is named by its crossing's place in the list.
+# Each run prints its figures in one piece to keep parallel output readable.
+$(CROSSING_RUNS): crossing-%:
+	@bench=$(firstword $(subst -, ,$*)); corner='$(word $(lastword $(subst -, ,$*)),$(CROSSINGS))'; \
+	output=$$($(MAKE) -s --no-print-directory block-$$bench CORNER=$$corner 2>&1); status=$$?; \
+	printf '== %s at %s\n%s\n' $$bench $$corner "$$output"; exit $$status
 
 clean:
 	rm -rf build
