@@ -47,3 +47,24 @@ Reference diode behind a series resistor
    carried the reference current, which cost 0.1 V of the reference's compliance.
    The diode's drain is now on iref and its gate on tail_g, with the resistor
    between them, so it carries no DC and only filters the tail line with its MIM.
+
+LO buffer gate skew at fast, hot and low supply
+   At ff_cold+vdd=1.62+temp=125 (ff, 1.62 V, 125 C) the gate skew of the LO
+   buffer reached 4.99 ps, against at most 2.8 ps at the four corners, and it
+   read 3.08 ps at ff_cold+res=high+cap=high (make -j3 crossings, lo_buffer
+   bench). Four more points of the range gave 4.41 ps at ff, 1.62 V and -40 C
+   and 4.65 ps at ff, 1.98 V and 125 C (make block-lo_buffer
+   CORNER=ff_cold+vdd=1.62 and CORNER=ff_cold+temp=125). The three stages had
+   been trimmed so that their rise and fall drifts cancel at the corners, and
+   the cancellation does not carry over to the rest of the range. Stage 1
+   drifts the most, because it switches on the slow LO edges and its threshold
+   moves with the P/N strength ratio. We added a weak cross-coupled pair after
+   stage 1, like the one at stage 3, set the stage 3 pair to a quarter of its
+   stage, and retrimmed the stages for the least skew over twelve points (the
+   four corners, the four crossings, ss_hot+vdd=1.98, ff_cold+vdd=1.62,
+   ff_cold+temp=125 and tt+temp=125+vdd=1.62). Stage 1 is now 1.7 and 3.06 um,
+   stage 2 1.63 and 4.15 um, stage 3 6.95 and 23.25 um. The skew at
+   ff_cold+vdd=1.62+temp=125 is 3.08 ps (make -j3 crossings), and no point of
+   the twelve exceeds 3.08 ps. Swing and current barely moved (1.45 V and
+   1.25 mA there). Over 12 mismatch seeds at tt the skew sigma fell from 1.8 to
+   1.2 ps (the block bench with MC_MM_SWITCH=1 and rndseed 1 to 12).
