@@ -56,12 +56,12 @@ one corner of them is `signoff sim signoff/mixer.toml BENCH --corner CORNER`.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Mixes (upper sideband above -10 dB, sidebands within 3 dB, LO 10 dB down) | 1 | 1 | 1 | 1 | 1 | mixer_tran |
-| Conversion gain to the upper sideband | at least 0 dB | 10.88 dB | 7.21 dB | 8.82 dB | 11.43 dB | mixer_tran |
-| LO leakage below the upper sideband | at least 30 dB | 98.0 dB | 80.9 dB | 93.8 dB | 108.2 dB | mixer_tran |
+| Conversion gain to the upper sideband | at least 0 dB | 10.89 dB | 7.23 dB | 8.81 dB | 11.42 dB | mixer_tran |
+| LO leakage below the upper sideband | at least 30 dB | 98.6 dB | 86.5 dB | 92.5 dB | 108.5 dB | mixer_tran |
 | LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 28.9 dB | | | | mixer_tran |
-| LO-to-IF isolation | at least 40 dB | 169.8 dB | 138.2 dB | 145.7 dB | 201.7 dB | mixer_tran |
-| IF-referred 1 dB compression, peak differential | at least 200 mV | | 346 mV | | | mixer_p1db |
-| Supply current, iref included | at most 8 mA | 4.40 mA | | | | mixer_tran |
+| LO-to-IF isolation | at least 40 dB | 170.7 dB | 138.1 dB | 145.0 dB | 198.3 dB | mixer_tran |
+| IF-referred 1 dB compression, peak differential | at least 200 mV | | 345 mV | | | mixer_p1db |
+| Supply current, iref included | at most 8 mA | 4.34 mA | | | | mixer_tran |
 | Model against transistors, conversion gain | at most 0.5 dB | not built | | | | model_cg |
 
 The schematic is exactly symmetric, so its LO leakage and isolation at the
@@ -90,6 +90,10 @@ signoff/pending, which lists every unmet row and every part not built yet.
 Block benches run on plain ngspice with the kit's models at any corner of the
 limits file, for example `make block-tank CORNER=ss_hot` or
 `make block-tank CORNER=tt+res=high+cap=high`.
+
+`make -j3 crossings` runs each block's shortest bench at the four crossings of
+the supply and temperature ranges, outside CI. doc/design_review.rst holds its
+results.
 
 ## Tools
 
