@@ -52,6 +52,8 @@ $(addprefix block-,$(BLOCKS)): block-%: $(if $(filter extracted,$(CORE)),$(EXTRA
 	  echo ".include bench.sp"; echo ".end"; } > $(RUN)/run.sp
 	cd $(RUN) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '^[a-z_0-9]+ = ' $(RUN)/run.log
+	@! grep -E '^[a-z_0-9]+ = *$$' $(RUN)/run.log || { echo "$*: a figure has no value (failed measure)"; exit 1; }
+	@! grep -E '^measure\.tcl: ' $(RUN)/run.log || { echo "$*: the spectral measurement failed"; exit 1; }
 
 # drawn core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,10 +79,12 @@ $(EXTRACTED): build/layout/mixer_core.gds netlist/mixer_core.sp netlist/gm_stage
 crossings: $(CROSSING_RUNS)
 
 # A target name cannot hold '=', so a run is named by its crossing's place in the list.
+# The tank runs on the extracted core, whose drains set its node capacitance.
 # Each run prints its figures in one piece to keep parallel output readable.
-$(CROSSING_RUNS): crossing-%:
+$(CROSSING_RUNS): crossing-%: $(EXTRACTED)
 	@bench=$(firstword $(subst -, ,$*)); corner='$(word $(lastword $(subst -, ,$*)),$(CROSSINGS))'; \
-	output=$$($(MAKE) -s --no-print-directory block-$$bench CORNER=$$corner 2>&1); status=$$?; \
+	core=schematic; [ $$bench = tank ] && core=extracted; \
+	output=$$($(MAKE) -s --no-print-directory block-$$bench CORNER=$$corner CORE=$$core 2>&1); status=$$?; \
 	printf '== %s at %s\n%s\n' $$bench $$corner "$$output"; exit $$status
 
 clean:

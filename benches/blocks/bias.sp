@@ -31,7 +31,7 @@ cload_p out_p vss 200f
 cload_n out_n vss 200f
 
 .save v(vdd) v(out_p) v(out_n) v(if_p) v(if_n) v(lo_gp) v(lo_gn) i(vdd) i(vdd_bias)
-.save v(xcore.src_p) v(xcore.xgm.tail) v(xcore.xgm.deg_p) v(tail_g)
+.save v(xcore.src_p) v(xcore.src_n) v(xcore.xgm.tail) v(xcore.xgm.deg_p) v(tail_g)
 .save v(xbias.gate_cm) v(xbias.sense) v(xbias.replica_src) v(xbias.replica_tail) v(xbias.pmos_gate)
 
 .control
@@ -98,9 +98,15 @@ let if_p = v(if_p)
 let if_n = v(if_n)
 let lo_d = v(lo_gp) - v(lo_gn)
 let idd = -i(vdd)
+let out_p = v(out_p)
+let out_n = v(out_n)
+let lo_gp = v(lo_gp)
+let lo_gn = v(lo_gn)
+let src_p = v(xcore.src_p)
+let src_n = v(xcore.src_n)
 set wr_singlescale
 set wr_vecnames
-wrdata bias.dat out_d if_d if_p if_n lo_d idd
+wrdata bias.dat out_d if_d if_p if_n lo_d idd out_p out_n lo_gp lo_gn src_p src_n
 shell tclsh ../../../../scripts/measure.tcl tran bias.dat
 
 * start-up, supplies and reference ramped from 0 in 1 us with the LO off

@@ -46,8 +46,14 @@ let if_p = v(if_p)
 let if_n = v(if_n)
 let lo_d = v(lo_gp) - v(lo_gn)
 let idd = -i(vdd)
+let out_p = v(out_p)
+let out_n = v(out_n)
+let lo_gp = v(lo_gp)
+let lo_gn = v(lo_gn)
+let src_p = v(xcore.src_p)
+let src_n = v(xcore.src_n)
 set wr_singlescale
 set wr_vecnames
-wrdata core.dat out_d if_d if_p if_n lo_d idd
+wrdata core.dat out_d if_d if_p if_n lo_d idd out_p out_n lo_gp lo_gn src_p src_n
 shell tclsh ../../../../scripts/measure.tcl tran core.dat
 .endc

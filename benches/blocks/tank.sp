@@ -24,7 +24,7 @@ itest_n vdd out_n dc 0 ac -0.5
 
 .control
 set num_threads=1
-ac lin 801 2.0e9 2.8e9
+ac lin 1401 1.8e9 3.2e9
 let zdiff = mag(v(out_p) - v(out_n))
 let zdb = db(zdiff)
 meas ac zpeak_db max zdb
