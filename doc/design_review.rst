@@ -27,17 +27,19 @@ Findings on the plan
      - blocks a row
      - 6 nH inductor, MIM set from the simulated node capacitance
        (15.48 x 15.48 um, 721 fF on the node).
-     - ``make block-tank`` peaks at 2.420 GHz at tt (loaded Q 5.6, 509 ohm),
-       2.322 GHz at tt+res=high+cap=high and 2.525 GHz at tt+res=low+cap=low.
-       mixer_tran at tt gives 10.88 dB to the upper and 10.81 dB to the lower
-       sideband (``make tran CORNER=tt``).
+     - ``make block-tank CORE=extracted`` peaks at 2.4205 GHz at tt (loaded
+       Q 5.6, 509 ohm) on the extracted core. On the first-cut schematic it
+       peaked at 2.420 GHz at tt, 2.322 GHz at tt+res=high+cap=high and
+       2.525 GHz at tt+res=low+cap=low. mixer_tran on the extracted core gives
+       10.97 dB to the upper and 10.89 dB to the lower sideband at tt
+       (``signoff run signoff/mixer.toml``).
    * - R2
      - The 1 dB sideband window of ``mixes`` is narrower than the tank tilt
        across the MIM corners.
      - blocks a row
      - Window widened to 3 dB.
-     - mixer_tran at ff_cold mixes, with 11.43 dB upper and 10.80 dB lower
-       sideband gain (``signoff sim signoff/mixer.toml mixer_tran --corner ff_cold``).
+     - mixer_tran at ff_cold mixes on the extracted core, with 11.45 dB upper
+       and 10.85 dB lower sideband gain (``signoff run signoff/mixer.toml``).
    * - R3
      - Compensating a crossing on the switch of the other LO line doubles the
        net feedthrough.
@@ -90,9 +92,10 @@ Findings on the plan
        in the core), with no merged fingers. One extracted mixer_tran run takes
        2 min 4 s on one thread at tt (``signoff sim signoff/mixer.toml
        mixer_tran --corner tt --samples 0``), against about 21 s on the
-       schematic. The whole ``signoff run signoff/mixer.toml`` took 19 min 0 s
-       on 8 cores that were also running other block simulations, 87 min of
-       CPU time. ``signoff run signoff/core.toml`` takes 22 s with its fault.
+       schematic. The whole ``signoff run signoff/mixer.toml`` (34 extracted
+       mixer_tran runs, mixer_p1db and the quad fault) took 9 min 21 s on
+       8 otherwise idle cores, 56 min of CPU time. ``signoff run
+       signoff/core.toml`` takes 22 s with its fault.
        CI_TIME
 
 Cases from a second review
@@ -183,7 +186,7 @@ Cases from the review of the drawn core
      - Row quad_voltage in signoff/mixer.toml holds quad_vmax_v of mixer_tran,
        the largest magnitude of Vgs, Vgd or Vds of the four switches over the
        50 ns window, to at most 1.98 V at every corner.
-     - Extracted: 1.609 V at tt, 1.317 V at ss_hot, 1.303 V at ss_cold and
+     - Extracted: 1.608 V at tt, 1.320 V at ss_hot, 1.301 V at ss_cold and
        1.928 V at ff_cold (``signoff run signoff/mixer.toml``). On the
        schematic it read 1.594, 1.312, 1.299 and 1.914 V. Vgd sets it at tt and
        ff_cold (M3, lo_gn against out_p), Vgs at the slow corners (M1, lo_gp
@@ -193,8 +196,9 @@ Cases from the review of the drawn core
      - The symmetric schematic's corner leakage and isolation show only
        symmetry.
      - The README gives the worst of the 30 mismatch samples beside each row.
-     - Extracted at tt, the corner leakage is 62.2 dB and the worst sample
-       45.1 dB; the isolation 83.0 dB and the worst sample 65.7 dB.
+     - Extracted at tt, the corner leakage is 62.0 dB and the worst of 30
+       samples 45.1 dB. The isolation is 82.6 dB and the worst sample
+       65.9 dB (``signoff run signoff/mixer.toml``).
 
 Changes found while designing
 -----------------------------

@@ -169,7 +169,6 @@ proc resistor_leg {row j} {
 # extraction cannot see a difference here, so it is held by construction.
 proc degeneration_row {row y} {
     device x$row sky130_fd_pr__res_high_po_5p73 {w 5.73 l 27 nx 22 viagl 100 viagr 100} 0 $y
-    set head [expr {$y + 14.5}]
     set foot [expr {$y - 14.5}]
     array set strap_y [list p [expr {$y + 15.1}] n [expr {$y + 13.95}]]
     for {set j 1} {$j <= 20} {incr j} {
@@ -320,6 +319,7 @@ set lo_gp_y [expr {$out_p_y + 0.15 + $lo_gp_gap + 0.15}]
 set out_n_y [expr {$lo_gp_y + 1.0}]
 
 # landing lengths, set from the extracted coupling of each LO line
+# (signoff sim signoff/core.toml core_coupling)
 set landing_lo_gp 1.02
 set landing_lo_gn 3.555
 

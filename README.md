@@ -58,14 +58,14 @@ of them is `signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0`.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst of 30 mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|---|
 | Mixes (upper sideband above -10 dB, sidebands within 3 dB, LO 10 dB down) | 1 | 1 | 1 | 1 | 1 | 1 | mixer_tran |
-| Conversion gain to the upper sideband | at least 0 dB | 10.95 dB | 7.22 dB | 8.92 dB | 11.45 dB | 10.88 dB | mixer_tran |
-| LO leakage below the upper sideband | at least 30 dB | 62.2 dB | 61.6 dB | 60.9 dB | 63.3 dB | 45.1 dB | mixer_tran |
+| Conversion gain to the upper sideband | at least 0 dB | 10.97 dB | 7.25 dB | 8.91 dB | 11.45 dB | 10.90 dB | mixer_tran |
+| LO leakage below the upper sideband | at least 30 dB | 62.0 dB | 61.9 dB | 60.8 dB | 63.1 dB | 45.1 dB | mixer_tran |
 | LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 36.3 dB | | | | | mixer_tran |
-| LO-to-IF isolation | at least 40 dB | 83.0 dB | 82.6 dB | 82.8 dB | 79.9 dB | 65.7 dB | mixer_tran |
+| LO-to-IF isolation | at least 40 dB | 82.6 dB | 82.0 dB | 82.2 dB | 79.6 dB | 65.9 dB | mixer_tran |
 | IF-referred 1 dB compression, peak differential | at least 200 mV | | 342 mV | | | | mixer_p1db |
-| Supply current, iref included | at most 8 mA | 4.41 mA | | | | 4.49 mA | mixer_tran |
-| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.65 V | mixer_tran |
-| LO leakage, stretch goal (gates nothing) | at least 40 dB | 62.2 dB | | | | | mixer_tran |
+| Supply current, iref included | at most 8 mA | 4.35 mA | | | | 4.42 mA | mixer_tran |
+| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.64 V | mixer_tran |
+| LO leakage, stretch goal (gates nothing) | at least 40 dB | 62.0 dB | | | | | mixer_tran |
 | Model against transistors, conversion gain | at most 0.5 dB | not built | | | | | model_cg |
 
 The extracted corners are symmetric except for the drawn wiring, so their LO
@@ -73,8 +73,7 @@ leakage and isolation show how well the layout balances. Mismatch does the
 rest, and the worst sample column shows what one unlucky die gives. The quad
 voltage row takes the magnitude of every gate-source, gate-drain and
 drain-source voltage of the four switches over the 50 ns window and keeps the
-largest. The gates swing above the supply (2.16 V at tt, 2.21 V at ff_cold),
-and the worst pair is a gate at its low point against a drain at the top of
+largest. The gates swing above the supply, to about 2.2 V, and the worst pair is a gate at its low point against a drain at the top of
 the output swing (M3, lo_gn against out_p) at tt and ff_cold.
 
 ## The drawn core
