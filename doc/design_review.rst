@@ -96,7 +96,8 @@ Findings on the plan
        mixer_tran runs, mixer_p1db and the quad fault) took 9 min 21 s on
        8 otherwise idle cores, 56 min of CPU time. ``signoff run
        signoff/core.toml`` takes 22 s with its fault.
-       CI_TIME
+       The whole ``bash .ci/run`` from a clean clone with an empty HOME took
+       9 min 38 s on 8 cores, against the 30 minute aim.
 
 Cases from a second review
 --------------------------
