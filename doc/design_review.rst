@@ -115,12 +115,14 @@ Cases from a second review
        in antiphase, so a core row driven as the buffer drives it cannot see
        them, nor the planted layout fault.
      - The core bench turns the tail off and drives one LO line at a time,
-       holding each line's net coupling to 0.28 fF.
+       holding the larger magnitude of the two lines' net coupling to
+       0.14 fF (L4).
      - Row lo_coupling of signoff/core.toml holds the larger magnitude of the
        two lines to 0.14 fF on the extracted core. It reads 0.0025 fF at tt
        and 0.0017 to 0.0029 fF over the corners (``signoff run
-       signoff/core.toml``). The schematic form stays as ``make
-       block-coupling``.
+       signoff/core.toml``). The same bench reads 0.000004 fF on the
+       symmetric schematic (``signoff sim signoff/core.toml core_coupling
+       --corner tt --schematic``).
    * - C2
      - The model has no source-node loss, so its gain would read about 4.7 dB
        high against the transistors.
@@ -287,7 +289,7 @@ folder build/blocks/BENCH/CROSSING/. The tank runs on the extracted core,
 whose drains set its node capacitance. The bias and core benches probe nodes
 inside the schematic's transconductor, so they run on the schematic core,
 which has no wire-load estimates since the core was drawn. The core is shown
-by core.sp, because coupling.sp turns the tail off and shows only the
+by core.sp, because core_coupling.sp turns the tail off and shows only the
 coupling balance. The whole mixer, with the extracted core, was run by signoff
 at the two crossings that move only supply and temperature. ``signoff sim
 --at`` cannot move the passive corner, which belongs to each corner of the
