@@ -12,16 +12,31 @@ CROSSINGS := ss_cold+vdd=1.98 ff_cold+vdd=1.62+temp=125 ss_hot+res=low+cap=low f
 CROSSING_BENCHES := bias core lo_buffer tank
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach index,$(shell seq $(words $(CROSSINGS))),crossing-$(bench)-$(index)))
 
-.PHONY: all test measure-test signoff layout figures tran p1db blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
+.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db model-cg records blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
 
-all: test
+all: model test
 
-# main job: the whole mixer at one corner
+# main job: the whole mixer at one corner, without mismatch
 tran:
-	$(SIGNOFF) sim $(CONFIG) mixer_tran --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) mixer_tran --corner $(CORNER) --samples 0
+
+# the same with the 30 mismatch samples at tt
+tran-samples:
+	$(SIGNOFF) sim $(CONFIG) mixer_tran --corner tt
 
 p1db:
-	$(SIGNOFF) sim $(CONFIG) mixer_p1db --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) mixer_p1db --corner $(CORNER) --samples 0
+
+# the model's fit and its comparison with the transistors at one corner
+model-cg:
+	$(SIGNOFF) sim $(CONFIG) model_cg --corner $(CORNER) --samples 0
+
+# Verilog-A model
+model: build/model/mixer.osdi
+
+build/model/mixer.osdi: model/mixer.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # own tests, then the whole sign-off, both run whatever the first gives
 test:
@@ -29,10 +44,11 @@ test:
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
 measure-test:
-	@status=0; tclsh tests/all.tcl || status=1; tclsh tests/core_coupling.tcl || status=1; exit $$status
+	@status=0; for test in tests/all.tcl tests/model_fit.tcl tests/core_coupling.tcl; do \
+	  tclsh $$test || status=1; done; exit $$status
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # block benches, plain ngspice on one thread

@@ -1,5 +1,4 @@
-* Whole mixer between its bench sources and loads
-.include ../netlist/mixer.sp
+* Bench sources and loads of the whole mixer, shared by its transistor and model runs
 
 .param lo_period={1/2.4e9} lo_edge=62.5p if_amp=0.1
 
@@ -28,4 +27,3 @@ xdut if_p if_n lo_p lo_n out_p out_n iref vdd vss mixer
 cload_p out_p vss 200f
 cload_n out_n vss 200f
 
-.save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)

@@ -1,5 +1,8 @@
 Mixer IF compression, whole circuit
+.include ../netlist/mixer.sp
 .include mixer_fixture.sp
+
+.save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
 
 .control
 set num_threads=1

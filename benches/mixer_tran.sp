@@ -1,7 +1,9 @@
 Mixer transient, 2.4 GHz LO and 20 MHz IF, whole circuit
+.include ../netlist/mixer.sp
 .include mixer_fixture.sp
 
-* quad source nodes, for the switch voltages
+* pins, quad gates and supply, and the quad source nodes for the switch voltages
+.save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
 .save v(xdut.xcore.src_p) v(xdut.xcore.src_n)
 
 .control

@@ -3,42 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 
-set passed 0
-set failed 0
-set missed {}
-# Cases that fail today and stay listed until the measurement is mended
-set knownMisses {}
-
-proc check {name script} {
-    global passed failed missed knownMisses
-    if {[catch {uplevel 1 $script} message]} {
-        if {$name in $knownMisses} {
-            lappend missed $name
-            puts "MISS $name (listed): $message"
-        } else {
-            incr failed
-            puts "FAIL $name: $message"
-        }
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {value expected tolerance what} {
-    if {abs($value - $expected) > $tolerance} {
-        error "$what is $value, expected $expected within $tolerance"
-    }
-}
-
-proc fails_with {pattern script} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one matching '$pattern'"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "error '$message' does not match '$pattern'"
-    }
-}
+source [file join $here harness.tcl]
 
 # Synthetic waveform file on an uneven time grid
 #   tones: column -> list of {frequency amplitude phase} (frequency 0 is an offset)
@@ -322,9 +287,4 @@ check command_line_names_amplitude {
 }
 
 file delete -force $work
-puts ""
-if {[llength $missed]} {
-    puts "listed misses: [join $missed {, }]"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

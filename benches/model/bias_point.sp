@@ -1,0 +1,15 @@
+* Bias block alone: quad gate level and tail gate
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 100u
+vif_p if_p 0 1.2
+vif_n if_n 0 1.2
+
+xbias iref if_p if_n lo_gp lo_gn tail_g vdd vss bias
+
+.control
+set num_threads=1
+op
+echo "gate_level_v = $&v(lo_gp)"
+echo "tail_g_v = $&v(tail_g)"
+.endc

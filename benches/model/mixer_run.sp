@@ -1,0 +1,15 @@
+* Mixer transient at the mixer_tran drive, for model_cg
+.save v(out_p) v(out_n) v(if_p) v(if_n) v(lo_p) v(lo_n) i(vdd)
+.control
+set num_threads=1
+tran 2p 110n 60n 2p
+let out_d = v(out_p) - v(out_n)
+let if_d = v(if_p) - v(if_n)
+let if_p = v(if_p)
+let if_n = v(if_n)
+let lo_d = v(lo_p) - v(lo_n)
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata mixer.dat out_d if_d if_p if_n lo_d idd
+.endc

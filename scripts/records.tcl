@@ -1,0 +1,147 @@
+# Compression and leakage records of the fitted model at each corner
+#   tclsh scripts/records.tcl FIT_DIR OUT_DIR CORNER...
+# FIT_DIR holds one model_cg run a corner (model_parameters.spice, header.spice
+# and mixer.osdi); OUT_DIR gets the runs and records.csv.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_fit.tcl]
+
+namespace eval records {
+    variable lo 2.4e9
+    variable if 20e6
+    variable window 50e-9
+    # peak differential IF, well past the 1 dB point
+    variable amplitudes {0.010 0.050 0.100 0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500 0.600 0.700 0.800}
+    # input offset at 100 mV of IF, across the 30 dB point of 1.6 mV
+    variable offsets {0.0 0.1 0.2 0.4 0.8 1.2 1.6 2.0 3.0 4.0 6.0}
+}
+
+proc records::deck {fit corner out} {
+    variable amplitudes
+    variable offsets
+    set card [open [file join $fit model_parameters.spice]]
+    set parameters [read $card]
+    close $card
+
+    # the offset becomes a deck parameter so that alterparam can step it
+    if {![regsub {input_offset=\S+} $parameters {input_offset={model_offset}} parameters]} {
+        error "[file join $fit model_parameters.spice] sets no input_offset"
+    }
+    set channel [open [file join $out records.sp] w]
+    puts $channel "* Model records at $corner"
+    puts $channel ".include [file join $fit header.spice]"
+    puts $channel ".param model_offset=0"
+    puts $channel $parameters
+    puts $channel ".subckt mixer if_p if_n lo_p lo_n out_p out_n iref vdd vss"
+    puts $channel "nmixer if_p if_n lo_p lo_n out_p out_n iref vdd vss telquad"
+    puts $channel ".ends"
+    puts $channel ".include [file join $::root benches mixer_fixture.sp]"
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    foreach {name values parameter} [list amplitude $amplitudes if_amp offset $offsets model_offset] {
+        puts $channel "alterparam if_amp = 0.1"
+        puts $channel "alterparam model_offset = 0"
+        puts $channel "foreach value [join $values { }]"
+        if {$name eq "offset"} {
+            puts $channel "  let volts = \$value * 1e-3"
+            puts $channel "  alterparam $parameter = \$&volts"
+        } else {
+            puts $channel "  alterparam $parameter = \$value"
+        }
+        puts $channel "  reset"
+        puts $channel "  tran 2p 110n 60n 2p"
+        puts $channel "  let out_d = v(out_p) - v(out_n)"
+        puts $channel "  let if_d = v(if_p) - v(if_n)"
+        puts $channel "  let if_p = v(if_p)"
+        puts $channel "  let if_n = v(if_n)"
+        puts $channel "  let lo_d = v(lo_p) - v(lo_n)"
+        puts $channel "  let idd = -i(vdd)"
+        puts $channel "  wrdata ${name}_\{\$value\}.dat out_d if_d if_p if_n lo_d idd"
+        puts $channel "  destroy all"
+        puts $channel "end"
+    }
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+}
+
+proc records::run {fit corner out} {
+    variable amplitudes
+    variable offsets
+    variable lo
+    variable if
+    variable window
+    foreach name {model_parameters.spice header.spice mixer.osdi} {
+        if {![file exists [file join $fit $name]]} {
+            error "$corner: no $name in $fit; run model_cg at $corner first"
+        }
+    }
+    file mkdir $out
+    set channel [open [file join $out .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nosdi [file join $fit mixer.osdi]"
+    close $channel
+    deck $fit $corner $out
+    set here [pwd]
+    cd $out
+    set status [catch {exec ngspice -b records.sp < /dev/null > records.log 2>@1} message]
+    cd $here
+    if {$status} {
+        error "$corner: ngspice failed ($message); see [file join $out records.log]"
+    }
+
+    set rows {}
+    set gains {}
+    foreach amplitude $amplitudes {
+        set figures [measure::mixer [file join $out amplitude_$amplitude.dat] $lo $if $window]
+        lappend gains [dict get $figures cg_db]
+        lappend rows [list $corner amplitude_mv [expr {1e3 * $amplitude}] cg_db [dict get $figures cg_db]]
+    }
+    set millivolts {}
+    foreach amplitude $amplitudes {
+        lappend millivolts [expr {1e3 * $amplitude}]
+    }
+    if {[catch {measure::compression $millivolts $gains} p1db]} {
+        lappend rows [list $corner p1db_mv {} failed $p1db]
+    } else {
+        lappend rows [list $corner p1db_mv {} value $p1db]
+    }
+    foreach offset $offsets {
+        set figures [measure::mixer [file join $out offset_$offset.dat] $lo $if $window]
+        lappend rows [list $corner offset_mv $offset lo_leak_db [dict get $figures lo_leak_db]]
+    }
+    return $rows
+}
+
+proc records::main {arguments} {
+    set corners [lassign $arguments fitRoot outRoot]
+    if {![llength $corners]} {
+        error "usage: records.tcl FIT_DIR OUT_DIR CORNER..."
+    }
+    set lines [list "corner,sweep,point,figure,value"]
+    set failures 0
+    foreach corner $corners {
+        if {[catch {run [file join $fitRoot $corner] $corner [file join $outRoot $corner]} rows]} {
+            puts stderr "records: $rows"
+            lappend lines "$corner,run,,failed,\"$rows\""
+            incr failures
+            continue
+        }
+        foreach row $rows {
+            lassign $row where sweep point figure value
+            lappend lines [join [list $where $sweep $point $figure \"$value\"] ,]
+            puts [format "%-8s %-12s %8s %-10s %s" $where $sweep $point $figure $value]
+        }
+    }
+    set channel [open [file join $outRoot records.csv] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $failures
+}
+
+if {[catch {records::main $argv} failures]} {
+    puts stderr "records: $failures"
+    exit 1
+}
+exit [expr {$failures > 0}]

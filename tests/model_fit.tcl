@@ -1,0 +1,317 @@
+# Tests of the model fits (scripts/model_fit.tcl) and of model_cg's failure exit
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts model_fit.tcl]
+source [file join $here harness.tcl]
+
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_fit_test_[pid]]
+file mkdir $work
+set pi [expr {acos(-1.0)}]
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Sweep of the transconductor law, as two drain currents about a tail
+proc transfer {gm limit offset tail} {
+    set drive {}
+    set currentP {}
+    set currentN {}
+    for {set k -120} {$k <= 120} {incr k} {
+        set v [expr {$k * 0.005}]
+        set i [expr {$limit * tanh($gm * ($v + $offset) / $limit)}]
+        lappend drive $v
+        lappend currentP [expr {($tail + $i) / 2.0}]
+        lappend currentN [expr {($tail - $i) / 2.0}]
+    }
+    return [list $drive $currentP $currentN]
+}
+
+# Trapezoid LO at the gates on an uneven grid: level, line peak to peak, 0-100 % edge
+proc gate_lines {level linePeak edge periods} {
+    set period [expr {1.0 / 2.4e9}]
+    set times {}
+    set lineP {}
+    set lineN {}
+    set time 0.0
+    set step 0
+    while {$time <= $periods * $period + 1e-15} {
+        set phase [expr {fmod($time, $period)}]
+        if {$phase < $edge} {
+            set share [expr {$phase / $edge}]
+        } elseif {$phase < $period / 2.0} {
+            set share 1.0
+        } elseif {$phase < $period / 2.0 + $edge} {
+            set share [expr {1.0 - ($phase - $period / 2.0) / $edge}]
+        } else {
+            set share 0.0
+        }
+        lappend times $time
+        lappend lineP [expr {$level + $linePeak * ($share - 0.5)}]
+        lappend lineN [expr {$level - $linePeak * ($share - 0.5)}]
+        set time [expr {$time + (0.5 + (($step * 7) % 11) / 10.0) * 1e-12}]
+        incr step
+    }
+    return [list $times $lineP $lineN]
+}
+
+# figures printed by ngspice
+check figures_read {
+    set log [write_text [file join $work run.log] "Doing analysis\ngate_level_v = 1.33131\ntail_g_v = 7.15e-01\n"]
+    set figures [fit::read_figures $log {gate_level_v tail_g_v}]
+    near [dict get $figures gate_level_v] 1.33131 1e-9 gate_level_v
+    near [dict get $figures tail_g_v] 0.715 1e-9 tail_g_v
+}
+check figures_missing_name {
+    set log [write_text [file join $work run.log] "gate_level_v = 1.33131\n"]
+    fails_with "*prints no tail_g_v*" { fit::read_figures $log {gate_level_v tail_g_v} }
+}
+check figures_failed_measure {
+    set log [write_text [file join $work run.log] "gate_level_v = \ntail_g_v = 0.7\n"]
+    fails_with "*not a number*" { fit::read_figures $log {gate_level_v tail_g_v} }
+}
+check figures_garbled_value {
+    set log [write_text [file join $work run.log] "gate_level_v = nan\ntail_g_v = 0.7\n"]
+    fails_with "*not a number*" { fit::read_figures $log {gate_level_v tail_g_v} }
+}
+check figures_missing_log {
+    fails_with "*no log*" { fit::read_figures [file join $work absent.log] {gate_level_v} }
+}
+
+check line_known {
+    lassign [fit::line {0 1 2 3} {-2 1 4 7}] slope intercept
+    near $slope 3.0 1e-12 slope
+    near $intercept -2.0 1e-12 intercept
+}
+check line_one_point {
+    fails_with "*two points*" { fit::line {1} {2} }
+}
+
+# transconductor law, both signs of offset
+check transconductor_positive_offset {
+    set law [fit::transconductor {*}[transfer 6.7e-3 3.9e-3 6e-3 2.8e-3]]
+    near [dict get $law input_offset] 6e-3 5e-5 input_offset
+    near [dict get $law transconductance] 6.7e-3 0.03e-3 transconductance
+    near [dict get $law current_limit] 3.9e-3 0.04e-3 current_limit
+    near [dict get $law tail_current] 2.8e-3 1e-9 tail_current
+}
+check transconductor_negative_offset {
+    set law [fit::transconductor {*}[transfer 3.35e-3 1.95e-3 -6e-3 1.4e-3]]
+    near [dict get $law input_offset] -6e-3 5e-5 input_offset
+    near [dict get $law transconductance] 3.35e-3 0.015e-3 transconductance
+    near [dict get $law current_limit] 1.95e-3 0.02e-3 current_limit
+    near [dict get $law tail_current] 1.4e-3 1e-9 tail_current
+}
+check transconductor_law_current {
+    set law [dict create transconductance 6.7e-3 current_limit 3.9e-3 input_offset 6e-3]
+    near [fit::law_current $law 0.0] [expr {3.9e-3 * tanh(6.7e-3 * 6e-3 / 3.9e-3)}] 1e-12 current
+    near [fit::law_current $law -6e-3] 0.0 1e-15 current
+}
+check transconductor_swapped_drains {
+    lassign [transfer 6.7e-3 3.9e-3 0.0 2.8e-3] drive currentP currentN
+    fails_with "*falls*" { fit::transconductor $drive $currentN $currentP }
+}
+check transconductor_short_sweep {
+    fails_with "*too few*" { fit::transconductor {-0.1 0 0.1} {1 2 3} {3 2 1} }
+}
+check transconductor_no_crossing {
+    lassign [transfer 6.7e-3 3.9e-3 0.7 2.8e-3] drive currentP currentN
+    fails_with "*never crosses*" { fit::transconductor $drive $currentP $currentN }
+}
+
+# switching law
+proc split_sweep {full width} {
+    set gate {}
+    set currentA {}
+    set currentB {}
+    for {set k -80} {$k <= 80} {incr k} {
+        set v [expr {$k * 0.01}]
+        set i [expr {$full * tanh($v / $width)}]
+        lappend gate $v
+        # a common part that the difference must drop
+        lappend currentA [expr {$i + 1e-4 * $v}]
+        lappend currentB [expr {-$i + 1e-4 * $v}]
+    }
+    return [list $gate $currentA $currentB]
+}
+check switching_wide {
+    set law [fit::switching {*}[split_sweep 0.336e-3 0.2]]
+    near [dict get $law switching_voltage] 0.2 0.002 switching_voltage
+    near [dict get $law if_current] 0.336e-3 0.002e-3 if_current
+}
+check switching_narrow {
+    set law [fit::switching {*}[split_sweep 0.168e-3 0.1]]
+    near [dict get $law switching_voltage] 0.1 0.001 switching_voltage
+    near [dict get $law if_current] 0.168e-3 0.001e-3 if_current
+}
+check switching_not_reached {
+    fails_with "*does not reach full switching*" { fit::switching {*}[split_sweep 0.336e-3 0.6] }
+}
+check switching_reversed {
+    lassign [split_sweep 0.336e-3 0.2] gate currentA currentB
+    fails_with "*does not follow*" { fit::switching $gate $currentB $currentA }
+}
+
+# gate drive
+check gate_drive_known {
+    set drive [fit::gate_drive {*}[gate_lines 1.331 1.6346 74e-12 8]]
+    near [dict get $drive gate_swing] 3.2692 1e-3 gate_swing
+    near [dict get $drive gate_edge] 74e-12 0.5e-12 gate_edge
+    near [dict get $drive gate_level] 1.331 1e-3 gate_level
+}
+check gate_drive_slow_edges {
+    set drive [fit::gate_drive {*}[gate_lines 1.2 1.5 148e-12 8]]
+    near [dict get $drive gate_swing] 3.0 1e-3 gate_swing
+    near [dict get $drive gate_edge] 148e-12 0.5e-12 gate_edge
+}
+check gate_drive_still {
+    fails_with "*do not swing*" { fit::gate_drive {0 1e-12 2e-12} {1.3 1.3 1.3} {1.3 1.3 1.3} }
+}
+check gate_drive_one_edge {
+    lassign [gate_lines 1.331 1.6346 74e-12 1] times lineP lineN
+    set cut [lsearch -real -bisect $times 1.5e-10]
+    fails_with "*whole edges*" { fit::gate_drive [lrange $times 0 $cut] [lrange $lineP 0 $cut] [lrange $lineN 0 $cut] }
+}
+
+# switching efficiency, both sides of one
+proc commutated_run {efficiency full width periods} {
+    lassign [gate_lines 1.331 1.6346 74e-12 $periods] times lineP lineN
+    set gate {}
+    set currentA {}
+    set currentB {}
+    foreach time $times p $lineP n $lineN {
+        set v [expr {$p - $n}]
+        set i [expr {$efficiency * $full * tanh($v / $width)}]
+        # feedthrough common to both cores
+        set feedthrough [expr {2e-4 * sin(2 * $::pi * 2.4e9 * $time)}]
+        lappend gate $v
+        lappend currentA [expr {$i + $feedthrough}]
+        lappend currentB [expr {-$i + $feedthrough}]
+    }
+    return [list $times $gate $currentA $currentB]
+}
+check efficiency_below_one {
+    set efficiency [fit::efficiency {*}[commutated_run 0.6 0.336e-3 0.3 10] 2.4e9 0.3 0.336e-3]
+    near $efficiency 0.6 0.003 efficiency
+}
+check efficiency_above_one {
+    set efficiency [fit::efficiency {*}[commutated_run 1.2 0.336e-3 0.3 10] 2.4e9 0.3 0.336e-3]
+    near $efficiency 1.2 0.006 efficiency
+}
+check efficiency_other_width {
+    # the static law on the same gates takes the width into account
+    set efficiency [fit::efficiency {*}[commutated_run 0.8 0.336e-3 0.05 10] 2.4e9 0.05 0.336e-3]
+    near $efficiency 0.8 0.004 efficiency
+}
+check efficiency_short_run {
+    fails_with "*whole periods*" { fit::efficiency {*}[commutated_run 0.8 0.336e-3 0.3 2] 2.4e9 0.3 0.336e-3 }
+}
+
+# impedance in operation, from the tank run against the held run
+proc lo_rate_runs {real imag periods} {
+    set omega [expr {2 * $::pi * 2.4e9}]
+    set magnitude [expr {hypot($real, $imag)}]
+    set angle [expr {atan2($imag, $real)}]
+    set times {}
+    set outputA {}
+    set outputB {}
+    set currentA {}
+    set currentB {}
+    set time 0.0
+    set step 0
+    while {$time < $periods / 2.4e9} {
+        set phase [expr {$omega * $time + 0.7}]
+        # 0.5 mA commutated; the core draws it from the tank, so v = -Z i
+        set current [expr {0.5e-3 * cos($phase)}]
+        set output [expr {-$magnitude * 0.5e-3 * cos($phase + $angle)}]
+        set common [expr {0.2 * cos(2 * $phase)}]
+        lappend times $time
+        lappend currentA [expr {$current + 1e-4}]
+        lappend currentB [expr {-$current + 1e-4}]
+        lappend outputA [expr {$output + $common}]
+        lappend outputB [expr {-$output + $common}]
+        set time [expr {$time + (0.5 + (($step * 7) % 11) / 10.0) * 1e-12}]
+        incr step
+    }
+    return [list $times $outputA $outputB $times $currentA $currentB]
+}
+check impedance_inductive {
+    lassign [fit::operating_impedance {*}[lo_rate_runs 144.0 277.0 24] 2.4e9] real imag
+    near $real 144.0 0.5 real
+    near $imag 277.0 0.5 imag
+}
+check impedance_capacitive {
+    lassign [fit::operating_impedance {*}[lo_rate_runs 600.0 -120.0 24] 2.4e9] real imag
+    near $real 600.0 1.0 real
+    near $imag -120.0 1.0 imag
+}
+check impedance_short_run {
+    fails_with "*whole periods*" { fit::operating_impedance {*}[lo_rate_runs 144.0 277.0 2] 2.4e9 }
+}
+check impedance_no_current {
+    lassign [lo_rate_runs 144.0 277.0 12] times outputA outputB heldTimes currentA currentB
+    fails_with "*no current*" { fit::operating_impedance $times $outputA $outputB $heldTimes $currentA $currentA 2.4e9 }
+}
+
+# tank from two impedances
+proc tank_impedance {resistance inductance capacitance conductance frequency} {
+    set omega [expr {2 * $::pi * $frequency}]
+    lassign [fit::admittance $resistance [expr {$omega * $inductance}]] real imag
+    return [fit::admittance [expr {$real + $conductance}] [expr {$imag + $omega * $capacitance}]]
+}
+check tank_known {
+    set tank [fit::tank 0.3e9 {*}[tank_impedance 11.4 6e-9 0.52e-12 0.13e-3 0.3e9] \
+        2.4e9 {*}[tank_impedance 11.4 6e-9 0.52e-12 0.13e-3 2.4e9]]
+    near [dict get $tank series_resistance] 11.4 0.01 series_resistance
+    near [dict get $tank inductance] 6e-9 0.005e-9 inductance
+    near [dict get $tank node_capacitance] 0.52e-12 0.001e-12 node_capacitance
+    near [dict get $tank node_conductance] 0.13e-3 0.001e-3 node_conductance
+}
+check tank_larger_coil {
+    set tank [fit::tank 0.3e9 {*}[tank_impedance 22.8 12e-9 0.26e-12 0.0 0.3e9] \
+        2.42e9 {*}[tank_impedance 22.8 12e-9 0.26e-12 0.0 2.42e9]]
+    near [dict get $tank series_resistance] 22.8 0.02 series_resistance
+    near [dict get $tank inductance] 12e-9 0.01e-9 inductance
+    near [dict get $tank node_capacitance] 0.26e-12 0.001e-12 node_capacitance
+    near [dict get $tank node_conductance] 0.0 0.001e-3 node_conductance
+}
+check tank_not_passive {
+    fails_with "*no passive tank*" { fit::tank 0.3e9 11.4 11.3 2.42e9 -150.0 -270.0 }
+}
+
+# gain error, either order
+check gain_error_orders {
+    near [fit::gain_error 10.8 10.97] 0.17 1e-9 cg_error_db
+    near [fit::gain_error 10.97 10.8] 0.17 1e-9 cg_error_db
+}
+
+# model_cg must fail when a simulation fails, here on a missing header
+check model_cg_failed_simulation {
+    set directory [file join $work run]
+    file mkdir $directory
+    set script [file join $here .. scripts model_cg.tcl]
+    set status [catch {
+        exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=[file join $work absent.spice] \
+            SIGNOFF_NETLIST=[file join $work absent_cells.spice] SIGNOFF_CORNER=tt \
+            tclsh $script 2>@1
+    } output]
+    if {!$status} {
+        error "model_cg exited 0: $output"
+    }
+    if {![string match "*model_cg: *" $output]} {
+        error "model_cg failed without saying why: $output"
+    }
+}
+check model_cg_outside_signoff {
+    set script [file join $here .. scripts model_cg.tcl]
+    set status [catch { exec env -u SIGNOFF_DIR tclsh $script 2>@1 } output]
+    if {!$status || ![string match "*SIGNOFF_DIR is not set*" $output]} {
+        error "model_cg did not refuse to run: $output"
+    }
+}
+
+file delete -force $work
+finish
