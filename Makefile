@@ -31,6 +31,14 @@ p1db:
 model-cg:
 	$(SIGNOFF) sim $(CONFIG) model_cg --corner $(CORNER) --samples 0
 
+# compression and leakage records of the model at every corner, outside CI
+CORNERS := tt ss_hot ss_cold ff_cold
+FITS := build/signoff/mixer.sim.model_cg/spec/model_cg
+
+records: model
+	$(SIGNOFF) sim $(CONFIG) model_cg --samples 0
+	tclsh scripts/records.tcl $(FITS) build/records $(CORNERS)
+
 # Verilog-A model
 model: build/model/mixer.osdi
 
@@ -81,12 +89,14 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/mixer_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 
-# layout pictures for doc/, outside CI
+# pictures for doc/, outside CI
+# The curves read the last whole sign-off (build/signoff/mixer) and build/records.
 PYTHON_EXE ?= python3
 
 figures: build/layout/mixer_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/mixer_core_layout.png 640 720
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/quad_crossing.png 800 480 -17 153.5 17 168.5
+	python3 scripts/datasheet_plots.py build/signoff/mixer/spec build/records/records.csv doc
 
 $(EXTRACTED): build/layout/mixer_core.gds netlist/mixer_core.sp netlist/gm_stage.sp netlist/quad.sp
 	$(SIGNOFF) extract signoff/core.toml mixer_core

@@ -10,6 +10,8 @@ namespace eval model_cg {
     variable if 20e6
     variable window 50e-9
     variable ifTest 0.05
+    variable usb 2.42e9
+    variable load 200e-15
 }
 
 proc model_cg::environment {name} {
@@ -85,6 +87,8 @@ proc model_cg::main {} {
     variable if
     variable window
     variable ifTest
+    variable usb
+    variable load
     set directory [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -130,11 +134,13 @@ proc model_cg::main {} {
     set coupling [fit::read_figures $log {coupling_lo_gp_ff coupling_lo_gn_ff}]
     set log [simulate tank_impedance $levels]
     set impedance [fit::read_figures $log {z_low_real z_low_imag}]
-    simulate tank_lo_rate $levels
-    lassign [fit::columns [file join $directory tank_lo_rate.dat] {time output_a output_b}] tankTimes outputA outputB
-    lassign [fit::operating_impedance $tankTimes $outputA $outputB $times $currentA $currentB $lo] highReal highImag
+    # the tank's node carries the next-stage load in that run, which the bench adds again
+    simulate tank_operating [dict merge $levels [dict create load_capacitance $load]]
+    lassign [fit::columns [file join $directory tank_operating.dat] {time output current}] times output current
+    lassign [fit::operating_impedance $times $output $current $usb] highReal highImag
     set tank [fit::tank 0.3e9 [dict get $impedance z_low_real] [dict get $impedance z_low_imag] \
-        $lo $highReal $highImag]
+        $usb $highReal $highImag]
+    dict set tank node_capacitance [expr {[dict get $tank node_capacitance] - $load}]
 
     set parameters [dict merge $gm [dict create \
         gate_swing [dict get $drive gate_swing] gate_edge [dict get $drive gate_edge] \

@@ -311,24 +311,16 @@ proc fit::last_periods {times values frequency} {
     return [phasor $times $values $frequency [expr {$stop - $periods / $frequency}] $stop]
 }
 
-# One side's impedance in operation: the differential output of cores a and b
-# (opposite IF) into their tanks, against their commutated current with the
-# outputs held, both at the LO rate. The core draws its current from the tank,
-# so v = -Z i.
-proc fit::operating_impedance {times outputA outputB heldTimes currentA currentB frequency} {
-    set output {}
-    foreach a $outputA b $outputB {
-        lappend output [expr {($a - $b) / 2.0}]
-    }
-    set current {}
-    foreach a $currentA b $currentB {
-        lappend current [expr {($a - $b) / 2.0}]
-    }
+# One side's impedance in operation at frequency: the differential output of a
+# core driving its tanks, against the commutated current of the same core with
+# its outputs held, over the whole periods that end both runs. The core draws
+# its current from the tank, so v = -Z i.
+proc fit::operating_impedance {times output current frequency} {
     lassign [last_periods $times $output $frequency] vReal vImag
-    lassign [last_periods $heldTimes $current $frequency] iReal iImag
+    lassign [last_periods $times $current $frequency] iReal iImag
     set magnitude [expr {$iReal * $iReal + $iImag * $iImag}]
     if {$magnitude == 0} {
-        error "the held run commutates no current"
+        error "the held core commutates no current at [format %.4g $frequency] Hz"
     }
     return [list [expr {-($vReal * $iReal + $vImag * $iImag) / $magnitude}] \
         [expr {-($vImag * $iReal - $vReal * $iImag) / $magnitude}]]

@@ -210,50 +210,49 @@ check efficiency_short_run {
     fails_with "*whole periods*" { fit::efficiency {*}[commutated_run 0.8 0.336e-3 0.3 2] 2.4e9 0.3 0.336e-3 }
 }
 
-# impedance in operation, from the tank run against the held run
-proc lo_rate_runs {real imag periods} {
-    set omega [expr {2 * $::pi * 2.4e9}]
+# impedance in operation, from the tank core against the held core
+proc operating_run {real imag periods} {
+    set omega [expr {2 * $::pi * 2.42e9}]
     set magnitude [expr {hypot($real, $imag)}]
     set angle [expr {atan2($imag, $real)}]
     set times {}
-    set outputA {}
-    set outputB {}
-    set currentA {}
-    set currentB {}
+    set output {}
+    set current {}
     set time 0.0
     set step 0
-    while {$time < $periods / 2.4e9} {
+    set stop [expr {$periods / 2.42e9}]
+    while {$time <= $stop} {
         set phase [expr {$omega * $time + 0.7}]
         # 0.5 mA commutated; the core draws it from the tank, so v = -Z i
-        set current [expr {0.5e-3 * cos($phase)}]
-        set output [expr {-$magnitude * 0.5e-3 * cos($phase + $angle)}]
-        set common [expr {0.2 * cos(2 * $phase)}]
+        set lower [expr {2 * $::pi * 2.38e9 * $time}]
         lappend times $time
-        lappend currentA [expr {$current + 1e-4}]
-        lappend currentB [expr {-$current + 1e-4}]
-        lappend outputA [expr {$output + $common}]
-        lappend outputB [expr {-$output + $common}]
-        set time [expr {$time + (0.5 + (($step * 7) % 11) / 10.0) * 1e-12}]
+        lappend current [expr {0.5e-3 * (cos($phase) + cos($lower))}]
+        lappend output [expr {-$magnitude * 0.5e-3 * cos($phase + $angle) + 0.3 * cos($lower)}]
+        if {$time == $stop} {
+            break
+        }
+        set time [expr {min($stop, $time + (0.5 + (($step * 7) % 11) / 10.0) * 1e-12)}]
         incr step
     }
-    return [list $times $outputA $outputB $times $currentA $currentB]
+    return [list $times $output $current]
 }
 check impedance_inductive {
-    lassign [fit::operating_impedance {*}[lo_rate_runs 144.0 277.0 24] 2.4e9] real imag
+    lassign [fit::operating_impedance {*}[operating_run 144.0 277.0 121] 2.42e9] real imag
     near $real 144.0 0.5 real
     near $imag 277.0 0.5 imag
 }
 check impedance_capacitive {
-    lassign [fit::operating_impedance {*}[lo_rate_runs 600.0 -120.0 24] 2.4e9] real imag
+    lassign [fit::operating_impedance {*}[operating_run 600.0 -120.0 121] 2.42e9] real imag
     near $real 600.0 1.0 real
     near $imag -120.0 1.0 imag
 }
 check impedance_short_run {
-    fails_with "*whole periods*" { fit::operating_impedance {*}[lo_rate_runs 144.0 277.0 2] 2.4e9 }
+    fails_with "*whole periods*" { fit::operating_impedance {*}[operating_run 144.0 277.0 2] 2.42e9 }
 }
 check impedance_no_current {
-    lassign [lo_rate_runs 144.0 277.0 12] times outputA outputB heldTimes currentA currentB
-    fails_with "*no current*" { fit::operating_impedance $times $outputA $outputB $heldTimes $currentA $currentA 2.4e9 }
+    lassign [operating_run 144.0 277.0 12] times output current
+    set silent [lrepeat [llength $times] 0.0]
+    fails_with "*no current*" { fit::operating_impedance $times $output $silent 2.42e9 }
 }
 
 # tank from two impedances
@@ -264,7 +263,7 @@ proc tank_impedance {resistance inductance capacitance conductance frequency} {
 }
 check tank_known {
     set tank [fit::tank 0.3e9 {*}[tank_impedance 11.4 6e-9 0.52e-12 0.13e-3 0.3e9] \
-        2.4e9 {*}[tank_impedance 11.4 6e-9 0.52e-12 0.13e-3 2.4e9]]
+        2.42e9 {*}[tank_impedance 11.4 6e-9 0.52e-12 0.13e-3 2.42e9]]
     near [dict get $tank series_resistance] 11.4 0.01 series_resistance
     near [dict get $tank inductance] 6e-9 0.005e-9 inductance
     near [dict get $tank node_capacitance] 0.52e-12 0.001e-12 node_capacitance
