@@ -101,3 +101,42 @@ LO buffer gate skew at fast, hot and low supply
    the twelve exceeds 3.08 ps. Swing and current barely moved (1.45 V and
    1.25 mA there). Over 12 mismatch seeds at tt the skew sigma fell from 1.8 to
    1.2 ps (the block bench with MC_MM_SWITCH=1 and rndseed 1 to 12).
+
+Model tank loaded by a quad at rest
+   The first model_cg took the tank's node conductance from an ac run with
+   both quad gates at their common level. The transconductor then sits in
+   triode below source nodes at about 0.55 V, the core loads each output with
+   about 0.42 mS, and the model read 2.6 dB below the transistors at tt
+   (``signoff sim signoff/mixer.toml model_cg --corner tt``). Holding the quad
+   in one state still read 0.42 mS. The loading that counts is that of a
+   commutating core, so the tank is now read in operation (below).
+
+Model tank read with one test tone
+   A small test current at the upper sideband, injected into the tanks of a
+   commutating core with no IF, read 0.13 mS of core loading at tt and put
+   the model within 0.15 dB there, but read 0.30 mS at ff_cold, where the
+   model fell 1.04 dB below the transistors. A lone tone at the upper
+   sideband reaches the source nodes at 20 MHz without the lower sideband
+   that always comes with it in the mixer, so it misses half of the path
+   back through the quad. Taking the tank with the IF held at a DC step, so
+   that both sidebands fall on the LO in step, was worse (1.28 dB at tt,
+   2.23 dB at ff_cold), because the source nodes then feed back at DC,
+   where their capacitance no longer shunts them. The tank is now read on
+   the core driving its own tanks and the next-stage load with the 20 MHz
+   IF, against the commutated current that the held-output run gives, and
+   the model lands within 0.21 dB at every corner.
+
+Static switching law swept at the crossing level
+   The first switching sweep moved the two gates about their common level.
+   With both gates at 1.33 V the source nodes fall to about 0.55 V, the input
+   pair leaves saturation, and the current split came out S-shaped with a
+   tanh width of 0.48 V. The gates are now swept about their high level,
+   where an on switch holds the source nodes, and the width reads 0.29 V at
+   tt.
+
+Switching efficiency taken against the wrong IF current
+   The efficiency was first the LO-rate current over the static law scaled
+   by the full value of the tanh fit, which a least-squares tanh puts 7 %
+   above the real switched current, so the model read 0.76 dB low at tt.
+   It is now taken against the model's own transconductor law at the same IF
+   step.

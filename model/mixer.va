@@ -25,6 +25,11 @@ module telquad_mixer(if_p, if_n, lo_p, lo_n, out_p, out_n, iref, vdd, vss);
     parameter real coupling_lo_gp = 0;
     parameter real coupling_lo_gn = 0;
 
+    // output compliance: a logistic knee and a linear droop in each output's voltage
+    parameter real compliance_level = 0.5 from (-inf:inf);
+    parameter real compliance_width = 0.05 from (0:inf);
+    parameter real compliance_droop = 0;
+
     // tanks, one an output
     parameter real inductance = 6e-9 from (0:inf);
     parameter real series_resistance = 11.4 from [0:inf);
@@ -43,6 +48,7 @@ module telquad_mixer(if_p, if_n, lo_p, lo_n, out_p, out_n, iref, vdd, vss);
     branch (vdd, out_n) coil_n;
 
     real drive, slew_rate, target, line_slope, switching, if_current, rf_current;
+    real at_supply, compliance_p, compliance_n;
 
     analog begin
         unit_capacitance = 1e-12;
@@ -60,8 +66,16 @@ module telquad_mixer(if_p, if_n, lo_p, lo_n, out_p, out_n, iref, vdd, vss);
         // quad: tanh commutation, with the source-node loss as an efficiency
         switching = tanh(V(gate) / switching_voltage);
         rf_current = switching_efficiency * if_current * switching;
-        I(out_p, vss) <+ 0.5 * tail_current + 0.5 * rf_current;
-        I(out_n, vss) <+ 0.5 * tail_current - 0.5 * rf_current;
+
+        // an output that swings down toward the source nodes passes less, relative
+        // to the supply level at which the efficiency was taken
+        at_supply = 1 / (1 + exp(-(V(vdd, vss) - compliance_level) / compliance_width));
+        compliance_p = (1 + compliance_droop * V(out_p, vdd))
+            / (1 + exp(-(V(out_p, vss) - compliance_level) / compliance_width)) / at_supply;
+        compliance_n = (1 + compliance_droop * V(out_n, vdd))
+            / (1 + exp(-(V(out_n, vss) - compliance_level) / compliance_width)) / at_supply;
+        I(out_p, vss) <+ (0.5 * tail_current + 0.5 * rf_current) * compliance_p;
+        I(out_n, vss) <+ (0.5 * tail_current - 0.5 * rf_current) * compliance_n;
 
         // coupling imbalance: each LO line (half the differential gate voltage)
         // injects its net capacitance to out_p less out_n, split between the outputs

@@ -10,7 +10,6 @@ namespace eval model_cg {
     variable if 20e6
     variable window 50e-9
     variable ifTest 0.05
-    variable usb 2.42e9
     variable load 200e-15
 }
 
@@ -87,12 +86,12 @@ proc model_cg::main {} {
     variable if
     variable window
     variable ifTest
-    variable usb
     variable load
     set directory [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     environment SIGNOFF_CORNER
+    environment SIGNOFF_VDD
     cd $directory
 
     # compile the model beside the runs
@@ -124,10 +123,17 @@ proc model_cg::main {} {
     set switching [fit::switching {*}[fit::columns [file join $directory switch_sweep.dat] {gate current_a current_b}]]
     simulate core_lo_rate $levels
     lassign [fit::columns [file join $directory core_lo_rate.dat] {time gate current_a current_b}] times gate currentA currentB
+
     # the model's own IF current, as cores a and b see it
     set ifCurrent [expr {([fit::law_current $gm $ifTest] - [fit::law_current $gm -$ifTest]) / 2.0}]
     set efficiency [fit::efficiency $times $gate $currentA $currentB $lo \
         [dict get $switching switching_voltage] $ifCurrent]
+    set loCurrent [fit::lo_current $times $currentA $currentB $lo]
+
+    # output compliance, against the same current with the outputs at the supply
+    simulate compliance $levels
+    lassign [fit::columns [file join $directory compliance.dat] {time held current_a current_b}] times held currentA currentB
+    set knee [fit::compliance $::env(SIGNOFF_VDD) {*}[fit::compliance_sweep $times $held $currentA $currentB $lo $loCurrent]]
 
     # coupling imbalance and tanks
     set log [simulate coupling $levels]
@@ -135,14 +141,15 @@ proc model_cg::main {} {
     set log [simulate tank_impedance $levels]
     set impedance [fit::read_figures $log {z_low_real z_low_imag}]
     # the tank's node carries the next-stage load in that run, which the bench adds again
+    # the tank's node carries the next-stage load in that run, which the bench adds again
     simulate tank_operating [dict merge $levels [dict create load_capacitance $load]]
-    lassign [fit::columns [file join $directory tank_operating.dat] {time output current}] times output current
-    lassign [fit::operating_impedance $times $output $current $usb] highReal highImag
+    lassign [fit::columns [file join $directory tank_operating.dat] {time output input}] times output input
+    lassign [fit::operating_impedance $times $output $input $lo $if $loCurrent $ifTest] highReal highImag
     set tank [fit::tank 0.3e9 [dict get $impedance z_low_real] [dict get $impedance z_low_imag] \
-        $usb $highReal $highImag]
+        [expr {$lo + $if}] $highReal $highImag]
     dict set tank node_capacitance [expr {[dict get $tank node_capacitance] - $load}]
 
-    set parameters [dict merge $gm [dict create \
+    set parameters [dict merge $gm $knee [dict create \
         gate_swing [dict get $drive gate_swing] gate_edge [dict get $drive gate_edge] \
         switching_voltage [dict get $switching switching_voltage] switching_efficiency $efficiency \
         coupling_lo_gp [expr {1e-15 * [dict get $coupling coupling_lo_gp_ff]}] \
@@ -185,6 +192,9 @@ proc model_cg::main {} {
         gate_edge_ps [expr {1e12 * [dict get $drive gate_edge]}] \
         switching_voltage_mv [expr {1e3 * [dict get $switching switching_voltage]}] \
         switching_efficiency $efficiency \
+        compliance_level_v [dict get $knee compliance_level] \
+        compliance_width_mv [expr {1e3 * [dict get $knee compliance_width]}] \
+        compliance_droop_per_v [dict get $knee compliance_droop] \
         coupling_lo_gp_ff [dict get $coupling coupling_lo_gp_ff] \
         coupling_lo_gn_ff [dict get $coupling coupling_lo_gn_ff] \
         inductance_nh [expr {1e9 * [dict get $tank inductance]}] \

@@ -302,28 +302,121 @@ proc fit::phasor {times values frequency start stop} {
 }
 
 # Phasor at frequency over the whole periods that end a run
-proc fit::last_periods {times values frequency} {
+proc fit::last_periods {times values frequency {least 4}} {
     set stop [lindex $times end]
     set periods [expr {int(($stop - [lindex $times 0]) * $frequency * (1.0 + 1e-9))}]
-    if {$periods < 4} {
-        error "the run holds $periods whole periods, four or more are needed"
+    if {$periods < $least} {
+        error "the run holds $periods whole periods at [format %.4g $frequency] Hz, $least or more are needed"
     }
     return [phasor $times $values $frequency [expr {$stop - $periods / $frequency}] $stop]
 }
 
-# One side's impedance in operation at frequency: the differential output of a
-# core driving its tanks, against the commutated current of the same core with
-# its outputs held, over the whole periods that end both runs. The core draws
-# its current from the tank, so v = -Z i.
-proc fit::operating_impedance {times output current frequency} {
-    lassign [last_periods $times $output $frequency] vReal vImag
-    lassign [last_periods $times $current $frequency] iReal iImag
+# One side's impedance at the upper sideband in operation. The core drives its
+# tanks with an IF sine; its commutated current there is the quasi-static one,
+# half the LO-rate current per volt of DC IF (from the held-output run) times
+# the IF phasor at the pins. The core draws that current from the tank, so
+# v = -Z i. Both phasors are taken over the whole IF periods that end the run.
+proc fit::operating_impedance {times output input lo if loCurrent ifTest} {
+    lassign [last_periods $times $output [expr {$lo + $if}]] vReal vImag
+    lassign [last_periods $times $input $if 1] aReal aImag
+    lassign $loCurrent gReal gImag
+    set iReal [expr {0.5 * ($gReal * $aReal - $gImag * $aImag) / $ifTest}]
+    set iImag [expr {0.5 * ($gReal * $aImag + $gImag * $aReal) / $ifTest}]
     set magnitude [expr {$iReal * $iReal + $iImag * $iImag}]
     if {$magnitude == 0} {
-        error "the held core commutates no current at [format %.4g $frequency] Hz"
+        error "no commutated current reaches the upper sideband"
     }
     return [list [expr {-($vReal * $iReal + $vImag * $iImag) / $magnitude}] \
         [expr {-($vImag * $iReal - $vReal * $iImag) / $magnitude}]]
+}
+
+# Commutated current at the LO rate of cores a and b (opposite IF), as a phasor
+proc fit::lo_current {times currentA currentB lo} {
+    set current {}
+    foreach a $currentA b $currentB {
+        lappend current [expr {($a - $b) / 2.0}]
+    }
+    return [last_periods $times $current $lo]
+}
+
+# Output compliance g(v) = (1 + droop (v - supply)) L(v) / L(supply), with the
+# logistic knee L(v) = 1 / (1 + exp(-(v - level) / width)), fitted by least
+# squares to the LO-rate current at held output levels v, each as a ratio to
+# the current with the outputs at the supply
+proc fit::compliance {supply levels ratios} {
+    if {[llength $levels] < 8} {
+        error "the compliance sweep has [llength $levels] points, too few to fit"
+    }
+    set lowest inf
+    foreach ratio $ratios {
+        set lowest [expr {min($lowest, $ratio)}]
+    }
+    if {$lowest > 0.5} {
+        error "the compliance sweep does not reach the knee (lowest ratio [format %.3g $lowest])"
+    }
+    set bottom inf
+    foreach level $levels {
+        set bottom [expr {min($bottom, $level)}]
+    }
+
+    # for a trial knee the droop is linear, so only the knee is searched
+    set byWidth [list apply {{supply levels ratios level width} {
+        lassign [fit::compliance_droop $supply $levels $ratios $level $width] droop residual
+        return $residual
+    }} $supply $levels $ratios]
+    set byLevel [list apply {{supply levels ratios byWidth level} {
+        set width [fit::golden [concat $byWidth $level] 0.005 0.5 40]
+        return [{*}$byWidth $level $width]
+    }} $supply $levels $ratios $byWidth]
+    set level [golden $byLevel [expr {$bottom - 0.3}] $supply 40]
+    set width [golden [concat $byWidth $level] 0.005 0.5 40]
+    lassign [compliance_droop $supply $levels $ratios $level $width] droop residual
+    return [dict create compliance_level $level compliance_width $width compliance_droop $droop]
+}
+
+proc fit::compliance_droop {supply levels ratios level width} {
+    set atSupply [expr {1.0 / (1.0 + exp(-($supply - $level) / $width))}]
+    set top 0.0
+    set bottom 0.0
+    set knees {}
+    foreach v $levels ratio $ratios {
+        set knee [expr {1.0 / (1.0 + exp(-($v - $level) / $width)) / $atSupply}]
+        lappend knees $knee
+        set x [expr {($v - $supply) * $knee}]
+        set top [expr {$top + ($ratio - $knee) * $x}]
+        set bottom [expr {$bottom + $x * $x}]
+    }
+    set droop [expr {$bottom > 0 ? $top / $bottom : 0.0}]
+    set residual 0.0
+    foreach v $levels ratio $ratios knee $knees {
+        set residual [expr {$residual + ($ratio - (1.0 + $droop * ($v - $supply)) * $knee)**2}]
+    }
+    return [list $droop $residual]
+}
+
+# Ratios of the LO-rate current over sliding windows of four LO periods, one
+# period apart, while the held outputs ramp, with each window's mean level
+proc fit::compliance_sweep {times held currentA currentB lo reference} {
+    set period [expr {1.0 / $lo}]
+    set current {}
+    foreach a $currentA b $currentB {
+        lappend current [expr {($a - $b) / 2.0}]
+    }
+    set referenceMagnitude [expr {hypot([lindex $reference 0], [lindex $reference 1])}]
+    if {$referenceMagnitude == 0} {
+        error "the reference current is zero"
+    }
+    set levels {}
+    set ratios {}
+    set start [lindex $times 0]
+    set stop [lindex $times end]
+    for {set from $start} {$from + 4 * $period <= $stop * (1.0 + 1e-9)} {set from [expr {$from + $period}]} {
+        set to [expr {min($from + 4 * $period, $stop)}]
+        lassign [phasor $times $current $lo $from $to] real imag
+        lappend levels [measure::tone $times $held 0 $from $to]
+        lappend ratios [expr {hypot($real, $imag) / $referenceMagnitude}]
+    }
+    return [list $levels $ratios]
 }
 
 # Tank from one side's impedance at a low and a high frequency: an inductor with

@@ -119,6 +119,8 @@ proc records::main {arguments} {
     if {![llength $corners]} {
         error "usage: records.tcl FIT_DIR OUT_DIR CORNER..."
     }
+    set fitRoot [file normalize $fitRoot]
+    set outRoot [file normalize $outRoot]
     set lines [list "corner,sweep,point,figure,value"]
     set failures 0
     foreach corner $corners {

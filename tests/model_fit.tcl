@@ -210,49 +210,129 @@ check efficiency_short_run {
     fails_with "*whole periods*" { fit::efficiency {*}[commutated_run 0.8 0.336e-3 0.3 2] 2.4e9 0.3 0.336e-3 }
 }
 
-# impedance in operation, from the tank core against the held core
+# impedance in operation: an IF sine at the pins, the LO-rate current per volt
+# of DC IF, and the output at the upper sideband
 proc operating_run {real imag periods} {
-    set omega [expr {2 * $::pi * 2.42e9}]
+    set usb [expr {2 * $::pi * 2.42e9}]
+    set lsb [expr {2 * $::pi * 2.38e9}]
+    set slow [expr {2 * $::pi * 20e6}]
+    # current 0.5 mA per 50 mV at the LO, phase -0.6 rad; IF 0.1 V at phase 0.3 rad
+    set current [expr {0.5e-3 / 0.05}]
+    set usbPhase [expr {-0.6 + 0.3}]
+    set usbAmplitude [expr {0.5 * $current * 0.1}]
     set magnitude [expr {hypot($real, $imag)}]
     set angle [expr {atan2($imag, $real)}]
     set times {}
     set output {}
-    set current {}
+    set input {}
+    set stop [expr {$periods / 20e6}]
     set time 0.0
     set step 0
-    set stop [expr {$periods / 2.42e9}]
-    while {$time <= $stop} {
-        set phase [expr {$omega * $time + 0.7}]
-        # 0.5 mA commutated; the core draws it from the tank, so v = -Z i
-        set lower [expr {2 * $::pi * 2.38e9 * $time}]
+    while {1} {
         lappend times $time
-        lappend current [expr {0.5e-3 * (cos($phase) + cos($lower))}]
-        lappend output [expr {-$magnitude * 0.5e-3 * cos($phase + $angle) + 0.3 * cos($lower)}]
+        lappend input [expr {1.2 + 0.1 * cos($slow * $time + 0.3)}]
+        lappend output [expr {-$magnitude * $usbAmplitude * cos($usb * $time + $usbPhase + $angle)
+            + 0.3 * cos($lsb * $time)}]
         if {$time == $stop} {
             break
         }
-        set time [expr {min($stop, $time + (0.5 + (($step * 7) % 11) / 10.0) * 1e-12)}]
+        set time [expr {min($stop, $time + (1.0 + (($step * 7) % 11) / 10.0) * 1e-12)}]
         incr step
     }
-    return [list $times $output $current]
+    return [list $times $output $input 2.4e9 20e6 [list [expr {0.5e-3 * cos(-0.6)}] [expr {0.5e-3 * sin(-0.6)}]] 0.05]
 }
 check impedance_inductive {
-    lassign [fit::operating_impedance {*}[operating_run 144.0 277.0 121] 2.42e9] real imag
+    lassign [fit::operating_impedance {*}[operating_run 144.0 277.0 1]] real imag
     near $real 144.0 0.5 real
     near $imag 277.0 0.5 imag
 }
 check impedance_capacitive {
-    lassign [fit::operating_impedance {*}[operating_run 600.0 -120.0 121] 2.42e9] real imag
+    lassign [fit::operating_impedance {*}[operating_run 600.0 -120.0 1]] real imag
     near $real 600.0 1.0 real
     near $imag -120.0 1.0 imag
 }
 check impedance_short_run {
-    fails_with "*whole periods*" { fit::operating_impedance {*}[operating_run 144.0 277.0 2] 2.42e9 }
+    lassign [operating_run 144.0 277.0 1] times output input
+    set cut [lsearch -real -bisect $times 1e-9]
+    fails_with "*whole periods*" { fit::operating_impedance [lrange $times 0 $cut] [lrange $output 0 $cut] [lrange $input 0 $cut] 2.4e9 20e6 {1e-4 0} 0.05 }
 }
 check impedance_no_current {
-    lassign [operating_run 144.0 277.0 12] times output current
-    set silent [lrepeat [llength $times] 0.0]
-    fails_with "*no current*" { fit::operating_impedance $times $output $silent 2.42e9 }
+    set run [operating_run 144.0 277.0 1]
+    fails_with "*no commutated current*" { fit::operating_impedance {*}[lreplace $run 5 5 {0.0 0.0}] }
+}
+
+# LO-rate current phasor of cores a and b
+check lo_current_known {
+    set times {}
+    set currentA {}
+    set currentB {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set time [expr {$k * 1e-12 * 5 / 2.4}]
+        set wave [expr {0.4e-3 * cos(2 * $::pi * 2.4e9 * $time + 1.1)}]
+        lappend times $time
+        lappend currentA [expr {$wave + 2e-3}]
+        lappend currentB [expr {-$wave + 2e-3}]
+    }
+    lassign [fit::lo_current $times $currentA $currentB 2.4e9] real imag
+    near $real [expr {0.4e-3 * cos(1.1)}] 1e-6 real
+    near $imag [expr {0.4e-3 * sin(1.1)}] 1e-6 imag
+}
+
+# output compliance
+proc compliance_points {supply level width droop} {
+    set levels {}
+    set ratios {}
+    set atSupply [expr {1.0 / (1.0 + exp(-($supply - $level) / $width))}]
+    for {set v $supply} {$v >= 0.4} {set v [expr {$v - 0.03}]} {
+        lappend levels $v
+        lappend ratios [expr {(1.0 + $droop * ($v - $supply)) / (1.0 + exp(-($v - $level) / $width)) / $atSupply}]
+    }
+    return [list $levels $ratios]
+}
+check compliance_known {
+    set knee [fit::compliance 1.62 {*}[compliance_points 1.62 0.72 0.05 0.04]]
+    near [dict get $knee compliance_level] 0.72 0.002 compliance_level
+    near [dict get $knee compliance_width] 0.05 0.001 compliance_width
+    near [dict get $knee compliance_droop] 0.04 0.002 compliance_droop
+}
+check compliance_wider {
+    set knee [fit::compliance 1.98 {*}[compliance_points 1.98 0.6 0.1 0.0]]
+    near [dict get $knee compliance_level] 0.6 0.002 compliance_level
+    near [dict get $knee compliance_width] 0.1 0.002 compliance_width
+    near [dict get $knee compliance_droop] 0.0 0.002 compliance_droop
+}
+check compliance_no_knee {
+    fails_with "*does not reach the knee*" { fit::compliance 1.8 {*}[compliance_points 1.8 0.2 0.05 0.0] }
+}
+check compliance_short_sweep {
+    fails_with "*too few*" { fit::compliance 1.8 {1.0 0.8 0.6} {0.98 0.9 0.3} }
+}
+check compliance_sweep_windows {
+    # 0.5 mA at the LO that halves once the held level falls below 1.0 V
+    set lo 2.4e9
+    set times {}
+    set held {}
+    set currentA {}
+    set currentB {}
+    set stop [expr {40 / $lo}]
+    for {set k 0} {$k <= 40 * 200} {incr k} {
+        set time [expr {$k * $stop / (40 * 200)}]
+        set level [expr {$time < 20 / $lo ? 1.5 : 0.8}]
+        set amplitude [expr {$level > 1.0 ? 0.5e-3 : 0.25e-3}]
+        set wave [expr {$amplitude * cos(2 * $::pi * $lo * $time)}]
+        lappend times $time
+        lappend held $level
+        lappend currentA [expr {$wave + 1e-3}]
+        lappend currentB [expr {-$wave + 1e-3}]
+    }
+    lassign [fit::compliance_sweep $times $held $currentA $currentB $lo {0.5e-3 0.0}] levels ratios
+    if {[llength $levels] != 37} {
+        error "[llength $levels] windows, expected 37"
+    }
+    near [lindex $levels 0] 1.5 1e-6 "first level"
+    near [lindex $ratios 0] 1.0 1e-3 "first ratio"
+    near [lindex $levels end] 0.8 1e-6 "last level"
+    near [lindex $ratios end] 0.5 1e-3 "last ratio"
 }
 
 # tank from two impedances

@@ -26,7 +26,7 @@ xcore_b if_pb if_nb lo_gp lo_gn out_pb out_nb tail_g vss mixer_core
 set num_threads=1
 
 * 12 periods of settling, then 12 measured
-tran 1p 10n 5n 1p
+tran 2p 10n 5n 2p
 let gate = v(lo_gp) - v(lo_gn)
 let current_a = i(vout_pa) - i(vout_na)
 let current_b = i(vout_pb) - i(vout_nb)

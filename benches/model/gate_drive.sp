@@ -26,7 +26,7 @@ xcore if_p if_n lo_gp lo_gn out_p out_n tail_g vss mixer_core
 set num_threads=1
 
 * the gates settle on the 10 kohm bias resistors with a time constant near 5 ns
-tran 1p 30n 20n 1p
+tran 2p 25n 20n 2p
 let lo_gp = v(lo_gp)
 let lo_gn = v(lo_gn)
 set wr_singlescale
