@@ -126,10 +126,14 @@ Cases from a second review
    * - C2
      - The model has no source-node loss, so its gain would read about 4.7 dB
        high against the transistors.
-     - The model carries the source-node capacitance, or an efficiency, taken
-       at each corner from a core block run at the LO rate, never from the
-       transistor run it is compared with.
-     - Not built yet, listed in signoff/pending.
+     - The model carries a switching efficiency, taken at each corner from a
+       core block run at the LO rate (benches/model/core_lo_rate.sp), never
+       from the transistor run it is compared with. The case does not hold in
+       this design. The LO-rate current is 1.18 to 1.27 times what the static
+       tanh law gives on the same gate waveform, so a static model would read
+       low, not high. The efficiency carries it either way.
+     - model_agreement in ``signoff run signoff/mixer.toml``: the model lands
+       within MODEL_SPREAD of the transistors at every corner (model_cg).
 
 Cases from the review of the drawn core
 ---------------------------------------
@@ -156,7 +160,10 @@ Cases from the review of the drawn core
        layout/mixer_core.tcl together, and its entry rebuilds the layout
        (``make -B layout``).
      - Caught by function_typical on the extracted core (``signoff run
-       signoff/mixer.toml``).
+       signoff/mixer.toml``). The degeneration fault
+       (tests/faults/degeneration_short_leg.patch) also patches both, drawing
+       one deg_n segment as a dummy, and is caught by lo_leakage (15.0 to
+       19.0 dB) and by the model's fitted offset (model_offset, FAULT_OFFSET).
    * - L3
      - ext2spice drops capacitors below its threshold unless cthresh is 0.
      - We use signoff's extraction, which sets it. The project writes no

@@ -1,0 +1,381 @@
+telquad 2.4 GHz up-conversion mixer
+===================================
+
+telquad moves a 20 MHz differential IF up to 2.420 GHz for the transmitter of a
+low-power SKY130 radio. It is a double-balanced Gilbert cell with on-chip
+loads. A source-degenerated nfet_01v8 pair turns the IF into a differential
+current, a quad of nfet_01v8 switches commutates it at the 2.400 GHz LO, and a
+parallel LC tank on each output turns it back into a voltage at the upper
+sideband. A CMOS inverter chain on each LO line drives the quad gates through
+MIM coupling capacitors, and a replica bias sets the gate level from the IF
+common mode and the tail from a 100 uA reference. Nothing is trimmed.
+
+The mixer keeps its LO leakage 30 dB or more below the upper sideband with no
+trim. The quad crosses its drains, and the crossing would couple each LO line
+more into one output than the other. Each switch pair carries a drain-side
+landing on the other output, so each LO line couples equally into both outputs
+and its feedthrough cancels. The transconductor sits between the LO routing
+and the IF pins and shields them.
+
+Block diagram
+-------------
+
+::
+
+     lo_p  lo_n                                     vdd
+       |    |                                        |
+   +---v----v---+  lo_gp  +----------------+  out_p +---+  out_p
+   | LO buffer  |-------->|  switch quad   |--------|   |------->
+   | (2 chains) |-------->|  (crossed      |--------| L |------->
+   +------------+  lo_gn  |   drains)      |  out_n | C |  out_n
+         |   ^ gate level +-------^--------+        +---+
+         |   |                    | src_p, src_n
+   +-----+---+--+  tail_g +-------+--------+
+   |    bias    |-------->| transconductor |
+   +-----^--^---+         +-------^--------+
+         |  |                     |
+       iref +---- IF common mode -+---------- if_p, if_n
+
+The transconductor and the quad form the drawn core (layout/mixer_core.tcl).
+The LO buffer, the bias and the tanks are schematics (netlist/).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - if_p, if_n
+     - input
+     - IF, 20 MHz differential at 1.20 V common mode, from 50 ohm a leg
+   * - lo_p, lo_n
+     - input
+     - LO, 2.400 GHz, each leg a 0 V to vdd square wave from 50 ohm
+   * - out_p, out_n
+     - output
+     - Upper sideband at 2.420 GHz, each output on its tank to vdd
+   * - iref
+     - input
+     - 100 uA reference current into the pin
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Used by the benches
+   * - Supply
+     - 1.62 V to 1.98 V
+     - 1.8 V (tt), 1.62 V (ss), 1.98 V (ff)
+   * - Temperature
+     - -40 C to 125 C
+     - 27 C (tt), 125 C and -40 C (ss), -40 C (ff)
+   * - IF amplitude
+     - up to the 1 dB point
+     - 100 mV peak differential
+   * - LO edges
+     - 50 ps 10 to 90 %
+     - 62.5 ps 0 to 100 %
+   * - Load
+     - 200 fF a side
+     - 200 fF a side
+
+Results
+-------
+
+Each figure below comes from ``signoff run signoff/mixer.toml``, which runs
+mixer_tran at the four corners and 30 fixed-seed mismatch samples at tt,
+mixer_p1db at ss_hot, and model_cg at the four corners. The Source column says
+whether a figure comes from the transistors with the extracted core (the
+LO buffer, bias and tanks as schematics), or from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 18
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+   * - Conversion gain to the upper sideband
+     - at least 0 dB
+     - 10.97 dB
+     - 7.25 dB
+     - 8.91 dB
+     - 11.45 dB
+     - extracted
+   * - LO leakage below the upper sideband
+     - at least 30 dB
+     - 62.0 dB
+     - 61.9 dB
+     - 60.8 dB
+     - 63.1 dB
+     - extracted
+   * - LO leakage, worst of 30 mismatch samples
+     -
+     - 45.1 dB
+     -
+     -
+     -
+     - extracted
+   * - LO leakage, mean minus 3 sigma of 30 samples
+     - at least 20 dB
+     - 36.3 dB
+     -
+     -
+     -
+     - extracted
+   * - LO-to-IF isolation
+     - at least 40 dB
+     - 82.6 dB
+     - 82.0 dB
+     - 82.2 dB
+     - 79.6 dB
+     - extracted
+   * - IF-referred 1 dB compression, peak differential
+     - at least 200 mV
+     -
+     - 342 mV
+     -
+     -
+     - extracted
+   * - Supply current, iref included
+     - at most 8 mA
+     - 4.35 mA
+     -
+     -
+     -
+     - extracted
+   * - Largest Vgs, Vgd or Vds of a quad switch
+     - at most 1.98 V
+     - 1.61 V
+     - 1.32 V
+     - 1.30 V
+     - 1.93 V
+     - extracted
+   * - Model gain against the transistors
+     - at most 0.5 dB
+     - 0.06 dB
+     - 0.27 dB
+     - 0.08 dB
+     - 0.29 dB
+     - model
+   * - Transconductor offset fitted into the model
+     - at most 1.6 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - model
+   * - IF-referred 1 dB compression, peak differential
+     -
+     - 346 mV
+     - 365 mV
+     - 376 mV
+     - 309 mV
+     - model
+   * - Output noise at the upper sideband, differential (estimate)
+     -
+     - 13.6 nV/rtHz
+     - 11.8 nV/rtHz
+     -
+     -
+     - extracted, .noise
+
+The fitted offset is zero to rounding because the extraction holds
+capacitance only, so the drawn core is exactly symmetric at DC. Mismatch and
+wire resistance are outside that figure, and the mismatch rows above cover
+the first.
+
+The output spectrum at tt shows both sidebands 9 dBV below 1 V peak and the
+LO 62 dB under them. The other lines are the LO's third harmonic products
+near 7.2 GHz and the even-order terms near 4.8 GHz, which the tanks
+attenuate.
+
+.. image:: output_spectrum.png
+
+Compression
+-----------
+
+The gain falls as the IF grows for two reasons. The degenerated pair runs out
+of tail current, and at large swings the outputs fall toward the quad source
+nodes, which cuts the current that the switches pass. The model carries both
+(the transconductor's tanh law and the output compliance), and
+``make records`` sweeps it from 10 mV to 800 mV of IF at every corner. At
+ss_hot the transistors compress at 342 mV and the model at 365 mV, so the
+model is 0.3 dB optimistic at 350 mV and 0.6 dB at 450 mV.
+
+.. image:: gain_compression.png
+
+.. list-table:: 1 dB compression of the model (``make records``)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - IF-referred 1 dB point, peak differential
+     - 346 mV
+     - 365 mV
+     - 376 mV
+     - 309 mV
+   * - Gain at 100 mV
+     - 11.03 dB
+     - 7.52 dB
+     - 8.99 dB
+     - 11.15 dB
+   * - Gain at 450 mV
+     - 9.09 dB
+     - 5.93 dB
+     - 7.46 dB
+     - 9.31 dB
+
+LO leakage and offset
+---------------------
+
+With the layout balanced, the LO that reaches the output comes from the
+transconductor's input offset. An offset Vos at IF amplitude A puts the LO
+2 Vos / A below the sideband, so 30 dB at 100 mV allows 1.6 mV. The model
+sweeps the offset with everything else fitted at each corner.
+
+.. image:: leakage_offset.png
+
+.. list-table:: LO leakage of the model against input offset, 100 mV IF (``make records``)
+   :header-rows: 1
+
+   * - Offset
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 0.4 mV
+     - 41.9 dB
+     - 41.5 dB
+     - 41.5 dB
+     - 42.4 dB
+   * - 0.8 mV
+     - 35.9 dB
+     - 35.5 dB
+     - 35.5 dB
+     - 36.4 dB
+   * - 1.6 mV
+     - 29.9 dB
+     - 29.4 dB
+     - 29.5 dB
+     - 30.3 dB
+   * - 3.0 mV
+     - 24.4 dB
+     - 24.0 dB
+     - 24.0 dB
+     - 24.9 dB
+
+Mismatch alone gives an offset sigma of 0.146 mV on the extracted core
+(``make block-offset_core CORNER=tt CORE=extracted``, 200 seeds). The 30
+mismatch samples of the whole mixer spread as below.
+
+.. image:: leakage_mismatch.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the output noise is an estimate (``make block-noise
+CORNER=tt CORE=extracted``). We hold the quad in one state and run .noise on
+the core with its tanks, loads and 50 ohm IF legs. The switch, tank and load
+noise reaches the output directly. The transconductor's noise current is taken
+on its own, at the offsets from the odd LO harmonics that commutation folds
+onto 2.42 GHz, each weighted by the square of the square wave's Fourier
+coefficient (4/pi^2 for the fundamental), and turned into voltage by the
+output impedance.
+
+.. list-table:: Output noise estimate at 2.42 GHz, differential
+   :header-rows: 1
+
+   * - Part
+     - tt, extracted
+   * - Transconductor, folded from 20 MHz
+     - 7.3 nV/rtHz
+   * - Transconductor, folded from the LO harmonics
+     - 7.6 nV/rtHz
+   * - Switches
+     - 7.7 nV/rtHz
+   * - Tanks
+     - 3.7 nV/rtHz
+   * - Total
+     - 13.6 nV/rtHz
+
+All 40 degeneration segments make noise in that run, and they give 40 % of the
+transconductor's noise (1.95 nV/rtHz at the input). The estimate takes the
+commutation as an ideal square wave, which passes 2/pi of the current to the
+fundamental. The LO-rate core run of the model passes 1.18 to 1.27 times what
+the static switching law gives, so the folded transconductor noise, which
+follows the signal, is likely low by up to 2 dB. Referred to the input with
+the real 10.97 dB of gain, the 13.6 nV/rtHz is 3.9 nV/rtHz.
+
+The model
+---------
+
+model/mixer.va is a Verilog-A model that OpenVAF compiles (``make model``).
+It is continuous-time only. Each output draws half the tail current plus half
+the commutated current, scaled by its compliance:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Law
+   * - Transconductor
+     - i = limit tanh(Gm (v_if + offset) / limit)
+   * - LO at the gates
+     - the differential gate voltage slews between plus and minus half the
+       gate swing at swing / edge
+   * - Switching
+     - i_rf = efficiency i tanh(v_gate / switching_voltage)
+   * - Coupling imbalance
+     - each LO line injects its net capacitance to out_p less out_n times the
+       line's slope
+   * - Compliance
+     - each output's current times (1 + droop (v_out - vdd)) L(v_out) / L(vdd),
+       with L the logistic knee of level and width
+   * - Tanks
+     - L with its series R to vdd, across the node capacitance and conductance
+
+model_cg fits every parameter at each corner from block runs through the
+sign-off netlist (benches/model/), then runs the model and its own transistor
+run of the whole mixer at the mixer_tran drive and compares the gain.
+
+.. list-table:: Fitted parameters (``signoff sim signoff/mixer.toml model_cg --samples 0``)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Block run
+PARAMETER_ROWS
+
+Layout
+------
+
+.. image:: mixer_core_layout.png
+
+The drawn core measures about 140 um by 170 um. From the bottom it holds the
+tail, two rows of degeneration resistors, two rows of the input pair in
+common centroid, and the switch quad with its crossing and landings at the top.
