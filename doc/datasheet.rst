@@ -216,8 +216,9 @@ of tail current, and at large swings the outputs fall toward the quad source
 nodes, which cuts the current that the switches pass. The model carries both
 (the transconductor's tanh law and the output compliance), and
 ``make records`` sweeps it from 10 mV to 800 mV of IF at every corner. At
-ss_hot the transistors compress at 342 mV and the model at 365 mV, so the
-model is 0.3 dB optimistic at 350 mV and 0.6 dB at 450 mV.
+ss_hot the transistors compress at 342 mV and the model at 365 mV. The model
+reads 0.30 dB above the transistors at 50 mV, 0.47 dB at 350 mV and 0.63 dB
+at 450 mV (the transistor points are mixer_p1db's).
 
 .. image:: gain_compression.png
 
@@ -369,13 +370,126 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
      - ss_cold
      - ff_cold
      - Block run
-PARAMETER_ROWS
+   * - Transconductance
+     - 6.72 mS
+     - 5.57 mS
+     - 6.55 mS
+     - 8.00 mS
+     - gm_transfer
+   * - Current limit
+     - 3.89 mA
+     - 4.29 mA
+     - 3.90 mA
+     - 3.47 mA
+     - gm_transfer
+   * - Tail current
+     - 2.79 mA
+     - 2.80 mA
+     - 2.72 mA
+     - 2.77 mA
+     - gm_transfer
+   * - Gate swing, differential peak to peak
+     - 3.26 V
+     - 2.98 V
+     - 3.01 V
+     - 3.53 V
+     - gate_drive
+   * - Gate edge, 0 to 100 %
+     - 73.9 ps
+     - 106.9 ps
+     - 93.3 ps
+     - 54.0 ps
+     - gate_drive
+   * - Switching voltage
+     - 294 mV
+     - 352 mV
+     - 276 mV
+     - 239 mV
+     - switch_sweep
+   * - Switching efficiency
+     - 1.225
+     - 1.263
+     - 1.269
+     - 1.181
+     - core_lo_rate
+   * - Compliance level
+     - 0.593 V
+     - 0.687 V
+     - 0.535 V
+     - 0.533 V
+     - compliance
+   * - Compliance width
+     - 84.7 mV
+     - 114.0 mV
+     - 74.0 mV
+     - 71.4 mV
+     - compliance
+   * - Compliance droop
+     - 0.007 /V
+     - -0.016 /V
+     - 0.010 /V
+     - 0.016 /V
+     - compliance
+   * - Coupling, lo_gp
+     - -0.0098 fF
+     - -0.0075 fF
+     - -0.0092 fF
+     - -0.0190 fF
+     - coupling
+   * - Coupling, lo_gn
+     - -0.0073 fF
+     - -0.0050 fF
+     - -0.0067 fF
+     - -0.0165 fF
+     - coupling
+   * - Inductance
+     - 6.007 nH
+     - 6.003 nH
+     - 6.006 nH
+     - 6.035 nH
+     - tank_impedance
+   * - Series resistance
+     - 11.32 ohm
+     - 11.32 ohm
+     - 11.32 ohm
+     - 11.33 ohm
+     - tank_impedance
+   * - Node capacitance, load excluded
+     - 533 fF
+     - 592 fF
+     - 589 fF
+     - 488 fF
+     - tank_operating
+   * - Node conductance
+     - 63 uS
+     - 39 uS
+     - 52 uS
+     - 273 uS
+     - tank_operating
+   * - Model gain
+     - 11.03 dB
+     - 7.52 dB
+     - 8.99 dB
+     - 11.15 dB
+     - model run
+   * - Transistor gain
+     - 10.97 dB
+     - 7.25 dB
+     - 8.91 dB
+     - 11.45 dB
+     - mixer run
+   * - Difference
+     - 0.06 dB
+     - 0.27 dB
+     - 0.08 dB
+     - 0.29 dB
+     - 
 
 Layout
 ------
 
 .. image:: mixer_core_layout.png
 
-The drawn core measures about 140 um by 170 um. From the bottom it holds the
+The drawn core measures 150 um by 168.5 um. From the bottom it holds the
 tail, two rows of degeneration resistors, two rows of the input pair in
 common centroid, and the switch quad with its crossing and landings at the top.

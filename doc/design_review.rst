@@ -93,11 +93,12 @@ Findings on the plan
        2 min 4 s on one thread at tt (``signoff sim signoff/mixer.toml
        mixer_tran --corner tt --samples 0``), against about 21 s on the
        schematic. The whole ``signoff run signoff/mixer.toml`` (34 extracted
-       mixer_tran runs, mixer_p1db and the quad fault) took 9 min 21 s on
-       8 otherwise idle cores, 56 min of CPU time. ``signoff run
-       signoff/core.toml`` takes 22 s with its fault.
-       The whole ``bash .ci/run`` from a clean clone with an empty HOME took
-       9 min 38 s on 8 cores, against the 30 minute aim.
+       mixer_tran runs, mixer_p1db, model_cg at four corners and three
+       faults) takes 12 min 12 s for its rows and 7 min 47 s for its faults on
+       8 cores. One model_cg run takes about 5 minutes on one thread, 2 of
+       them in its own transistor run. ``signoff run signoff/core.toml``
+       takes 22 s with its fault, and the whole ``make test`` took
+       21 min 15 s, against the 30 minute aim.
 
 Cases from a second review
 --------------------------
@@ -133,7 +134,8 @@ Cases from a second review
        tanh law gives on the same gate waveform, so a static model would read
        low, not high. The efficiency carries it either way.
      - model_agreement in ``signoff run signoff/mixer.toml``: the model lands
-       within MODEL_SPREAD of the transistors at every corner (model_cg).
+       within 0.06 to 0.29 dB of the transistors over the four corners
+       (model_cg).
 
 Cases from the review of the drawn core
 ---------------------------------------
@@ -163,7 +165,8 @@ Cases from the review of the drawn core
        signoff/mixer.toml``). The degeneration fault
        (tests/faults/degeneration_short_leg.patch) also patches both, drawing
        one deg_n segment as a dummy, and is caught by lo_leakage (15.0 to
-       19.0 dB) and by the model's fitted offset (model_offset, FAULT_OFFSET).
+       19.0 dB) and by the model's fitted offset (model_offset, 5.79 to 8.54 mV over the
+       corners against 1.6 mV).
    * - L3
      - ext2spice drops capacitors below its threshold unless cthresh is 0.
      - We use signoff's extraction, which sets it. The project writes no
@@ -250,6 +253,18 @@ D6. Tank tuning on the extracted node. Without the quad's wire-load estimates
 the schematic tank peaks at 2.443 GHz at tt. On the extracted core it peaks at
 2.4205 GHz with 721 fF on the node, so the MIM stays at 15.48 um
 (``make block-tank CORNER=tt CORE=extracted``).
+
+D7. Model. The plan's model (tanh switching, transconductor law, coupling
+imbalance, tanks) needed two changes to follow the transistors. The
+source-node case (C2) went the other way, and the tank has to be read on a
+commutating core with both sidebands present, because a core at rest or a
+single test tone reads up to 0.3 mS of loading that the mixer does not see
+(doc/failures.rst). An output compliance law was added too. Held 0.9 V below
+the supply at ss_hot, the quad passes 0.66 of its current at the LO rate,
+and without that law the model compressed at 550 mV against the
+transistors' 342 mV at ss_hot. With it the model reads 365 mV
+(``make records``), and its gain stays within 0.3 dB of the transistors at
+every corner.
 
 Crossings of the ranges
 -----------------------

@@ -71,7 +71,7 @@ Core coupling bench summed the two lines
    The bench took the larger magnitude with compose, which read the two values
    "-0.1 -0.3" as one expression, -0.4. A stand-in core with -0.10 and
    -0.30 fF gave 0.40 fF instead of 0.30 fF (tclsh tests/core_coupling.tcl).
-   The larger magnitude is now (a + b + |a - b|) / 2 of the two magnitudes, and
+   The larger magnitude is now ``(a + b + |a - b|) / 2`` of the two magnitudes, and
    the test reads 0.30 fF.
 
 lo_gp landing too long

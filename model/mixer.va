@@ -18,6 +18,7 @@ module telquad_mixer(if_p, if_n, lo_p, lo_n, out_p, out_n, iref, vdd, vss);
     parameter real gate_swing = 3.3 from (0:inf);
     parameter real gate_edge = 75e-12 from (0:inf);
     parameter real lo_threshold = 0.05 from (0:inf);
+    parameter real gate_knee = 0.01 from (0:inf);
 
     // switch quad
     parameter real switching_voltage = 0.15 from (0:inf);
@@ -30,7 +31,7 @@ module telquad_mixer(if_p, if_n, lo_p, lo_n, out_p, out_n, iref, vdd, vss);
     parameter real compliance_width = 0.05 from (0:inf);
     parameter real compliance_droop = 0;
 
-    // tanks, one an output
+    // tanks, one on each output
     parameter real inductance = 6e-9 from (0:inf);
     parameter real series_resistance = 11.4 from [0:inf);
     parameter real node_capacitance = 0.72e-12 from [0:inf);
@@ -39,9 +40,8 @@ module telquad_mixer(if_p, if_n, lo_p, lo_n, out_p, out_n, iref, vdd, vss);
     // bench reference input
     parameter real reference_resistance = 7e3 from (0:inf);
 
-    // The gate node integrates into a 1 pF stand-in, so its current reads as
-    // the gate voltage's slope in volts a picosecond.
-    parameter real gate_knee = 0.01 from (0:inf);
+    // The gate node integrates on a 1 pF stand-in, which keeps its current in
+    // the range of the circuit's own currents.
     real unit_capacitance;
 
     branch (vdd, out_p) coil_p;

@@ -76,9 +76,9 @@ proc measure::clip {times values start stop} {
     return [list $clippedTimes $clippedValues]
 }
 
-# Single-bin DFT by the trapezoidal rule: peak amplitude of the tone at frequency
-# over the window, or the mean where frequency is 0
-proc measure::tone {times values frequency start stop} {
+# Single-bin DFT by the trapezoidal rule: complex amplitude {real imag} of the
+# tone at frequency over the window, for v(t) = real cos(wt) - imag sin(wt)
+proc measure::phasor {times values frequency start stop} {
     variable pi
     lassign [clip $times $values $start $stop] times values
     set omega [expr {2.0 * $pi * $frequency}]
@@ -98,10 +98,17 @@ proc measure::tone {times values frequency start stop} {
         set previousS $s
     }
     set span [expr {$stop - $start}]
+    return [list [expr {2.0 * $real / $span}] [expr {2.0 * $imaginary / $span}]]
+}
+
+# Peak amplitude of the tone at frequency over the window, or the mean where
+# frequency is 0
+proc measure::tone {times values frequency start stop} {
+    lassign [phasor $times $values $frequency $start $stop] real imaginary
     if {$frequency == 0} {
-        return [expr {$real / $span}]
+        return [expr {$real / 2.0}]
     }
-    return [expr {2.0 * hypot($real, $imaginary) / $span}]
+    return [expr {hypot($real, $imaginary)}]
 }
 
 proc measure::db {ratio} {

@@ -1,6 +1,4 @@
-# model_cg: fit model/mixer.va from block runs at one corner, then compare its
-# conversion gain with a transistor run of the whole mixer at the mixer_tran drive
-#   tclsh scripts/model_cg.tcl   (from the project root, under signoff's environment)
+# model_cg, the model against the transistors at one corner (run by signoff from the project root)
 
 set root [pwd]
 source [file join $root scripts model_fit.tcl]
@@ -20,7 +18,8 @@ proc model_cg::environment {name} {
     return $::env($name)
 }
 
-# One ngspice run of a deck in benches/model, with the parameters fitted so far
+# One ngspice run, with the parameters fitted so far: a deck of benches/model on
+# the sign-off cells, or the body given
 proc model_cg::simulate {step parameters {body {}}} {
     variable directory
     variable header
@@ -43,7 +42,7 @@ proc model_cg::simulate {step parameters {body {}}} {
     puts $channel ".end"
     close $channel
     set log [file join $directory $step.log]
-    if {[catch {exec ngspice -b $deck < /dev/null > $log 2>@1} message options]} {
+    if {[catch {exec ngspice -b $deck < /dev/null > $log 2>@1} message]} {
         error "ngspice failed on $step ($message); see $log"
     }
     set channel [open $log]
@@ -140,7 +139,7 @@ proc model_cg::main {} {
     set coupling [fit::read_figures $log {coupling_lo_gp_ff coupling_lo_gn_ff}]
     set log [simulate tank_impedance $levels]
     set impedance [fit::read_figures $log {z_low_real z_low_imag}]
-    # the tank's node carries the next-stage load in that run, which the bench adds again
+
     # the tank's node carries the next-stage load in that run, which the bench adds again
     simulate tank_operating [dict merge $levels [dict create load_capacitance $load]]
     lassign [fit::columns [file join $directory tank_operating.dat] {time output input}] times output input

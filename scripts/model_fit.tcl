@@ -277,30 +277,6 @@ proc fit::efficiency {times gate currentA currentB lo switchingVoltage ifCurrent
     return [expr {$measured / $predicted}]
 }
 
-# Complex amplitude of the tone at frequency over [start, stop], trapezoidal rule,
-# as {real imag} of v(t) = real * cos(wt) - imag * sin(wt)
-proc fit::phasor {times values frequency start stop} {
-    variable pi
-    lassign [measure::clip $times $values $start $stop] times values
-    set omega [expr {2.0 * $pi * $frequency}]
-    set real 0.0
-    set imag 0.0
-    foreach time $times value $values {
-        set c [expr {$value * cos($omega * $time)}]
-        set s [expr {$value * sin($omega * $time)}]
-        if {[info exists previousTime]} {
-            set step [expr {$time - $previousTime}]
-            set real [expr {$real + 0.5 * $step * ($c + $previousC)}]
-            set imag [expr {$imag + 0.5 * $step * ($s + $previousS)}]
-        }
-        set previousTime $time
-        set previousC $c
-        set previousS $s
-    }
-    set span [expr {$stop - $start}]
-    return [list [expr {2.0 * $real / $span}] [expr {-2.0 * $imag / $span}]]
-}
-
 # Phasor at frequency over the whole periods that end a run
 proc fit::last_periods {times values frequency {least 4}} {
     set stop [lindex $times end]
@@ -308,7 +284,7 @@ proc fit::last_periods {times values frequency {least 4}} {
     if {$periods < $least} {
         error "the run holds $periods whole periods at [format %.4g $frequency] Hz, $least or more are needed"
     }
-    return [phasor $times $values $frequency [expr {$stop - $periods / $frequency}] $stop]
+    return [measure::phasor $times $values $frequency [expr {$stop - $periods / $frequency}] $stop]
 }
 
 # One side's impedance at the upper sideband in operation. The core drives its
@@ -412,7 +388,7 @@ proc fit::compliance_sweep {times held currentA currentB lo reference} {
     set stop [lindex $times end]
     for {set from $start} {$from + 4 * $period <= $stop * (1.0 + 1e-9)} {set from [expr {$from + $period}]} {
         set to [expr {min($from + 4 * $period, $stop)}]
-        lassign [phasor $times $current $lo $from $to] real imag
+        lassign [measure::phasor $times $current $lo $from $to] real imag
         lappend levels [measure::tone $times $held 0 $from $to]
         lappend ratios [expr {hypot($real, $imag) / $referenceMagnitude}]
     }

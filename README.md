@@ -9,6 +9,9 @@ CMOS inverter chains and reaches the quad gates through MIM coupling capacitors.
 A replica bias sets the quad gate level from the IF common mode, and the tail
 current from a 100 uA bench reference.
 
+The datasheet, with the pins, operating conditions, results, curves, model and
+noise estimate, is [doc/datasheet.rst](doc/datasheet.rst).
+
 The main figure is LO leakage at the output, which must stay 30 dB below the
 upper sideband with no trim. The quad crosses its drains, and the crossing
 would couple the LO lines unequally into the two outputs. We land extra drain
@@ -52,8 +55,10 @@ reaches the IF pins only through the pair's drains.
 The rows run on the extracted core (transconductor and quad, drawn and
 extracted with its capacitance) with the LO buffer, bias and tank as
 schematics. They were made by `signoff run signoff/mixer.toml` (mixer_tran at
-every corner and 30 mismatch samples at tt, mixer_p1db at ss_hot). One corner
-of them is `signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0`.
+every corner and 30 mismatch samples at tt, mixer_p1db at ss_hot, model_cg at
+every corner). One corner of them is `signoff sim signoff/mixer.toml BENCH
+--corner CORNER --samples 0`. The last two rows come from the model, whose
+offset is zero to rounding because the extraction holds no resistance.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst of 30 mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +71,8 @@ of them is `signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0`.
 | Supply current, iref included | at most 8 mA | 4.35 mA | | | | 4.42 mA | mixer_tran |
 | Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.64 V | mixer_tran |
 | LO leakage, stretch goal (gates nothing) | at least 40 dB | 62.0 dB | | | | | mixer_tran |
-| Model against transistors, conversion gain | at most 0.5 dB | not built | | | | | model_cg |
+| Model against transistors, conversion gain | at most 0.5 dB | 0.06 dB | 0.27 dB | 0.08 dB | 0.29 dB | | model_cg |
+| Transconductor offset fitted into the model | at most 1.6 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.000 mV | | model_cg |
 
 The extracted corners are symmetric except for the drawn wiring, so their LO
 leakage and isolation show how well the layout balances. Mismatch does the
@@ -118,10 +124,18 @@ row. It has no logic, so it has no logic bench, logic fault or OpenROAD flow.
 
 ## Running it
 
-The main job is the whole mixer at one corner, which prints every figure of
-the transient bench:
+The main job is the whole mixer at one corner without mismatch, which prints
+every figure of the transient bench in about 2 minutes on the extracted core:
 
     make tran CORNER=tt
+
+`make tran-samples` adds the 30 mismatch samples at tt, and `make p1db
+CORNER=ss_hot` runs the compression bench.
+
+The Verilog-A model (model/mixer.va) builds with `make model`. `make model-cg
+CORNER=tt` fits it from the block runs and compares its gain with a
+transistor run, and `make records` sweeps the fitted model over IF amplitude
+and input offset at every corner into build/records/records.csv.
 
 The tests are the measurement's own tests followed by `signoff run` on every
 configuration in signoff/:
@@ -141,5 +155,8 @@ on the drawn core's extraction (`make block-tank CORE=extracted`).
 
 ## Tools
 
-ngspice 45, Magic, the sky130A kit under $PDK_ROOT, Tcl 8.6 and `signoff`.
-KLayout's Python module draws the layout pictures (`make figures`).
+ngspice 45, Magic, OpenVAF, the sky130A kit under $PDK_ROOT, Tcl 8.6 and
+`signoff`. `make figures` draws the layout pictures with KLayout's Python
+module and the datasheet curves with matplotlib (`python3 -m pip install
+matplotlib`), from the last whole `signoff run signoff/mixer.toml` and
+`make records`.
