@@ -94,9 +94,11 @@ Operating conditions
 Results
 -------
 
-Each figure below comes from ``signoff run signoff/mixer.toml``, which runs
-mixer_tran at the four corners and 30 fixed-seed mismatch samples at tt,
-mixer_p1db at ss_hot, and model_cg at the four corners. The Source column says
+The figures below with a limit come from ``signoff run signoff/mixer.toml``,
+which runs mixer_tran at the four corners and 30 fixed-seed mismatch samples
+at tt, mixer_p1db at ss_hot, and model_cg at the four corners. The model's
+compression comes from ``make records`` and the noise estimate from
+``make block-noise CORE=extracted`` at tt and ss_hot. The Source column says
 whether a figure comes from the transistors with the extracted core (the
 LO buffer, bias and tanks as schematics), or from the model.
 
