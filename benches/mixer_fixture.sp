@@ -7,7 +7,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * bench reference, counted in the supply current
-iref vdd iref 100u
+* It follows en, as the radio's reference generator shares the enable.
+giref vdd iref en vss {100u / vdd}
 
 * LO legs, 0 V to vdd, 50 ps 10-90 % edges, 50 ohm a leg
 vlo_p lo_src_p 0 pulse(0 {vdd} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
@@ -21,7 +22,7 @@ vif_n if_src_n 0 sin(1.2 {-if_amp/2} 20e6)
 rif_p if_src_p if_p 50
 rif_n if_src_n if_n 50
 
-xdut if_p if_n lo_p lo_n out_p out_n iref vdd vss mixer
+xdut if_p if_n lo_p lo_n out_p out_n iref en lp vdd vss mixer
 
 * next-stage input
 cload_p out_p vss 200f

@@ -2,6 +2,10 @@ Mixer IF compression, whole circuit
 .include ../netlist/mixer.sp
 .include mixer_fixture.sp
 
+* normal mode
+ven en 0 {vdd}
+vlp lp 0 0
+
 .save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
 
 .control

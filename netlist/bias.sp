@@ -1,11 +1,26 @@
 * Bias for the transconductor tail and the quad gate level
-.subckt bias iref if_p if_n lo_gp lo_gn tail_g vdd vss
+.subckt bias iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss
+
+* enable
+xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * reference diode, one tail unit
 * the gate closes the diode through 1 kohm, which carries no DC and filters the tail line with its MIM
 xmd iref tail_g vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xrref iref tail_g vss sky130_fd_pr__res_high_po w=2 l=5 ; 1 kohm
 xc_tail tail_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
+
+* low current, a second diode unit switched in at its drain
+* The switch drops 25 mV, which moves the unit's current by its output conductance alone.
+xmd2 ref2 tail_g vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xlp iref lp ref2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power down: tail and mirrors off, gate level to vdd
+* The tail pull-down holds a running reference's 100 uA below the diode threshold.
+xoff_tail tail_g en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_mirror pmos_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_gate gate_cm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * IF common-mode sense
 xrsp if_p sense vss sky130_fd_pr__res_high_po w=0.69 l=211 ; 100 kohm

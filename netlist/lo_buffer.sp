@@ -1,5 +1,5 @@
 * LO buffer, inverter chains into AC-coupled quad gates
-.subckt lo_buffer lo_p lo_n lo_gp lo_gn vdd vss
+.subckt lo_buffer lo_p lo_n lo_gp lo_gn en vdd vss
 
 * The weak PMOS at 1.62 V and -40 C moves each stage's rise and fall delays apart by
 * 15 to 40 ps across the corners. Stage 2 enters the gate skew with the opposite sign
@@ -9,22 +9,44 @@
 * together, never one alone, and check the skew over the whole supply and
 * temperature range, not only at the corners.
 
+* enable
+xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* supply header, on quickly off and slowly on
+xsoft_up header_g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsoft_dn soft en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr_soft header_g soft vss sky130_fd_pr__res_high_po w=0.69 l=211 ; 100 kohm
+xc_soft header_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
+xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=40 ad=58 as=59.45 pd=420.6 ps=431.2
+xc_vddl vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_vddl2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* power-down pulls
+xoff_l vddl en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_1p gp1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_1n gn1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_2p gp2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_2n gn2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_3p gp3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_3n gn3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * lo_gp chain, fed from lo_n
 * Three inversions put gp3 in phase with lo_p, so the chains cross at the input.
 xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xp1p gp1 lo_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 nf=1 ad=0.887 as=0.887 pd=6.7 ps=6.7 ; P/N 1.8, trimmed with stages 2 and 3 for the least skew over the range
+xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 nf=1 ad=0.887 as=0.887 pd=6.7 ps=6.7 ; P/N 1.8, trimmed with stages 2 and 3 for the least skew over the range
 xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 ad=0.473 as=0.473 pd=3.84 ps=3.84
-xp2p gp2 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.15 l=0.15 nf=1 ad=1.204 as=1.204 pd=8.88 ps=8.88
+xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=4.15 l=0.15 nf=1 ad=1.204 as=1.204 pd=8.88 ps=8.88
 xn3p gp3 gp2 vss vss sky130_fd_pr__nfet_01v8 w=6.95 l=0.15 nf=1 ad=2.016 as=2.016 pd=14.48 ps=14.48
-xp3p gp3 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.25 l=0.15 nf=3 ad=4.495 as=4.495 pd=32.16 ps=32.16 ; P/N 3.3
+xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=23.25 l=0.15 nf=3 ad=4.495 as=4.495 pd=32.16 ps=32.16 ; P/N 3.3
 
 * lo_gn chain, fed from lo_p
 xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xp1n gn1 lo_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 nf=1 ad=0.887 as=0.887 pd=6.7 ps=6.7
+xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 nf=1 ad=0.887 as=0.887 pd=6.7 ps=6.7
 xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 ad=0.473 as=0.473 pd=3.84 ps=3.84
-xp2n gn2 gn1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.15 l=0.15 nf=1 ad=1.204 as=1.204 pd=8.88 ps=8.88
+xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=4.15 l=0.15 nf=1 ad=1.204 as=1.204 pd=8.88 ps=8.88
 xn3n gn3 gn2 vss vss sky130_fd_pr__nfet_01v8 w=6.95 l=0.15 nf=1 ad=2.016 as=2.016 pd=14.48 ps=14.48
-xp3n gn3 gn2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.25 l=0.15 nf=3 ad=4.495 as=4.495 pd=32.16 ps=32.16
+xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=23.25 l=0.15 nf=3 ad=4.495 as=4.495 pd=32.16 ps=32.16
 
 * Every device keeps its finger and total width in one model bin (single fingers, or
 * 7.75 um fingers in stage 3), so it simulates the same with or without wnflag. Contact
@@ -32,15 +54,15 @@ xp3n gn3 gn2 vdd vdd sky130_fd_pr__pfet_01v8 w=23.25 l=0.15 nf=3 ad=4.495 as=4.4
 
 * phase alignment after stage 1
 xna1p gp1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about a quarter of stage 1, the NMOS at minimum width
-xpa1p gp1 gn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 nf=1 ad=0.247 as=0.247 pd=2.28 ps=2.28
+xpa1p gp1 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 nf=1 ad=0.247 as=0.247 pd=2.28 ps=2.28
 xna1n gn1 gp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa1n gn1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 nf=1 ad=0.247 as=0.247 pd=2.28 ps=2.28
+xpa1n gn1 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 nf=1 ad=0.247 as=0.247 pd=2.28 ps=2.28
 
 * phase alignment at the bottom plates
 xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 nf=1 ad=0.502 as=0.502 pd=4.04 ps=4.04 ; a quarter of stage 3, too weak to hold the chains
-xpap gp3 gn3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.05 l=0.15 nf=1 ad=0.885 as=0.885 pd=6.68 ps=6.68
+xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.05 l=0.15 nf=1 ad=0.885 as=0.885 pd=6.68 ps=6.68
 xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 nf=1 ad=0.502 as=0.502 pd=4.04 ps=4.04
-xpan gn3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.05 l=0.15 nf=1 ad=0.885 as=0.885 pd=6.68 ps=6.68
+xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.05 l=0.15 nf=1 ad=0.885 as=0.885 pd=6.68 ps=6.68
 
 * coupling capacitors, top plate on the gate
 xcp lo_gp gp3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF, passes 0.9 of the plate swing into two 20 um gates

@@ -4,9 +4,9 @@
 .include bias.sp
 .include tank.sp
 
-.subckt mixer if_p if_n lo_p lo_n out_p out_n iref vdd vss
+.subckt mixer if_p if_n lo_p lo_n out_p out_n iref en lp vdd vss
 xcore if_p if_n lo_gp lo_gn out_p out_n tail_g vss mixer_core
-xbuffer lo_p lo_n lo_gp lo_gn vdd vss lo_buffer
-xbias iref if_p if_n lo_gp lo_gn tail_g vdd vss bias
+xbuffer lo_p lo_n lo_gp lo_gn en vdd vss lo_buffer
+xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss bias
 xtank out_p out_n vdd tank
 .ends

@@ -1,0 +1,28 @@
+* Transient of the whole mixer and its waveform file, shared by mixer_tran and mixer_lp
+
+* pins, quad gates and supply, and the quad source nodes for the switch voltages
+.save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
+.save v(xdut.xcore.src_p) v(xdut.xcore.src_n)
+
+.control
+set num_threads=1
+
+* 60 ns of settling, then one IF period of 120 LO periods
+tran 2p 110n 60n 2p
+
+let out_d = v(out_p) - v(out_n)
+let if_d = v(if_p) - v(if_n)
+let if_p = v(if_p)
+let if_n = v(if_n)
+let lo_d = v(xdut.lo_gp) - v(xdut.lo_gn)
+let idd = -i(vdd)
+let out_p = v(out_p)
+let out_n = v(out_n)
+let lo_gp = v(xdut.lo_gp)
+let lo_gn = v(xdut.lo_gn)
+let src_p = v(xdut.xcore.src_p)
+let src_n = v(xdut.xcore.src_n)
+set wr_singlescale
+set wr_vecnames
+wrdata mixer_tran.dat out_d if_d if_p if_n lo_d idd out_p out_n lo_gp lo_gn src_p src_n
+.endc
