@@ -12,30 +12,41 @@ CROSSINGS := ss_cold+vdd=1.98 ff_cold+vdd=1.62+temp=125 ss_hot+res=low+cap=low f
 CROSSING_BENCHES := bias core lo_buffer tank
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach index,$(shell seq $(words $(CROSSINGS))),crossing-$(bench)-$(index)))
 
-.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db model-cg records blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
+.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db pd wake lp model-cg model-offset records blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
 
 all: model test
 
+# Every bench of the mixer simulates the drawn core's extraction, so each
+# target below builds the layout first.
+
 # main job: the whole mixer at one corner, without mismatch
-tran:
+tran: layout
 	$(SIGNOFF) sim $(CONFIG) mixer_tran --corner $(CORNER) --samples 0
 
 # the same with the 30 mismatch samples at tt
-tran-samples:
+tran-samples: layout
 	$(SIGNOFF) sim $(CONFIG) mixer_tran --corner tt
 
-p1db:
+p1db: layout
 	$(SIGNOFF) sim $(CONFIG) mixer_p1db --corner $(CORNER) --samples 0
 
+# the modes: power-down current, wake-up and low current
+pd wake lp: layout
+	$(SIGNOFF) sim $(CONFIG) mixer_$@ --corner $(CORNER) --samples 0
+
 # the model's fit and its comparison with the transistors at one corner
-model-cg:
+model-cg: layout
 	$(SIGNOFF) sim $(CONFIG) model_cg --corner $(CORNER) --samples 0
+
+# the model's transconductor offset alone
+model-offset: layout
+	$(SIGNOFF) sim $(CONFIG) model_offset --corner $(CORNER) --samples 0
 
 # compression and leakage records of the model at every corner, outside CI
 CORNERS := tt ss_hot ss_cold ff_cold
 FITS := build/signoff/mixer.sim.model_cg/spec/model_cg
 
-records: model
+records: model layout
 	$(SIGNOFF) sim $(CONFIG) model_cg --samples 0
 	tclsh scripts/records.tcl $(FITS) build/records $(CORNERS)
 

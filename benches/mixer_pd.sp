@@ -12,7 +12,9 @@ vlp lp 0 0
 set num_threads=1
 
 * The window holds one IF period and 120 LO periods, so the displacement
-* currents of both drives average out and the leakage is left.
+* currents of both drives average out and the leakage is left. At the default
+* reltol the integration error of those currents reads as -0.05 uA.
+option reltol=1e-5
 tran 2p 60n 10n 10p
 meas tran supply avg i(vdd) from=10n to=60n
 let pd_current_ua = -1e6 * supply

@@ -13,7 +13,7 @@ vlp lp 0 0
 
 .control
 set num_threads=1
-tran 2p 400n 0 2p
+tran 2p 350n 0 2p
 
 let en = v(en)
 let out_p = v(out_p)

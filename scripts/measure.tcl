@@ -208,6 +208,158 @@ proc measure::describe_peak {peak} {
     }
 }
 
+# Mean and spread (largest less smallest) of a waveform over each whole period
+# from t = 0, as a list of {start mean spread}; a partial last period is dropped
+proc measure::periods {times values period} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "a waveform needs two samples or more, and a value for each"
+    }
+    set result {}
+    set boundary $period
+    set previousTime [lindex $times 0]
+    set previousValue [lindex $values 0]
+    set start [expr {$boundary - $period}]
+    if {$previousTime > $start + 1e-15} {
+        error "the waveform starts at $previousTime s, after its first period"
+    }
+    set integral 0.0
+    set lowest $previousValue
+    set highest $previousValue
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time <= $previousTime} {
+            error "time does not increase at $time s"
+        }
+        while {$time >= $boundary} {
+            set share [expr {($boundary - $previousTime) / ($time - $previousTime)}]
+            set edge [expr {$previousValue + $share * ($value - $previousValue)}]
+            set integral [expr {$integral + 0.5 * ($boundary - $previousTime) * ($previousValue + $edge)}]
+            set lowest [expr {min($lowest, $edge)}]
+            set highest [expr {max($highest, $edge)}]
+            lappend result [list $start [expr {$integral / $period}] [expr {$highest - $lowest}]]
+            set start $boundary
+            set boundary [expr {$boundary + $period}]
+            set previousTime $start
+            set previousValue $edge
+            set integral 0.0
+            set lowest $edge
+            set highest $edge
+        }
+        set integral [expr {$integral + 0.5 * ($time - $previousTime) * ($previousValue + $value)}]
+        set lowest [expr {min($lowest, $value)}]
+        set highest [expr {max($highest, $value)}]
+        set previousTime $time
+        set previousValue $value
+    }
+    return $result
+}
+
+# When a per-period figure last lay outside a band of share times its final
+# value, the mean of its last periods; the end of that period, or the start of
+# the first period where it never left the band
+proc measure::settling {starts values period share {last 8} {held 20e-9}} {
+    if {[llength $values] < $last + 1} {
+        error "[llength $values] periods are too few to tell a final value"
+    }
+    set final 0.0
+    foreach value [lrange $values end-[expr {$last - 1}] end] {
+        set final [expr {$final + $value / $last}]
+    }
+    set band [expr {$share * abs($final)}]
+    set settled [lindex $starts 0]
+    foreach start $starts value $values {
+        if {abs($value - $final) > $band} {
+            set settled [expr {$start + $period}]
+        }
+    }
+    set end [expr {[lindex $starts end] + $period}]
+    if {$end - $settled < $held} {
+        error [format "still settling %.1f ns before the end of the window" [expr {1e9 * ($end - $settled)}]]
+    }
+    return [list $settled $final]
+}
+
+# First rising crossing of half the highest level, for an enable that starts low
+proc measure::rising_edge {times values} {
+    set highest [tcl::mathfunc::max {*}$values]
+    if {$highest <= 0} {
+        error "the enable never rises"
+    }
+    set half [expr {$highest / 2.0}]
+    if {[lindex $values 0] >= $half} {
+        error "the enable does not start low"
+    }
+    foreach time $times value $values {
+        if {[info exists previousTime] && $previousValue < $half && $value >= $half} {
+            return [expr {$previousTime + ($half - $previousValue) * ($time - $previousTime) / ($value - $previousValue)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    error "the enable never rises"
+}
+
+# Wake-up from power-down: from en rising until the tail current, the quad gate
+# level and the differential gate swing each stay within share of their final
+# values, taken per LO period; and the largest quad switch voltage over the run
+#   en, tail (current into the core), lo_gp, lo_gn, and the switch nodes
+proc measure::wake {columns lo {share 0.01}} {
+    set period [expr {1.0 / $lo}]
+    set times [column $columns time]
+    set gateP [column $columns lo_gp]
+    set gateN [column $columns lo_gn]
+    set level {}
+    set difference {}
+    foreach p $gateP n $gateN {
+        lappend level [expr {0.5 * ($p + $n)}]
+        lappend difference [expr {$p - $n}]
+    }
+    set enable [rising_edge $times [column $columns en]]
+
+    set figures [dict create]
+    set latest $enable
+    foreach {name values statistic scale unit} [list \
+        tail [column $columns tail] mean 1e3 ma \
+        gate_level $level mean 1 v \
+        gate_swing $difference spread 1 v] {
+        set starts {}
+        set series {}
+        foreach entry [periods $times $values $period] {
+            lassign $entry start mean spread
+            lappend starts $start
+            lappend series [set $statistic]
+        }
+        if {[catch {settling $starts $series $period $share} result]} {
+            error "$name: $result"
+        }
+        lassign $result settled final
+        dict set figures ${name}_settle_ns [expr {1e9 * ($settled - $enable)}]
+        dict set figures ${name}_final_$unit [expr {$scale * $final}]
+        set latest [expr {max($latest, $settled)}]
+    }
+    dict set figures wake_up_ns [expr {1e9 * ($latest - $enable)}]
+    set peak [switch_peak $columns [expr {[lindex $times end] - [lindex $times 0]}]]
+    dict set figures wake_quad_vmax_v [dict get $peak volts]
+    return [list $figures $peak]
+}
+
+# A run's log must show that the transient started from a converged operating
+# point: ngspice otherwise falls back to a transient one, which leaves any
+# latch to chance
+proc measure::operating_point {path} {
+    if {![file readable $path]} {
+        error "no simulator log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[string first "Transient op started" $text] >= 0} {
+        error "$path: the operating point did not converge and ngspice fell back to a transient one"
+    }
+    if {[string first "Initial Transient Solution" $text] < 0} {
+        error "$path shows no operating point of a transient"
+    }
+}
+
 # IF-referred 1 dB compression from gains at rising amplitudes; the first
 # amplitude is the small-signal reference
 proc measure::compression {amplitudes gains} {
@@ -240,6 +392,8 @@ proc measure::print {figures} {
 # Command line
 #   tclsh scripts/measure.tcl tran FILE
 #   tclsh scripts/measure.tcl p1db FILE FILE ...  (one file a rising IF amplitude, named as p1db_0.250v.dat)
+#   tclsh scripts/measure.tcl wake FILE LOG
+#   tclsh scripts/measure.tcl op LOG
 namespace eval measure {
     variable lo 2.4e9
     variable if 20e6
@@ -278,8 +432,24 @@ proc measure::main {arguments} {
             }
             puts [format "p1db_mv = %.6g" [compression $amplitudes $gains]]
         }
+        wake {
+            if {[llength $files] != 2} {
+                error "usage: measure.tcl wake FILE LOG"
+            }
+            operating_point [lindex $files 1]
+            lassign [wake [read_columns [lindex $files 0]] $lo] figures peak
+            print $figures
+            puts [describe_peak $peak]
+        }
+        op {
+            if {[llength $files] != 1} {
+                error "usage: measure.tcl op LOG"
+            }
+            operating_point [lindex $files 0]
+            puts "operating_point = 1"
+        }
         default {
-            error "usage: measure.tcl tran FILE | p1db FILE FILE ..."
+            error "usage: measure.tcl tran FILE | p1db FILE FILE ... | wake FILE LOG | op LOG"
         }
     }
 }

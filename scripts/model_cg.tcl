@@ -77,6 +77,42 @@ proc model_cg::model_card {parameters} {
     return $card
 }
 
+# Work in the run folder, with a .spiceinit that loads the compiled model
+# where one is given
+proc model_cg::prepare {{osdi {}}} {
+    variable directory
+    variable header
+    variable netlist
+    set directory [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    environment SIGNOFF_CORNER
+    environment SIGNOFF_VDD
+    cd $directory
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    if {$osdi ne {}} {
+        puts $channel "osdi $osdi"
+    }
+    close $channel
+}
+
+# Bias point and gate drive, then the transconductor's transfer through the
+# core with the quad held, as {bias drive levels gm}
+proc model_cg::transconductor {} {
+    variable directory
+    variable ifTest
+    set log [simulate bias_point {}]
+    set bias [fit::read_figures $log {gate_level_v tail_g_v}]
+    simulate gate_drive {}
+    set drive [fit::gate_drive {*}[fit::columns [file join $directory gate_drive.dat] {time lo_gp lo_gn}]]
+    set levels [dict create gate_level [dict get $bias gate_level_v] tail_g_v [dict get $bias tail_g_v] \
+        gate_swing [dict get $drive gate_swing] gate_edge [dict get $drive gate_edge] if_test $ifTest]
+    simulate gm_transfer $levels
+    set gm [fit::transconductor {*}[fit::columns [file join $directory gm_transfer.dat] {drive current_p current_n}]]
+    return [list $bias $drive $levels $gm]
+}
+
 proc model_cg::main {} {
     variable directory
     variable header
@@ -86,14 +122,9 @@ proc model_cg::main {} {
     variable window
     variable ifTest
     variable load
-    set directory [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    environment SIGNOFF_CORNER
-    environment SIGNOFF_VDD
-    cd $directory
 
     # compile the model beside the runs
+    set directory [environment SIGNOFF_DIR]
     set osdi [file join $directory mixer.osdi]
     if {[catch {exec openvaf [file join $::root model mixer.va] -o $osdi 2>@1} message]} {
         error "OpenVAF failed on model/mixer.va: $message"
@@ -101,21 +132,9 @@ proc model_cg::main {} {
     if {![file exists $osdi]} {
         error "OpenVAF wrote no $osdi"
     }
-    set channel [open [file join $directory .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nosdi $osdi"
-    close $channel
+    prepare $osdi
 
-    # bias and gate drive
-    set log [simulate bias_point {}]
-    set bias [fit::read_figures $log {gate_level_v tail_g_v}]
-    simulate gate_drive {}
-    set drive [fit::gate_drive {*}[fit::columns [file join $directory gate_drive.dat] {time lo_gp lo_gn}]]
-    set levels [dict create gate_level [dict get $bias gate_level_v] tail_g_v [dict get $bias tail_g_v] \
-        gate_swing [dict get $drive gate_swing] gate_edge [dict get $drive gate_edge] if_test $ifTest]
-
-    # transconductor, quad held
-    simulate gm_transfer $levels
-    set gm [fit::transconductor {*}[fit::columns [file join $directory gm_transfer.dat] {drive current_p current_n}]]
+    lassign [transconductor] bias drive levels gm
 
     # switching law, static, then the efficiency at the LO rate
     simulate switch_sweep $levels
@@ -162,7 +181,7 @@ proc model_cg::main {} {
     set fixture [file join $::root benches mixer_fixture.sp]
     set run [file join $::root benches model mixer_run.sp]
     simulate model_tran {} [join [list $card \
-        ".subckt mixer if_p if_n lo_p lo_n out_p out_n iref vdd vss" \
+        ".subckt mixer if_p if_n lo_p lo_n out_p out_n iref en lp vdd vss" \
         "nmixer if_p if_n lo_p lo_n out_p out_n iref vdd vss telquad" \
         ".ends" ".include $fixture" ".include $run"] \n]
     file rename -force [file join $directory mixer.dat] [file join $directory model_tran.dat]
@@ -204,7 +223,9 @@ proc model_cg::main {} {
     }
 }
 
-if {[catch {model_cg::main} message]} {
-    puts stderr "model_cg: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model_cg::main} message]} {
+        puts stderr "model_cg: $message"
+        exit 1
+    }
 }

@@ -32,10 +32,11 @@ proc records::deck {fit corner out} {
     puts $channel ".include [file join $fit header.spice]"
     puts $channel ".param model_offset=0"
     puts $channel $parameters
-    puts $channel ".subckt mixer if_p if_n lo_p lo_n out_p out_n iref vdd vss"
+    puts $channel ".subckt mixer if_p if_n lo_p lo_n out_p out_n iref en lp vdd vss"
     puts $channel "nmixer if_p if_n lo_p lo_n out_p out_n iref vdd vss telquad"
     puts $channel ".ends"
     puts $channel ".include [file join $::root benches mixer_fixture.sp]"
+    puts $channel "ven en 0 {vdd}\nvlp lp 0 0"
     puts $channel ".control"
     puts $channel "set num_threads=1"
     puts $channel "set wr_singlescale"

@@ -266,6 +266,132 @@ check input_window_longer_than_run {
     fails_with "*window*" { measure::mixer [file join $work mixer_p_larger.dat] 2.4e9 20e6 80e-9 }
 }
 
+# wake-up from power-down
+# en rises through half its level at 2.05 ns. Each settling figure approaches
+# its final value exponentially after a delay, so it enters the 1 % band at
+# delay + tau * ln(excess / (0.01 * final)). The LO ripple on the tail current
+# and the gate swing's own sine must not count.
+proc write_wake {path stop tail level swing {quad 0}} {
+    set pi [expr {acos(-1.0)}]
+    lassign $tail tailDelay tailTau
+    lassign $level levelDelay levelTau
+    lassign $swing swingDelay swingTau
+    set channel [open $path w]
+    puts $channel " time en tail lo_gp lo_gn out_p out_n src_p src_n"
+    set time 0.0
+    set step 0
+    while {$time <= $stop} {
+        set en [expr {$time < 2e-9 ? 0.0 : min(1.8, 1.8 * ($time - 2e-9) / 0.1e-9)}]
+        set current [expr {$time < $tailDelay ? 0.0 : 2.8e-3 * (1 - exp(-($time - $tailDelay) / $tailTau))}]
+        set current [expr {$current + 0.5e-3 * sin(2 * $pi * 4.8e9 * $time)}]
+        set gate [expr {$time < $levelDelay ? 1.8 : 1.33 + 0.47 * exp(-($time - $levelDelay) / $levelTau)}]
+        set size [expr {$time < $swingDelay ? 0.0 : 3.3 * (1 - exp(-($time - $swingDelay) / $swingTau))}]
+        set carrier [expr {0.25 * $size * sin(2 * $pi * 2.4e9 * $time)}]
+        # an early overshoot on lo_gp, 1.6 V above src_n at 30 ns
+        set bump [expr {$quad && abs($time - 30e-9) < 0.2e-9 ? 1.0 : 0.0}]
+        set row [list $time $en $current [expr {$gate + $carrier + $bump}] [expr {$gate - $carrier}] 1.8 1.8 0.9 0.9]
+        puts $channel " [join [lmap value $row {format %.9e $value}] { }]"
+        if {$time == $stop} {
+            break
+        }
+        set time [expr {min($stop, $time + (5.0 + 6.0 * (($step * 7) % 11) / 10.0) * 1e-12)}]
+        incr step
+    }
+    close $channel
+}
+proc wake_figures {path} {
+    return [lindex [measure::wake [measure::read_columns $path] 2.4e9] 0]
+}
+
+# the swing last, then the tail current last
+foreach {order stop tail swing latest expected} {
+    swing_last 150e-9 {20e-9 8e-9} {60e-9 5e-9} gate_swing 80.976
+    tail_last 200e-9 {20e-9 20e-9} {60e-9 5e-9} tail 110.052
+} {
+    set path [file join $work wake_$order.dat]
+    write_wake $path $stop $tail {20e-9 10e-9} $swing
+    set figures [wake_figures $path]
+    check wake_${order} {
+        near [dict get $figures wake_up_ns] $expected 0.5 "wake_up_ns"
+        near [dict get $figures ${latest}_settle_ns] $expected 0.5 "${latest}_settle_ns"
+    }
+    check wake_${order}_each {
+        near [dict get $figures tail_settle_ns] [expr {1e9 * ([lindex $tail 0] + [lindex $tail 1] * log(100)) - 2.05}] 0.5 "tail_settle_ns"
+        near [dict get $figures gate_level_settle_ns] [expr {20 + 10 * log(0.47 / 0.0133) - 2.05}] 0.5 "gate_level_settle_ns"
+        near [dict get $figures gate_swing_settle_ns] [expr {1e9 * ([lindex $swing 0] + [lindex $swing 1] * log(100)) - 2.05}] 0.5 "gate_swing_settle_ns"
+    }
+    check wake_${order}_finals {
+        near [dict get $figures tail_final_ma] 2.8 0.01 "tail_final_ma"
+        near [dict get $figures gate_level_final_v] 1.33 0.005 "gate_level_final_v"
+        near [dict get $figures gate_swing_final_v] 3.3 0.01 "gate_swing_final_v"
+    }
+}
+check wake_quad_voltage_over_whole_run {
+    set path [file join $work wake_quad.dat]
+    write_wake $path 150e-9 {20e-9 8e-9} {20e-9 10e-9} {60e-9 5e-9} 1
+    set figures [wake_figures $path]
+    near [dict get $figures wake_quad_vmax_v] [expr {1.33 + 0.47 * exp(-1) + 1.0 - 0.9}] 0.02 "wake_quad_vmax_v"
+}
+check wake_still_settling {
+    set path [file join $work wake_short.dat]
+    write_wake $path 90e-9 {20e-9 8e-9} {20e-9 10e-9} {60e-9 5e-9}
+    fails_with "*gate_swing: still settling*" { wake_figures $path }
+}
+check wake_enable_never_rises {
+    set path [file join $work wake_swing_last.dat]
+    set columns [measure::read_columns $path]
+    dict set columns en [lrepeat [llength [dict get $columns en]] 0.0]
+    fails_with "*never rises*" { measure::wake $columns 2.4e9 }
+}
+check wake_enable_starts_high {
+    set columns [measure::read_columns [file join $work wake_swing_last.dat]]
+    dict set columns en [lreverse [dict get $columns en]]
+    fails_with "*does not start low*" { measure::wake $columns 2.4e9 }
+}
+check wake_missing_tail {
+    set columns [measure::read_columns [file join $work wake_swing_last.dat]]
+    dict unset columns tail
+    fails_with "*no column 'tail'*" { measure::wake $columns 2.4e9 }
+}
+check periods_mean_and_spread {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 400} {incr index} {
+        lappend times [expr {$index * 1e-12}]
+        lappend values [expr {0.5 + 0.2 * sin(2 * acos(-1.0) * $index / 100.0)}]
+    }
+    set found [measure::periods $times $values 100e-12]
+    if {[llength $found] != 4} { error "[llength $found] periods, expected 4" }
+    lassign [lindex $found 2] start mean spread
+    near $start 200e-12 1e-18 "start"
+    near $mean 0.5 1e-4 "mean"
+    near $spread 0.4 1e-3 "spread"
+}
+
+# simulator logs: a converged operating point, a fallback, no transient
+check log_converged {
+    measure::operating_point [file join $here cases ngspice_converged.log]
+}
+check log_transient_operating_point {
+    fails_with "*fell back to a transient one*" { measure::operating_point [file join $here cases ngspice_fallback.log] }
+}
+check log_without_transient {
+    fails_with "*shows no operating point*" { measure::operating_point [file join $here cases ngspice_no_transient.log] }
+}
+check log_missing {
+    fails_with "*no simulator log*" { measure::operating_point [file join $here cases absent.log] }
+}
+check command_line_wake {
+    set output [exec [info nameofexecutable] $script wake [file join $work wake_swing_last.dat] [file join $here cases ngspice_converged.log]]
+    if {![regexp -line {^wake_up_ns = (\S+)$} $output -> value]} {
+        error "no line 'wake_up_ns = ...' in:\n$output"
+    }
+    near $value 80.976 0.5 "wake_up_ns"
+}
+check command_line_wake_checks_log {
+    fails_with "*fell back*" { exec [info nameofexecutable] $script wake [file join $work wake_swing_last.dat] [file join $here cases ngspice_fallback.log] }
+}
+
 # compression point
 check compression_interpolates {
     near [measure::compression {50 200 300 400} {10.0 9.8 9.2 8.6}] 333.33 0.1 "p1db_mv"

@@ -392,5 +392,31 @@ check model_cg_outside_signoff {
     }
 }
 
+
+# model_offset, the same way
+check model_offset_failed_simulation {
+    set directory [file join $work offset_run]
+    file mkdir $directory
+    set script [file join $here .. scripts model_offset.tcl]
+    set status [catch {
+        exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=[file join $work absent.spice] \
+            SIGNOFF_NETLIST=[file join $work absent_cells.spice] SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
+            tclsh $script 2>@1
+    } output]
+    if {!$status} {
+        error "model_offset exited 0: $output"
+    }
+    if {![string match "*model_offset: ngspice*" $output]} {
+        error "model_offset failed without naming the simulation: $output"
+    }
+}
+check model_offset_outside_signoff {
+    set script [file join $here .. scripts model_offset.tcl]
+    set status [catch { exec env -u SIGNOFF_DIR tclsh $script 2>@1 } output]
+    if {!$status || ![string match "*SIGNOFF_DIR is not set*" $output]} {
+        error "model_offset did not refuse to run: $output"
+    }
+}
+
 file delete -force $work
 finish

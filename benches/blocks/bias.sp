@@ -24,7 +24,11 @@ vlo_n lo_drive_n 0 pulse({vdd} 0 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo
 clo_p lo_drive_p lo_gp 400f
 clo_n lo_drive_n lo_gn 400f
 
-xbias iref if_p if_n lo_gp lo_gn tail_g vdd_bias vss bias
+* normal mode
+ven en 0 {vdd}
+vlp lp 0 0
+
+xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd_bias vss bias
 xcore if_p if_n lo_gp lo_gn out_p out_n tail_g vss mixer_core
 xtank out_p out_n vdd tank
 cload_p out_p vss 200f

@@ -5,7 +5,10 @@ iref vdd iref 100u
 vif_p if_p 0 1.2
 vif_n if_n 0 1.2
 
-xbias iref if_p if_n lo_gp lo_gn tail_g vdd vss bias
+ven en 0 {vdd}
+vlp lp 0 0
+
+xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss bias
 
 .control
 set num_threads=1

@@ -17,8 +17,11 @@ rlo_n lo_src_n lo_n 50
 vout_p vdd out_p 0
 vout_n vdd out_n 0
 
-xbuffer lo_p lo_n lo_gp lo_gn vdd vss lo_buffer
-xbias iref if_p if_n lo_gp lo_gn tail_g vdd vss bias
+ven en 0 {vdd}
+vlp lp 0 0
+
+xbuffer lo_p lo_n lo_gp lo_gn en vdd vss lo_buffer
+xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss bias
 xcore if_p if_n lo_gp lo_gn out_p out_n tail_g vss mixer_core
 
 .save v(lo_gp) v(lo_gn)
