@@ -27,8 +27,9 @@ tran: layout
 tran-samples: layout
 	$(SIGNOFF) sim $(CONFIG) mixer_tran --corner tt
 
+# MODE=lp compresses the low-current mode
 p1db: layout
-	$(SIGNOFF) sim $(CONFIG) mixer_p1db --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) mixer_p1db --corner $(CORNER) --samples 0 $(if $(filter lp,$(MODE)),--at lp_mode=1)
 
 # the modes: power-down current, wake-up and low current
 pd wake lp: layout

@@ -2,9 +2,10 @@ Mixer IF compression, whole circuit
 .include ../netlist/mixer.sp
 .include mixer_fixture.sp
 
-* normal mode
+* normal mode; --at lp_mode=1 runs the low-current mode
+.param lp_mode=0
 ven en 0 {vdd}
-vlp lp 0 0
+vlp lp 0 {lp_mode * vdd}
 
 .save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
 

@@ -140,3 +140,24 @@ Switching efficiency taken against the wrong IF current
    above the real switched current, so the model read 0.76 dB low at tt.
    It is now taken against the model's own transconductor law at the same IF
    step.
+
+Supply header leaked 0.59 uA in power-down at ss_hot
+   The first LO buffer header was a 400 um standard-Vt pfet at minimum
+   length. Off, with vdd across it at 125 C, it leaked 0.59 uA of the
+   0.62 uA that the mixer drew from vdd in power-down, too near the 1 uA of
+   pd_current. A standard-Vt header at 0.25 um length would leak 0.5 nA
+   but needs 1.9 times the on-resistance for its width. The header is now a
+   high-Vt pfet at 0.15 um, which leaks 0.7 nA alone and keeps its
+   on-resistance within 1.4 times. The power-down current at ss_hot went
+   from 0.62 uA (DC operating point of the schematic) to 0.033 uA
+   (``signoff sim signoff/mixer.toml mixer_pd --corner ss_hot --samples 0``).
+
+Power-down current read below zero
+   The first mixer_pd read -0.053 uA at ff_cold on the schematic, although
+   the DC operating point of the same power-down state draws 0.015 uA. The
+   running LO moves about 10 uA peak of displacement current through the
+   LO buffer's first stage into vdd, and at the default reltol the
+   integration of those currents over the window leaves a residue larger
+   than the leakage. With reltol at 1e-5 the same run reads 0.0153 uA,
+   within 0.1 % of the operating point. The leakage at the other corners is
+   a few nA, so they can still print a few nA below zero.
