@@ -60,4 +60,6 @@ cw_replica_src replica_src vss 4f ; 20 um of met1 between the follower and the r
 cw_gate_cm gate_cm vss 30f ; 150 um of met2 to the resistors at the quad
 cw_lo_gp lo_gp vss 2f ; resistor stub at the quad gates
 cw_lo_gn lo_gn vss 2f ; resistor stub at the quad gates
+cw_ref2 ref2 vss 2f ; switch beside the second diode
+cw_en_b en_b vss 4f ; 20 um of met1 to the tail pull-down
 .ends
