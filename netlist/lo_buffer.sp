@@ -8,6 +8,9 @@
 * cross-coupled pair like the one at stage 3. Resize the stages and both pairs
 * together, never one alone, and check the skew over the whole supply and
 * temperature range, not only at the corners.
+* The header's drop on vddl slows every rising edge, most at ss_hot, so the sizes
+* below are trimmed with the gating in place and no longer hold on a plain supply.
+* A single 5 nm grid step of the stage 2 NMOS moves the skew by up to 0.4 ps.
 
 * enable
 xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -33,36 +36,36 @@ xoff_3n gn3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 
 * lo_gp chain, fed from lo_n
 * Three inversions put gp3 in phase with lo_p, so the chains cross at the input.
-xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 nf=1 ad=0.887 as=0.887 pd=6.7 ps=6.7 ; P/N 1.8, trimmed with stages 2 and 3 for the least skew over the range
-xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 ad=0.473 as=0.473 pd=3.84 ps=3.84
-xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=4.15 l=0.15 nf=1 ad=1.204 as=1.204 pd=8.88 ps=8.88
-xn3p gp3 gp2 vss vss sky130_fd_pr__nfet_01v8 w=6.95 l=0.15 nf=1 ad=2.016 as=2.016 pd=14.48 ps=14.48
-xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=23.25 l=0.15 nf=3 ad=4.495 as=4.495 pd=32.16 ps=32.16 ; P/N 3.3
+xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 nf=1 ad=0.458 as=0.458 pd=3.74 ps=3.74
+xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=2.975 l=0.15 nf=1 ad=0.863 as=0.863 pd=6.53 ps=6.53 ; P/N 1.9, trimmed with stages 2 and 3 for the least skew over the range, under the 3 um bin edge because the next bin costs 0.25 ps at ff and 125 C
+xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=1.545 l=0.15 nf=1 ad=0.448 as=0.448 pd=3.67 ps=3.67
+xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.09 as=1.09 pd=8.1 ps=8.1
+xn3p gp3 gp2 vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.15 nf=1 ad=2.074 as=2.074 pd=14.88 ps=14.88
+xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=4.089 as=4.089 pd=29.36 ps=29.36 ; P/N 3.0
 
 * lo_gn chain, fed from lo_p
-xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 nf=1 ad=0.887 as=0.887 pd=6.7 ps=6.7
-xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 ad=0.473 as=0.473 pd=3.84 ps=3.84
-xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=4.15 l=0.15 nf=1 ad=1.204 as=1.204 pd=8.88 ps=8.88
-xn3n gn3 gn2 vss vss sky130_fd_pr__nfet_01v8 w=6.95 l=0.15 nf=1 ad=2.016 as=2.016 pd=14.48 ps=14.48
-xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=23.25 l=0.15 nf=3 ad=4.495 as=4.495 pd=32.16 ps=32.16
+xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 nf=1 ad=0.458 as=0.458 pd=3.74 ps=3.74
+xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=2.975 l=0.15 nf=1 ad=0.863 as=0.863 pd=6.53 ps=6.53
+xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1.545 l=0.15 nf=1 ad=0.448 as=0.448 pd=3.67 ps=3.67
+xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.09 as=1.09 pd=8.1 ps=8.1
+xn3n gn3 gn2 vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.15 nf=1 ad=2.074 as=2.074 pd=14.88 ps=14.88
+xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=4.089 as=4.089 pd=29.36 ps=29.36
 
 * Every device keeps its finger and total width in one model bin (single fingers, or
-* 7.75 um fingers in stage 3), so it simulates the same with or without wnflag. Contact
+* 7.05 um fingers in stage 3), so it simulates the same with or without wnflag. Contact
 * the long gates at both ends, because the model carries no gate resistance.
 
 * phase alignment after stage 1
 xna1p gp1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about a quarter of stage 1, the NMOS at minimum width
-xpa1p gp1 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 nf=1 ad=0.247 as=0.247 pd=2.28 ps=2.28
+xpa1p gp1 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.1 ps=2.1
 xna1n gn1 gp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa1n gn1 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 nf=1 ad=0.247 as=0.247 pd=2.28 ps=2.28
+xpa1n gn1 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.1 ps=2.1
 
 * phase alignment at the bottom plates
-xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 nf=1 ad=0.502 as=0.502 pd=4.04 ps=4.04 ; a quarter of stage 3, too weak to hold the chains
-xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.05 l=0.15 nf=1 ad=0.885 as=0.885 pd=6.68 ps=6.68
-xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 nf=1 ad=0.502 as=0.502 pd=4.04 ps=4.04
-xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.05 l=0.15 nf=1 ad=0.885 as=0.885 pd=6.68 ps=6.68
+xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5 ; a quarter of stage 3, too weak to hold the chains
+xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.385 l=0.15 nf=1 ad=0.982 as=0.982 pd=7.35 ps=7.35
+xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5
+xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.385 l=0.15 nf=1 ad=0.982 as=0.982 pd=7.35 ps=7.35
 
 * coupling capacitors, top plate on the gate
 xcp lo_gp gp3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF, passes 0.9 of the plate swing into two 20 um gates
