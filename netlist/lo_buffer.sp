@@ -16,17 +16,22 @@
 xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* supply header, on quickly off and slowly on
+* supply header, off at once and on slowly
+* Every PMOS of the chains and pairs sits on vddl. The header's gate falls through
+* 100 kohm, so the gate swing grows over about 20 ns, well behind the coupling
+* capacitors' 5 ns DC restore, and starts after the bias has settled the gate level.
 xsoft_up header_g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsoft_dn soft en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr_soft header_g soft vss sky130_fd_pr__res_high_po w=0.69 l=211 ; 100 kohm
-xc_soft header_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
-xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=40 ad=58 as=59.45 pd=420.6 ps=431.2
-xc_vddl vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_soft header_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, with the header's own gate about 200 ns
+xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=40 ad=58 as=59.45 pd=420.6 ps=431.2 ; 1.2 ohm on at ss_hot; high Vt because a standard one leaks 0.6 uA off at 125 C
+xc_vddl vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF with the next, carries stage 3's edges
 xc_vddl2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power-down pulls
-xoff_l vddl en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* With vddl held at vss every chain node is held low by its own pull, and no
+* PMOS can pull against it, so nothing in the stopped buffer draws current.
+xoff_l vddl en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the header's leakage
 xoff_1p gp1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_1n gn1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_2p gp2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -82,4 +87,6 @@ cw4p gp3 vss 6f ; bottom plate, 14 x 14 um of met3 over field
 cw4n gn3 vss 6f
 cw5p lo_gp vss 2f ; 10 um of met4 to the port
 cw5n lo_gn vss 2f
+cw_en_b en_b vss 6f ; 30 um of met1 along the pulls on the axis
+cw_header_g header_g vss 4f ; 20 um of met1 across the header fingers
 .ends
