@@ -213,6 +213,73 @@ Cases from the review of the drawn core
        samples 45.1 dB. The isolation is 82.6 dB and the worst sample
        65.9 dB (``signoff run signoff/mixer.toml``).
 
+Cases from the review of the modes
+----------------------------------
+
+The power-down and low-current modes were reviewed before they were built.
+Of that review's cases, these four concern the modes in the circuit and the
+main command; the others wait for the model in both modes and for the drawn
+LO buffer and bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - M1
+     - Waking up overstresses the quad. With the gate level still charging
+       from 0 V while the LO swings, the magnitude of Vgd reaches
+       vdd + 0.88 V, 2.86 V at ff_cold, and a coupling capacitor stopped
+       with its buffer side at one rail throws the first edge about
+       0.89 vdd past the normal swing.
+     - The bias pulls the gate level to vdd in power-down, not to vss, so
+       at rest every quad terminal pair sits near 0.4 V and the gate level
+       settles downward at wake-up. The LO buffer's PMOS all sit on a
+       supply header whose gate falls through 100 kohm. Its vddl starts
+       after the gate level has settled and grows over about 20 ns, four
+       times the coupling capacitors' 5 ns DC restore. The buffer side of
+       each coupling capacitor rests at vss, so the first edges push the
+       gates up, away from the drains, never below their normal swing.
+     - Row wake_quad_voltage on mixer_wake, the largest magnitude of Vgs,
+       Vgd or Vds of the four switches from power-down through the whole
+       wake-up: @WAKEV@ The wake-up itself (row
+       wake_up) takes @WAKET@
+   * - M2
+     - Identical chains gated identically force the same level on both
+       sides of each weak cross-coupled pair, which then fights the
+       stronger stage and draws about 1 mA against the 1 uA row.
+     - One supply header for both chains. In power-down vddl and every
+       chain node are pulled to vss by their own small nfets, so every
+       node is held by a device that no PMOS can oppose, and both pairs
+       rest with all four inputs low and their PMOS unpowered.
+     - Row pd_current on mixer_pd, en low with the LO and IF running and
+       the bench's reference off with en, from a transient that fails when
+       ngspice falls back to a transient operating point
+       (scripts/measure.tcl op): @PD@ The planted fault
+       tests/faults/buffer_ungated_chain.patch puts the lo_gp chain's PMOS
+       on vdd and reads @PDFAULT@
+   * - M3
+     - Gating both chains the same way still moves the gate skew.
+     - The three stages and both pairs were retrimmed together with the
+       header in place. The header slowed every rising edge, most at
+       ss_hot, and took the skew to 4.6 ps there before the retrim.
+     - ``make block-lo_buffer`` at the four corners and ``make -j3
+       crossings`` (the crossings table below): the larger of the rising
+       and falling skews is @SKEW@
+   * - E1
+     - On a fresh clone ``make tran CORNER=tt`` stops because nothing has
+       built the drawn core's GDS.
+     - Every make target that simulates the mixer (tran, tran-samples,
+       p1db, pd, wake, lp, model-cg, model-offset, records) depends on the
+       layout target, and the block benches on the extracted core depend on
+       the extraction.
+     - A fresh clone with an empty HOME ran ``make tran CORNER=tt`` first,
+       which built the layout and printed every figure in 3 min 38 s.
+       ``bash .ci/run`` runs ``make test`` on a fresh clone.
+
 Changes found while designing
 -----------------------------
 
@@ -333,18 +400,18 @@ locked limits file, so the two passive crossings have block runs only.
      - lo_buffer
      - Gate skew, the larger of the rising and falling crossings (about 3 ps,
        as at the corners)
-     - 2.56 ps
-     - 3.08 ps
-     - 2.74 ps
-     - 3.06 ps
+     - 1.95 ps
+     - 2.99 ps
+     - 2.92 ps
+     - 2.98 ps
      - ``make -j3 crossings``
    * - LO buffer
      - lo_buffer
      - Gate swing on lo_gp
-     - 1.86 V
-     - 1.45 V
-     - 1.45 V
-     - 1.85 V
+     - 1.84 V
+     - 1.44 V
+     - 1.43 V
+     - 1.83 V
      - ``make -j3 crossings``
    * - Bias
      - bias
@@ -443,5 +510,8 @@ the fast corner already holds the high supply.
 The LO buffer did not hold at first. Its gate skew reached 4.99 ps at
 ff_cold+vdd=1.62+temp=125 and 3.08 ps at ff_cold+res=high+cap=high. The buffer
 was retrimmed with a second cross-coupled pair (see "LO buffer gate skew at
-fast, hot and low supply" in doc/failures.rst), and the table shows the mended
-buffer. Every mixer figure in the README was made again after that change.
+fast, hot and low supply" in doc/failures.rst). The power-down gating moved
+the skew again, to 4.84 ps at ss_hot+res=low+cap=low, and the stages and both
+pairs were retrimmed once more with the supply header in place (M3). The table
+shows the buffer as it is now, with the bias in its gated form, and every
+mixer figure in the README was made again after that change.

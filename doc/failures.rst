@@ -161,3 +161,20 @@ Power-down current read below zero
    than the leakage. With reltol at 1e-5 the same run reads 0.0153 uA,
    within 0.1 % of the operating point. The leakage at the other corners is
    a few nA, so they can still print a few nA below zero.
+
+Gate skew moved by the supply header
+   With every PMOS of the LO buffer on the power-down header's vddl, the
+   gate skew at ss_hot went from 2.57 ps to 7.71 ps with a 100 um header and
+   one 30 um MIM on vddl (make block-lo_buffer CORNER=ss_hot). Each stage 3
+   edge draws about 20 mA for some 50 ps, and the drop across the header
+   slows every rising edge, most at the slow, hot corner where the header
+   is weakest. A 400 um header with two 30 um MIMs brought it to 4.57 ps,
+   and 4.84 ps at ss_hot+res=low+cap=low. The three stages and both pairs
+   were then retrimmed together with the header in place (stage 1 1.58 and
+   2.975 um, stage 2 1.545 and 3.76 um, stage 3 7.15 and 21.15 um, pairs
+   0.42 and 0.76 um and 1.96 and 3.385 um). The larger skew over the four
+   corners and the four crossings went from 4.84 ps to 2.99 ps
+   (make block-lo_buffer at each corner, make -j3 crossings). About 3 ps is
+   the floor of this topology: every width moves the eight conditions in
+   nearly the same proportions, and the sizes before the gating gave
+   3.25 ps at the same eight.
