@@ -7,7 +7,8 @@ commutates that current at the 2.400 GHz LO, and two LC tanks to the supply turn
 it back into voltage at the upper sideband, 2.420 GHz. The LO is buffered by two
 CMOS inverter chains and reaches the quad gates through MIM coupling capacitors.
 A replica bias sets the quad gate level from the IF common mode, and the tail
-current from a 100 uA bench reference.
+current from a 100 uA bench reference. Two CMOS-level pins set the mode: en
+low powers the mixer down, and lp high halves its tail current.
 
 The datasheet, with the pins, operating conditions, results, curves, model and
 noise estimate, is [doc/datasheet.rst](doc/datasheet.rst).
@@ -38,6 +39,18 @@ reaches the IF pins only through the pair's drains.
   if_p, if_n
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| if_p, if_n | input | IF, 20 MHz differential at 1.20 V common mode, 50 ohm a leg |
+| lo_p, lo_n | input | LO, 2.400 GHz, each leg a 0 V to vdd square wave from 50 ohm |
+| out_p, out_n | output | upper sideband at 2.420 GHz, each output on its tank to vdd |
+| iref | input | 100 uA reference current into the pin, off while en is low |
+| en | input | enable, 0 V or vdd: low powers the mixer down |
+| lp | input | low-current mode, 0 V or vdd: high halves the tail current |
+| vdd, vss | supply | 1.62 V to 1.98 V, ground |
+
 ## Blocks
 
 | Block | File | Ports |
@@ -45,10 +58,10 @@ reaches the IF pins only through the pair's drains.
 | Transconductor | netlist/gm_stage.sp | if_p if_n src_p src_n tail_g vss |
 | Switch quad | netlist/quad.sp | lo_gp lo_gn src_p src_n out_p out_n vss |
 | Core (drawn part) | netlist/mixer_core.sp, layout/mixer_core.tcl | if_p if_n lo_gp lo_gn out_p out_n tail_g vss |
-| LO buffer | netlist/lo_buffer.sp | lo_p lo_n lo_gp lo_gn vdd vss |
-| Bias | netlist/bias.sp | iref if_p if_n lo_gp lo_gn tail_g vdd vss |
+| LO buffer | netlist/lo_buffer.sp | lo_p lo_n lo_gp lo_gn en vdd vss |
+| Bias | netlist/bias.sp | iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss |
 | Tank | netlist/tank.sp | out_p out_n vdd |
-| Top | netlist/mixer.sp | if_p if_n lo_p lo_n out_p out_n iref vdd vss |
+| Top | netlist/mixer.sp | if_p if_n lo_p lo_n out_p out_n iref en lp vdd vss |
 
 ## Results
 
@@ -130,11 +143,15 @@ every figure of the transient bench in about 2 minutes on the extracted core:
     make tran CORNER=tt
 
 `make tran-samples` adds the 30 mismatch samples at tt, and `make p1db
-CORNER=ss_hot` runs the compression bench.
+CORNER=ss_hot` runs the compression bench (`MODE=lp` in the low-current
+mode). `make pd`, `make wake` and `make lp` run the power-down, wake-up and
+low-current benches at `CORNER`. Each target builds the drawn core's layout
+first, so they work in any order on a fresh clone.
 
 The Verilog-A model (model/mixer.va) builds with `make model`. `make model-cg
 CORNER=tt` fits it from the block runs and compares its gain with a
-transistor run, and `make records` sweeps the fitted model over IF amplitude
+transistor run, `make model-offset CORNER=tt` fits the transconductor's
+offset alone, and `make records` sweeps the fitted model over IF amplitude
 and input offset at every corner into build/records/records.csv.
 
 The tests are the measurement's own tests followed by `signoff run` on every
