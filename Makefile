@@ -47,8 +47,10 @@ model-offset: layout
 CORNERS := tt ss_hot ss_cold ff_cold
 FITS := build/signoff/mixer.sim.model_cg/spec/model_cg
 
+# sim ends non-zero while a model_cg row is pending; records.tcl fails on any
+# corner whose fit is missing
 records: model layout
-	$(SIGNOFF) sim $(CONFIG) model_cg --samples 0
+	-$(SIGNOFF) sim $(CONFIG) model_cg --samples 0
 	tclsh scripts/records.tcl $(FITS) build/records $(CORNERS)
 
 # Verilog-A model
@@ -102,13 +104,15 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 
 # pictures for doc/, outside CI
-# The curves read the last whole sign-off (build/signoff/mixer) and build/records.
+# The curves read the last whole sign-off (build/signoff/mixer), or SPEC, a
+# folder laid out as its spec/ with the runs of signoff sim, and build/records.
+SPEC ?= build/signoff/mixer/spec
 PYTHON_EXE ?= python3
 
 figures: build/layout/mixer_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/mixer_core_layout.png 640 720
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/quad_crossing.png 800 480 -17 153.5 17 168.5
-	python3 scripts/datasheet_plots.py build/signoff/mixer/spec build/records/records.csv doc
+	python3 scripts/datasheet_plots.py $(SPEC) build/records/records.csv doc
 
 $(EXTRACTED): build/layout/mixer_core.gds netlist/mixer_core.sp netlist/gm_stage.sp netlist/quad.sp
 	$(SIGNOFF) extract signoff/core.toml mixer_core

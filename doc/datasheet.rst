@@ -8,7 +8,9 @@ current, a quad of nfet_01v8 switches commutates it at the 2.400 GHz LO, and a
 parallel LC tank on each output turns it back into a voltage at the upper
 sideband. A CMOS inverter chain on each LO line drives the quad gates through
 MIM coupling capacitors, and a replica bias sets the gate level from the IF
-common mode and the tail from a 100 uA reference. Nothing is trimmed.
+common mode and the tail from a 100 uA reference. Nothing is trimmed. Two
+CMOS-level pins set the mode: en low powers the mixer down to leakage, and lp
+high halves the tail current.
 
 The mixer keeps its LO leakage 30 dB or more below the upper sideband with no
 trim. The quad crosses its drains, and the crossing would couple each LO line
@@ -25,14 +27,14 @@ Block diagram
      lo_p  lo_n                                     vdd
        |    |                                        |
    +---v----v---+  lo_gp  +----------------+  out_p +---+  out_p
-   | LO buffer  |-------->|  switch quad   |--------|   |------->
+en>| LO buffer  |-------->|  switch quad   |--------|   |------->
    | (2 chains) |-------->|  (crossed      |--------| L |------->
    +------------+  lo_gn  |   drains)      |  out_n | C |  out_n
          |   ^ gate level +-------^--------+        +---+
          |   |                    | src_p, src_n
    +-----+---+--+  tail_g +-------+--------+
-   |    bias    |-------->| transconductor |
-   +-----^--^---+         +-------^--------+
+en>|    bias    |-------->| transconductor |
+lp>+-----^--^---+         +-------^--------+
          |  |                     |
        iref +---- IF common mode -+---------- if_p, if_n
 
@@ -60,7 +62,13 @@ Pins
      - Upper sideband at 2.420 GHz, each output on its tank to vdd
    * - iref
      - input
-     - 100 uA reference current into the pin
+     - 100 uA reference current into the pin, off while en is low
+   * - en
+     - input
+     - enable, 0 V or vdd. Low powers the mixer down.
+   * - lp
+     - input
+     - low-current mode, 0 V or vdd. High halves the tail current.
    * - vdd, vss
      - supply
      - 1.62 V to 1.98 V, ground
@@ -94,9 +102,11 @@ Operating conditions
 Results
 -------
 
-The figures below with a limit come from ``signoff run signoff/mixer.toml``,
-which runs mixer_tran at the four corners and 30 fixed-seed mismatch samples
-at tt, mixer_p1db at ss_hot, and model_cg at the four corners. The model's
+The figures below with a limit come from ``signoff sim signoff/mixer.toml
+BENCH --corner CORNER --samples 0`` for mixer_tran at the four corners,
+mixer_p1db at ss_hot and model_cg and model_offset at the four corners, and
+from ``signoff sim signoff/mixer.toml mixer_tran --corner tt`` for the 30
+fixed-seed mismatch samples at tt, all in the normal mode. The model's
 compression comes from ``make records`` and the noise estimate from
 ``make block-noise CORE=extracted`` at tt and ss_hot. The Source column says
 whether a figure comes from the transistors with the extracted core (the
@@ -115,49 +125,49 @@ LO buffer, bias and tanks as schematics), or from the model.
      - Source
    * - Conversion gain to the upper sideband
      - at least 0 dB
-     - 10.97 dB
-     - 7.25 dB
-     - 8.91 dB
-     - 11.45 dB
+     - 11.03 dB
+     - 7.26 dB
+     - 8.94 dB
+     - 11.50 dB
      - extracted
    * - LO leakage below the upper sideband
      - at least 30 dB
-     - 62.0 dB
-     - 61.9 dB
-     - 60.8 dB
-     - 63.1 dB
+     - 61.6 dB
+     - 62.8 dB
+     - 61.0 dB
+     - 62.2 dB
      - extracted
    * - LO leakage, worst of 30 mismatch samples
      -
-     - 45.1 dB
+     - 44.5 dB
      -
      -
      -
      - extracted
    * - LO leakage, mean minus 3 sigma of 30 samples
      - at least 20 dB
-     - 36.3 dB
+     - 36.2 dB
      -
      -
      -
      - extracted
    * - LO-to-IF isolation
      - at least 40 dB
-     - 82.6 dB
-     - 82.0 dB
-     - 82.2 dB
-     - 79.6 dB
+     - 82.3 dB
+     - 81.4 dB
+     - 81.2 dB
+     - 79.4 dB
      - extracted
    * - IF-referred 1 dB compression, peak differential
      - at least 200 mV
      -
-     - 342 mV
+     - 335 mV
      -
      -
      - extracted
    * - Supply current, iref included
      - at most 8 mA
-     - 4.35 mA
+     - 4.33 mA
      -
      -
      -
@@ -173,8 +183,8 @@ LO buffer, bias and tanks as schematics), or from the model.
      - at most 0.5 dB
      - 0.06 dB
      - 0.27 dB
-     - 0.08 dB
-     - 0.29 dB
+     - 0.11 dB
+     - 0.28 dB
      - model
    * - Transconductor offset fitted into the model
      - at most 1.6 mV
@@ -185,9 +195,9 @@ LO buffer, bias and tanks as schematics), or from the model.
      - model
    * - IF-referred 1 dB compression, peak differential
      -
-     - 346 mV
-     - 365 mV
-     - 376 mV
+     - 344 mV
+     - 362 mV
+     - 374 mV
      - 309 mV
      - model
    * - Output noise at the upper sideband, differential (estimate)
@@ -210,6 +220,166 @@ attenuate.
 
 .. image:: output_spectrum.png
 
+Modes
+-----
+
+en and lp are CMOS levels, 0 V or vdd, from the radio's control logic. en
+goes to the LO buffer and the bias, lp to the bias alone. The bench turns its
+reference off with en, since the radio's reference generator shares the
+enable.
+
+.. list-table:: Modes, extracted core (``signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0``)
+   :header-rows: 1
+
+   * - Mode
+     - en
+     - lp
+     - Supply current at tt
+     - Gain, tt and worst corner
+     - LO leakage, worst corner
+     - Compression at ss_hot
+   * - Normal
+     - high
+     - low
+     - 4.33 mA
+     - 11.03 dB, 7.26 dB (ss_hot)
+     - 61.0 dB (ss_cold)
+     - 335 mV
+   * - Low current
+     - high
+     - high
+     - 2.92 mA
+     - 10.04 dB, 6.37 dB (ss_hot)
+     - 66.3 dB (ff_cold)
+     - 307 mV
+   * - Power-down
+     - low
+     - either
+     - 0.031 uA at most (ss_hot)
+     -
+     -
+     -
+
+The normal mode's figures are mixer_tran's and mixer_p1db's, the low-current
+mode's are mixer_lp's and ``make p1db CORNER=ss_hot MODE=lp``, and the
+power-down current is mixer_pd's.
+
+**Low current.** lp switches a second reference-diode unit beside the first,
+so the tail and the replicas run at half current. The degeneration sets most
+of the transconductance, so the gain falls by about 1 dB rather than 6 dB,
+and the compression point falls with the tail current. The replica follows
+the lower gate-source voltages, so the quad source nodes keep their
+headroom.
+
+.. list-table:: Low-current mode (mixer_lp)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Supply current, iref included
+     - at most 3.0 mA
+     - 2.92 mA
+     - 2.76 mA
+     - 2.63 mA
+     - 3.05 mA
+   * - Conversion gain to the upper sideband
+     - at least 0 dB
+     - 10.04 dB
+     - 6.37 dB
+     - 8.10 dB
+     - 10.24 dB
+   * - LO leakage below the upper sideband
+     - at least 30 dB
+     - 67.3 dB
+     - 68.3 dB
+     - 67.4 dB
+     - 66.3 dB
+   * - LO-to-IF isolation
+     -
+     - 83.6 dB
+     - 83.3 dB
+     - 83.0 dB
+     - 80.3 dB
+   * - Largest Vgs, Vgd or Vds of a quad switch
+     -
+     - 1.59 V
+     - 1.20 V
+     - 1.24 V
+     - 1.88 V
+
+The supply current is held to 3.0 mA at tt only, like the normal mode's.
+
+**Power-down.** The bias pulls the tail's gate to vss and the gate-level
+mirror's gate to vdd, so the tail and the replicas carry nothing, and pulls
+the quad gate level to vdd. The switches then rest on, with no current, and
+every terminal pair near 0.4 V. Pulling the gate level to vss instead would
+leave the magnitude of Vgd at vdd, 1.98 V at ff_cold, for as long as the
+mixer sleeps. In the LO buffer every PMOS of both chains and both
+cross-coupled pairs sits on vddl, which a 400 um high-Vt header switches. In
+power-down the header is off and small nfets hold vddl and every chain node at
+vss. Every node is then held by a device that no PMOS can oppose, nothing is
+left to a latch, and both weak pairs rest unpowered. What remains is leakage,
+a few nA at the cold corners and 0.031 uA at ss_hot.
+
+.. list-table:: Power-down current, LO and IF running, reference off (mixer_pd)
+   :header-rows: 1
+
+   * - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - at most 1 uA
+     - -0.002 uA
+     - 0.031 uA
+     - -0.008 uA
+     - -0.005 uA
+
+The running LO and IF leave an integration error of a few nA in the mean
+supply current, so the cold corners print a little below zero. The bench
+fails if ngspice falls back from its operating point to a transient one.
+
+**Wake-up.** When en rises, the reference charges the tail line in about
+25 ns, and the gate level falls from vdd to its value in about 50 ns. The
+header's gate falls through 100 kohm into its own gate capacitance and 1 pF,
+so vddl comes up after that and the gate swing grows over about 20 ns, well
+behind the coupling capacitors' 5 ns DC restore. The buffer side of each
+coupling capacitor rests at vss, so the first edges push the gates up, away
+from the drains, and the quad never sees more than in normal operation. The
+header's threshold sets when vddl starts, so the slow, cold corner wakes last.
+
+The curves are the four runs of ``signoff sim signoff/mixer.toml mixer_wake
+--corner CORNER --samples 0``, averaged over each LO period by
+scripts/datasheet_plots.py.
+
+.. image:: wake_up.png
+
+.. list-table:: Wake-up from en rising (mixer_wake, 350 ns from power-down)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Tail current, gate level and gate swing within 1 %
+     - at most 1000 ns
+     - 166 ns
+     - 233 ns
+     - 277 ns
+     - 117 ns
+   * - Largest Vgs, Vgd or Vds of a quad switch over the wake-up
+     - at most 1.98 V
+     - 1.60 V
+     - 1.35 V
+     - 1.33 V
+     - 1.93 V
+
 Compression
 -----------
 
@@ -218,8 +388,8 @@ of tail current, and at large swings the outputs fall toward the quad source
 nodes, which cuts the current that the switches pass. The model carries both
 (the transconductor's tanh law and the output compliance), and
 ``make records`` sweeps it from 10 mV to 800 mV of IF at every corner. At
-ss_hot the transistors compress at 342 mV and the model at 365 mV. The model
-reads 0.30 dB above the transistors at 50 mV, 0.47 dB at 350 mV and 0.63 dB
+ss_hot the transistors compress at 335 mV and the model at 362 mV. The model
+reads 0.29 dB above the transistors at 50 mV, 0.50 dB at 350 mV and 0.66 dB
 at 450 mV (the transistor points are mixer_p1db's).
 
 .. image:: gain_compression.png
@@ -233,20 +403,20 @@ at 450 mV (the transistor points are mixer_p1db's).
      - ss_cold
      - ff_cold
    * - IF-referred 1 dB point, peak differential
-     - 346 mV
-     - 365 mV
-     - 376 mV
+     - 344 mV
+     - 362 mV
+     - 374 mV
      - 309 mV
    * - Gain at 100 mV
-     - 11.03 dB
+     - 11.09 dB
      - 7.52 dB
-     - 8.99 dB
-     - 11.15 dB
+     - 9.05 dB
+     - 11.22 dB
    * - Gain at 450 mV
-     - 9.09 dB
-     - 5.93 dB
-     - 7.46 dB
-     - 9.31 dB
+     - 9.12 dB
+     - 5.91 dB
+     - 7.49 dB
+     - 9.37 dB
 
 LO leakage and offset
 ---------------------
@@ -275,7 +445,7 @@ sweeps the offset with everything else fitted at each corner.
      - 35.9 dB
      - 35.5 dB
      - 35.5 dB
-     - 36.4 dB
+     - 36.3 dB
    * - 1.6 mV
      - 29.9 dB
      - 29.4 dB
@@ -325,10 +495,10 @@ output impedance.
 All 40 degeneration segments make noise in that run, and they give 40 % of the
 transconductor's noise (1.95 nV/rtHz at the input). The estimate takes the
 commutation as an ideal square wave, which passes 2/pi of the current to the
-fundamental. The LO-rate core run of the model passes 1.18 to 1.27 times what
+fundamental. The LO-rate core run of the model passes 1.19 to 1.28 times what
 the static switching law gives, so the folded transconductor noise, which
 follows the signal, is likely low by up to 2 dB. Referred to the input with
-the real 10.97 dB of gain, the 13.6 nV/rtHz is 3.9 nV/rtHz.
+the real 11.03 dB of gain, the 13.6 nV/rtHz is 3.8 nV/rtHz.
 
 The model
 ---------
@@ -374,14 +544,14 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
      - Block run
    * - Transconductance
      - 6.72 mS
-     - 5.57 mS
+     - 5.56 mS
      - 6.55 mS
      - 8.00 mS
      - gm_transfer
    * - Current limit
      - 3.89 mA
-     - 4.29 mA
-     - 3.90 mA
+     - 4.27 mA
+     - 3.89 mA
      - 3.47 mA
      - gm_transfer
    * - Tail current
@@ -391,45 +561,45 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
      - 2.77 mA
      - gm_transfer
    * - Gate swing, differential peak to peak
-     - 3.26 V
-     - 2.98 V
-     - 3.01 V
-     - 3.53 V
+     - 3.24 V
+     - 2.93 V
+     - 2.96 V
+     - 3.51 V
      - gate_drive
    * - Gate edge, 0 to 100 %
-     - 73.9 ps
-     - 106.9 ps
-     - 93.3 ps
-     - 54.0 ps
+     - 77.9 ps
+     - 111.2 ps
+     - 98.9 ps
+     - 57.1 ps
      - gate_drive
    * - Switching voltage
      - 294 mV
-     - 352 mV
+     - 351 mV
      - 276 mV
      - 239 mV
      - switch_sweep
    * - Switching efficiency
-     - 1.225
-     - 1.263
-     - 1.269
-     - 1.181
+     - 1.234
+     - 1.267
+     - 1.279
+     - 1.190
      - core_lo_rate
    * - Compliance level
-     - 0.593 V
-     - 0.687 V
-     - 0.535 V
-     - 0.533 V
+     - 0.594 V
+     - 0.690 V
+     - 0.537 V
+     - 0.534 V
      - compliance
    * - Compliance width
-     - 84.7 mV
-     - 114.0 mV
-     - 74.0 mV
-     - 71.4 mV
+     - 85.1 mV
+     - 115.0 mV
+     - 74.5 mV
+     - 71.7 mV
      - compliance
    * - Compliance droop
      - 0.007 /V
      - -0.016 /V
-     - 0.010 /V
+     - 0.009 /V
      - 0.016 /V
      - compliance
    * - Coupling, lo_gp
@@ -447,7 +617,7 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
    * - Inductance
      - 6.007 nH
      - 6.003 nH
-     - 6.006 nH
+     - 6.005 nH
      - 6.035 nH
      - tank_impedance
    * - Series resistance
@@ -463,28 +633,28 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
      - 488 fF
      - tank_operating
    * - Node conductance
-     - 63 uS
-     - 39 uS
-     - 52 uS
-     - 273 uS
+     - 62 uS
+     - 36 uS
+     - 49 uS
+     - 272 uS
      - tank_operating
    * - Model gain
-     - 11.03 dB
+     - 11.09 dB
      - 7.52 dB
-     - 8.99 dB
-     - 11.15 dB
+     - 9.05 dB
+     - 11.22 dB
      - model run
    * - Transistor gain
-     - 10.97 dB
-     - 7.25 dB
-     - 8.91 dB
-     - 11.45 dB
+     - 11.03 dB
+     - 7.26 dB
+     - 8.94 dB
+     - 11.50 dB
      - mixer run
    * - Difference
      - 0.06 dB
      - 0.27 dB
-     - 0.08 dB
-     - 0.29 dB
+     - 0.11 dB
+     - 0.28 dB
      - 
 
 Layout

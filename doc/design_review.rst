@@ -31,15 +31,16 @@ Findings on the plan
        Q 5.6, 509 ohm) on the extracted core. On the first-cut schematic it
        peaked at 2.420 GHz at tt, 2.322 GHz at tt+res=high+cap=high and
        2.525 GHz at tt+res=low+cap=low. mixer_tran on the extracted core gives
-       10.97 dB to the upper and 10.89 dB to the lower sideband at tt
-       (``signoff run signoff/mixer.toml``).
+       11.03 dB to the upper and 10.95 dB to the lower sideband at tt
+       (``signoff sim signoff/mixer.toml mixer_tran --corner tt``).
    * - R2
      - The 1 dB sideband window of ``mixes`` is narrower than the tank tilt
        across the MIM corners.
      - blocks a row
      - Window widened to 3 dB.
-     - mixer_tran at ff_cold mixes on the extracted core, with 11.45 dB upper
-       and 10.85 dB lower sideband gain (``signoff run signoff/mixer.toml``).
+     - mixer_tran at ff_cold mixes on the extracted core, with 11.50 dB upper
+       and 10.89 dB lower sideband gain (``signoff sim signoff/mixer.toml
+       mixer_tran --corner ff_cold --samples 0``).
    * - R3
      - Compensating a crossing on the switch of the other LO line doubles the
        net feedthrough.
@@ -81,8 +82,10 @@ Findings on the plan
        0.149 mV on the schematic and 0.146 mV on the extraction, which has a
        device and a mismatch draw a finger (``make block-offset_core
        CORNER=tt`` and ``make block-offset_core CORNER=tt CORE=extracted``).
-       lo_leakage_mismatch reads 36.3 dB on the extracted core (mean minus
-       3 sigma of 30 samples at tt, 20 dB needed), 28.9 dB on the schematic.
+       lo_leakage_mismatch reads 36.2 dB on the extracted core (mean minus
+       3 sigma of 30 samples at tt, 20 dB needed, ``signoff sim
+       signoff/mixer.toml mixer_tran --corner tt``), 28.9 dB on the
+       schematic.
    * - R7
      - Extracting every finger makes a CI run about 35 minutes.
      - costs the CI target
@@ -130,12 +133,12 @@ Cases from a second review
      - The model carries a switching efficiency, taken at each corner from a
        core block run at the LO rate (benches/model/core_lo_rate.sp), never
        from the transistor run it is compared with. The case does not hold in
-       this design. The LO-rate current is 1.18 to 1.27 times what the static
+       this design. The LO-rate current is 1.19 to 1.28 times what the static
        tanh law gives on the same gate waveform, so a static model would read
        low, not high. The efficiency carries it either way.
-     - model_agreement in ``signoff run signoff/mixer.toml``: the model lands
-       within 0.06 to 0.29 dB of the transistors over the four corners
-       (model_cg).
+     - model_agreement: the model lands within 0.06 to 0.28 dB of the
+       transistors over the four corners (``signoff sim signoff/mixer.toml
+       model_cg --samples 0``).
 
 Cases from the review of the drawn core
 ---------------------------------------
@@ -153,7 +156,7 @@ Cases from the review of the drawn core
        mismatch draw at 8 times the schematic's sigma.
      - Sign-off on signoff's own extraction, a device and a draw a finger.
      - Offset sigma 0.146 mV on the extraction against 0.149 mV on the
-       schematic core over 200 seeds, and lo_leakage_mismatch 36.3 dB on the
+       schematic core over 200 seeds, and lo_leakage_mismatch 36.2 dB on the
        extraction (R6). No merged extraction is used (R7).
    * - L2
      - A circuit fault that patches only the schematic no longer reaches the
@@ -199,8 +202,9 @@ Cases from the review of the drawn core
      - Row quad_voltage in signoff/mixer.toml holds quad_vmax_v of mixer_tran,
        the largest magnitude of Vgs, Vgd or Vds of the four switches over the
        50 ns window, to at most 1.98 V at every corner.
-     - Extracted: 1.608 V at tt, 1.320 V at ss_hot, 1.301 V at ss_cold and
-       1.928 V at ff_cold (``signoff run signoff/mixer.toml``). On the
+     - Extracted: 1.606 V at tt, 1.323 V at ss_hot, 1.304 V at ss_cold and
+       1.931 V at ff_cold (``signoff sim signoff/mixer.toml mixer_tran
+       --corner CORNER --samples 0``). On the
        schematic it read 1.594, 1.312, 1.299 and 1.914 V. Vgd sets it at tt and
        ff_cold (M3, lo_gn against out_p), Vgs at the slow corners (M1, lo_gp
        against src_p). The gate against the body reaches 2.21 V at ff_cold,
@@ -209,9 +213,9 @@ Cases from the review of the drawn core
      - The symmetric schematic's corner leakage and isolation show only
        symmetry.
      - The README gives the worst of the 30 mismatch samples beside each row.
-     - Extracted at tt, the corner leakage is 62.0 dB and the worst of 30
-       samples 45.1 dB. The isolation is 82.6 dB and the worst sample
-       65.9 dB (``signoff run signoff/mixer.toml``).
+     - Extracted at tt, the corner leakage is 61.6 dB and the worst of 30
+       samples 44.5 dB. The isolation is 82.3 dB and the worst sample
+       70.3 dB (``signoff sim signoff/mixer.toml mixer_tran --corner tt``).
 
 Cases from the review of the modes
 ----------------------------------
@@ -245,8 +249,13 @@ LO buffer and bias.
        gates up, away from the drains, never below their normal swing.
      - Row wake_quad_voltage on mixer_wake, the largest magnitude of Vgs,
        Vgd or Vds of the four switches from power-down through the whole
-       wake-up: @WAKEV@ The wake-up itself (row
-       wake_up) takes @WAKET@
+       wake-up: 1.60 V at tt, 1.35 V at ss_hot, 1.33 V at ss_cold and
+       1.93 V at ff_cold against 1.98 V, no more than mixer_tran's
+       quad_voltage at each corner (1.61, 1.32, 1.30 and 1.93 V), so the
+       wake-up adds no stress (``signoff sim signoff/mixer.toml mixer_wake
+       --corner CORNER --samples 0`` at each corner, a 350 ns run). The
+       wake-up itself (row wake_up) takes 166 ns at tt, 233 ns at ss_hot,
+       277 ns at ss_cold and 117 ns at ff_cold against 1000 ns.
    * - M2
      - Identical chains gated identically force the same level on both
        sides of each weak cross-coupled pair, which then fights the
@@ -258,9 +267,14 @@ LO buffer and bias.
      - Row pd_current on mixer_pd, en low with the LO and IF running and
        the bench's reference off with en, from a transient that fails when
        ngspice falls back to a transient operating point
-       (scripts/measure.tcl op): @PD@ The planted fault
+       (scripts/measure.tcl op): 0.031 uA at ss_hot and within 0.01 uA of zero
+       at the other corners, against 1 uA (``signoff sim
+       signoff/mixer.toml mixer_pd --corner CORNER --samples 0``). The
+       planted fault
        tests/faults/buffer_ungated_chain.patch puts the lo_gp chain's PMOS
-       on vdd and reads @PDFAULT@
+       on vdd. On a patched copy it reads 868 uA at tt (``signoff sim
+       signoff/mixer.toml mixer_pd --corner tt --schematic``), and its
+       [[fault]] entry plants it against pd_current at every corner.
    * - M3
      - Gating both chains the same way still moves the gate skew.
      - The three stages and both pairs were retrimmed together with the
@@ -268,7 +282,9 @@ LO buffer and bias.
        ss_hot, and took the skew to 4.6 ps there before the retrim.
      - ``make block-lo_buffer`` at the four corners and ``make -j3
        crossings`` (the crossings table below): the larger of the rising
-       and falling skews is @SKEW@
+       and falling skews is 1.74 ps at tt, 2.76 ps at ss_hot, 2.99 ps at
+       ss_cold and 2.65 ps at ff_cold, and at most 2.99 ps at the
+       crossings, against at most 3.08 ps before the gating.
    * - E1
      - On a fresh clone ``make tran CORNER=tt`` stops because nothing has
        built the drawn core's GDS.
@@ -287,7 +303,7 @@ D1. Gain and compression. The planned 40 ohm a leg and 4 mA tail compressed by
 1 dB at about 210 mV at ss_hot, with 12 dB of gain. The switching efficiency is
 nearer 0.8 than the planned 0.55, so the gain ran 4 dB above the budget and the
 output swing clipped. We use 80 ohm a leg and a 3 mA tail. mixer_p1db at ss_hot
-now reads 346 mV (``signoff sim signoff/mixer.toml mixer_p1db --corner ss_hot``).
+now reads 335 mV (``signoff sim signoff/mixer.toml mixer_p1db --corner ss_hot``).
 
 D2. Quad gate level. With the quad's switches at 37.5 uA/um, a replica that holds
 the quad source node 0.1 V above the input devices' saturation edge at the DC
@@ -329,7 +345,7 @@ single test tone reads up to 0.3 mS of loading that the mixer does not see
 (doc/failures.rst). An output compliance law was added too. Held 0.9 V below
 the supply at ss_hot, the quad passes 0.66 of its current at the LO rate,
 and without that law the model compressed at 550 mV against the
-transistors' 342 mV at ss_hot. With it the model reads 365 mV
+transistors' 335 mV at ss_hot. With it the model reads 362 mV
 (``make records``), and its gain stays within 0.3 dB of the transistors at
 every corner.
 
@@ -504,7 +520,7 @@ ss_hot+res=low+cap=low, where the gate-level PMOS keeps 0.178 V above its
 Vdsat at the low supply. The leakage of the block runs shows only the
 schematic's symmetry, and the whole mixer's leakage shows the drawn core's.
 The largest quad switch voltage at the crossings, 1.750 V at ss_cold+vdd=1.98,
-stays under ff_cold's 1.928 V, because the gate swing follows the supply and
+stays under ff_cold's 1.931 V, because the gate swing follows the supply and
 the fast corner already holds the high supply.
 
 The LO buffer did not hold at first. Its gate skew reached 4.99 ps at

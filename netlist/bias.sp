@@ -12,7 +12,8 @@ xrref iref tail_g vss sky130_fd_pr__res_high_po w=2 l=5 ; 1 kohm
 xc_tail tail_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 
 * low current, a second diode unit switched in at its drain
-* The switch drops 25 mV, which moves the unit's current by its output conductance alone.
+* The switch drops 24 mV at tt and 98 mV at ss_cold, which the unit's output
+* conductance turns into 0.4 % and 1.6 % less current than the first unit.
 xmd2 ref2 tail_g vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xlp iref lp ref2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

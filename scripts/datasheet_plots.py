@@ -3,7 +3,8 @@
     python3 scripts/datasheet_plots.py SPEC_DIR RECORDS_CSV OUT_DIR
 
 SPEC_DIR is build/signoff/mixer/spec (mixer_tran at tt with its samples, mixer_p1db
-at ss_hot); RECORDS_CSV is build/records/records.csv from `make records`.
+at ss_hot, mixer_wake at every corner); RECORDS_CSV is build/records/records.csv
+from `make records`.
 """
 import csv
 import glob
@@ -144,6 +145,42 @@ def mismatch(spec_dir, out_dir):
     save(figure, os.path.join(out_dir, "leakage_mismatch.png"), f"{spec_dir}/mixer_tran/tt_sample_*")
 
 
+def per_period(time, values, reduce):
+    index = np.floor(time * LO).astype(int)
+    periods = range(index.max())
+    return np.array([(period + 0.5) / LO for period in periods]), \
+        np.array([reduce(time[index == period], values[index == period]) for period in periods])
+
+
+def mean(time, values):
+    return np.trapezoid(values, time) / (time[-1] - time[0]) if len(time) > 1 else values[0]
+
+
+def wake(spec_dir, out_dir):
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
+    sources = []
+    for corner in CORNERS:
+        path = os.path.join(spec_dir, "mixer_wake", corner, "mixer_wake.dat")
+        columns = read_columns(path)
+        sources.append(path)
+        time = columns["time"]
+        centre, tail = per_period(time, columns["tail"], mean)
+        _, level = per_period(time, 0.5 * (columns["lo_gp"] + columns["lo_gn"]), mean)
+        _, swing = per_period(time, columns["lo_gp"] - columns["lo_gn"], lambda t, v: v.max() - v.min())
+        axes[0].plot(centre * 1e9, tail * 1e3, label=corner, linewidth=1.0)
+        axes[1].plot(centre * 1e9, level, linewidth=1.0)
+        axes[2].plot(centre * 1e9, swing, linewidth=1.0)
+    axes[0].set_ylabel("Tail current (mA)")
+    axes[1].set_ylabel("Quad gate level (V)")
+    axes[2].set_ylabel("Gate swing, diff. p-p (V)")
+    axes[2].set_xlabel("Time, en rising at 2 ns (ns)")
+    axes[0].set_title("Wake-up from power-down, per LO period, extracted core", fontsize=10)
+    axes[0].legend(fontsize=8, ncol=4)
+    for each in axes:
+        each.grid(alpha=0.3)
+    save(figure, os.path.join(out_dir, "wake_up.png"), ", ".join(sources))
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 4:
         raise SystemExit(__doc__)
@@ -152,3 +189,4 @@ if __name__ == "__main__":
     compression(spec, records_csv, out)
     leakage(records_csv, out)
     mismatch(spec, out)
+    wake(spec, out)

@@ -4,14 +4,20 @@ namespace eval measure {
     variable pi [expr {acos(-1.0)}]
 }
 
-# Columns of a wrdata file written with wr_singlescale and wr_vecnames
-proc measure::read_columns {path} {
+# Whole text of a file, or an error naming what it should have been
+proc measure::read_text {path what} {
     if {![file readable $path]} {
-        error "no waveform file $path"
+        error "no $what $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Columns of a wrdata file written with wr_singlescale and wr_vecnames
+proc measure::read_columns {path} {
+    set text [read_text $path "waveform file"]
     set rows [split [string trim $text] \n]
     if {[llength $rows] < 3} {
         error "$path holds no waveform"
@@ -346,12 +352,7 @@ proc measure::wake {columns lo {share 0.01}} {
 # point: ngspice otherwise falls back to a transient one, which leaves any
 # latch to chance
 proc measure::operating_point {path} {
-    if {![file readable $path]} {
-        error "no simulator log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "simulator log"]
     if {[string first "Transient op started" $text] >= 0} {
         error "$path: the operating point did not converge and ngspice fell back to a transient one"
     }

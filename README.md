@@ -25,12 +25,12 @@ reaches the IF pins only through the pair's drains.
                 lo_p, lo_n
                     |
              +------v------+  lo_gp, lo_gn   +-------------+  out_p, out_n
-             |  lo_buffer  |---------------->|             |-------+------> next stage (200 fF)
+  en ------->|  lo_buffer  |---------------->|             |-------+------> next stage (200 fF)
              +-------------+   (MIM coupled) |    quad     |       |
                                    ^         |             |   +---+---+
              +-------------+  gate |         +------^------+   | tank  |--- vdd
   iref ----->|    bias     |-------+                | src_p,   +-------+
-             |             |  level                 | src_n
+  en, lp --->|             |  level                 | src_n
              |             |--- tail_g ---->  +-----+-------+
         +--->|             |                  |   gm_stage   |
         |    +-------------+                  +------^-------+
@@ -47,8 +47,8 @@ reaches the IF pins only through the pair's drains.
 | lo_p, lo_n | input | LO, 2.400 GHz, each leg a 0 V to vdd square wave from 50 ohm |
 | out_p, out_n | output | upper sideband at 2.420 GHz, each output on its tank to vdd |
 | iref | input | 100 uA reference current into the pin, off while en is low |
-| en | input | enable, 0 V or vdd: low powers the mixer down |
-| lp | input | low-current mode, 0 V or vdd: high halves the tail current |
+| en | input | enable, 0 V or vdd. Low powers the mixer down. |
+| lp | input | low-current mode, 0 V or vdd. High halves the tail current. |
 | vdd, vss | supply | 1.62 V to 1.98 V, ground |
 
 ## Blocks
@@ -67,33 +67,79 @@ reaches the IF pins only through the pair's drains.
 
 The rows run on the extracted core (transconductor and quad, drawn and
 extracted with its capacitance) with the LO buffer, bias and tank as
-schematics. They were made by `signoff run signoff/mixer.toml` (mixer_tran at
-every corner and 30 mismatch samples at tt, mixer_p1db at ss_hot, model_cg at
-every corner). One corner of them is `signoff sim signoff/mixer.toml BENCH
---corner CORNER --samples 0`. The last two rows come from the model, whose
-offset is zero to rounding because the extraction holds no resistance.
+schematics, in the normal mode (en high, lp low). Each column was made by
+`signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0`, and the
+mismatch column by `signoff sim signoff/mixer.toml mixer_tran --corner tt`
+with its 30 samples. The last two rows come from the model, whose offset is
+zero to rounding because the extraction holds no resistance.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst of 30 mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|---|
 | Mixes (upper sideband above -10 dB, sidebands within 3 dB, LO 10 dB down) | 1 | 1 | 1 | 1 | 1 | 1 | mixer_tran |
-| Conversion gain to the upper sideband | at least 0 dB | 10.97 dB | 7.25 dB | 8.91 dB | 11.45 dB | 10.90 dB | mixer_tran |
-| LO leakage below the upper sideband | at least 30 dB | 62.0 dB | 61.9 dB | 60.8 dB | 63.1 dB | 45.1 dB | mixer_tran |
-| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 36.3 dB | | | | | mixer_tran |
-| LO-to-IF isolation | at least 40 dB | 82.6 dB | 82.0 dB | 82.2 dB | 79.6 dB | 65.9 dB | mixer_tran |
-| IF-referred 1 dB compression, peak differential | at least 200 mV | | 342 mV | | | | mixer_p1db |
-| Supply current, iref included | at most 8 mA | 4.35 mA | | | | 4.42 mA | mixer_tran |
+| Conversion gain to the upper sideband | at least 0 dB | 11.03 dB | 7.26 dB | 8.94 dB | 11.50 dB | 10.98 dB | mixer_tran |
+| LO leakage below the upper sideband | at least 30 dB | 61.6 dB | 62.8 dB | 61.0 dB | 62.2 dB | 44.5 dB | mixer_tran |
+| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 36.2 dB | | | | | mixer_tran |
+| LO-to-IF isolation | at least 40 dB | 82.3 dB | 81.4 dB | 81.2 dB | 79.4 dB | 70.3 dB | mixer_tran |
+| IF-referred 1 dB compression, peak differential | at least 200 mV | | 335 mV | | | | mixer_p1db |
+| Supply current, iref included | at most 8 mA | 4.33 mA | | | | 4.43 mA | mixer_tran |
 | Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.64 V | mixer_tran |
-| LO leakage, stretch goal (gates nothing) | at least 40 dB | 62.0 dB | | | | | mixer_tran |
-| Model against transistors, conversion gain | at most 0.5 dB | 0.06 dB | 0.27 dB | 0.08 dB | 0.29 dB | | model_cg |
-| Transconductor offset fitted into the model | at most 1.6 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.000 mV | | model_cg |
+| LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.6 dB | | | | | mixer_tran |
+| Model against transistors, conversion gain | at most 0.5 dB | @CG_TT@ | @CG_SSH@ | @CG_SSC@ | @CG_FFC@ | | model_cg |
+| Transconductor offset fitted into the model | at most 1.6 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.000 mV | | model_offset |
 
 The extracted corners are symmetric except for the drawn wiring, so their LO
 leakage and isolation show how well the layout balances. Mismatch does the
 rest, and the worst sample column shows what one unlucky die gives. The quad
 voltage row takes the magnitude of every gate-source, gate-drain and
 drain-source voltage of the four switches over the 50 ns window and keeps the
-largest. The gates swing above the supply, to about 2.2 V, and the worst pair is a gate at its low point against a drain at the top of
-the output swing (M3, lo_gn against out_p) at tt and ff_cold.
+largest. The gates swing above the supply, to about 2.2 V, and the worst pair
+is a gate at its low point against a drain at the top of the output swing (M3,
+lo_gn against out_p) at tt and ff_cold.
+
+## Modes
+
+en and lp are CMOS levels from the radio's control logic. en goes to the LO
+buffer and the bias, lp to the bias alone.
+
+| Mode | en | lp | Tail | Supply current at tt | Gain, worst corner | LO leakage, worst corner | Compression at ss_hot |
+|---|---|---|---|---|---|---|---|
+| Normal | high | low | about 2.8 mA | 4.33 mA | 7.26 dB (ss_hot) | 61.0 dB (ss_cold) | 335 mV |
+| Low current | high | high | about 1.4 mA | 2.92 mA | 6.37 dB (ss_hot) | 66.3 dB (ff_cold) | 307 mV |
+| Power-down | low | either | off | 0.031 uA at most (ss_hot) | | | |
+
+In power-down the bias pulls the tail's gate to vss and the gate-level
+mirror's gate to vdd, and holds the quad gate level at vdd, so the switches
+rest with every terminal pair near 0.4 V. Every PMOS of the LO buffer sits on
+a supply that a 400 um high-Vt header switches, and in power-down small
+nfets hold that supply and every chain node at vss. Nothing is then left to a
+latch, and no device pulls against another. In the low-current mode lp
+switches a second reference-diode unit beside the first, so the tail and the
+replicas run at half current and the gain falls by about 1 dB, not 6 dB,
+because the degeneration sets most of the transconductance.
+
+At wake-up the reference and the tail come up in about 25 ns and the gate
+level falls from vdd to its value in about 50 ns. The header's gate falls
+through 100 kohm, so the LO buffer's supply starts after that and the gate
+swing grows over about 20 ns, well behind the coupling capacitors' 5 ns DC
+restore. The first edges push the gates up, away from the drains, so the
+switch voltages never exceed those of normal operation.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Power-down current, LO and IF running, reference off | at most 1 uA | -0.002 uA | 0.031 uA | -0.008 uA | -0.005 uA | mixer_pd |
+| Wake-up, en to the tail current, gate level and gate swing within 1 % | at most 1000 ns | 166 ns | 233 ns | 277 ns | 117 ns | mixer_wake |
+| Largest Vgs, Vgd or Vds of a quad switch over the wake-up | at most 1.98 V | 1.60 V | 1.35 V | 1.33 V | 1.93 V | mixer_wake |
+| Supply current in the low-current mode, iref included | at most 3.0 mA | 2.92 mA | | | | mixer_lp |
+| Conversion gain in the low-current mode | at least 0 dB | 10.04 dB | 6.37 dB | 8.10 dB | 10.24 dB | mixer_lp |
+| LO leakage in the low-current mode | at least 30 dB | 67.3 dB | 68.3 dB | 67.4 dB | 66.3 dB | mixer_lp |
+| Model against transistors in the low-current mode | at most 0.5 dB | not built | | | | model_cg |
+
+The power-down current is the leakage of the whole mixer, a few nA except at
+125 C. The running LO and IF leave an integration error of about the same
+size, so the cold corners print a few nA below zero. The compression in the
+low-current mode is `make p1db CORNER=ss_hot MODE=lp`. The model does not
+carry the modes yet, so the low-current mode's model row stands in
+signoff/pending.
 
 ## The drawn core
 
