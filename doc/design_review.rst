@@ -489,8 +489,8 @@ locked limits file, so the two passive crossings have block runs only.
    * - Mixer
      - mixer_tran
      - Mixes, and the conversion gain (at least 0 dB)
-     - 1, 8.81 dB
-     - 1, 9.65 dB
+     - 1, 8.90 dB
+     - 1, 9.68 dB
      - not expressible
      - not expressible
      - ``signoff sim signoff/mixer.toml mixer_tran --corner ss_cold --at
@@ -499,16 +499,16 @@ locked limits file, so the two passive crossings have block runs only.
    * - Mixer
      - mixer_tran
      - LO leakage (at least 30 dB) and LO-to-IF isolation (at least 40 dB)
-     - 61.2 dB, 83.8 dB
-     - 63.2 dB, 80.6 dB
+     - 60.7 dB, 83.6 dB
+     - 63.1 dB, 80.3 dB
      - not expressible
      - not expressible
      - as above
    * - Mixer
      - mixer_tran
      - Largest quad switch voltage (at most 1.98 V), and the supply current
-     - 1.750 V, 4.39 mA
-     - 1.328 V, 4.35 mA
+     - 1.742 V, 4.38 mA
+     - 1.325 V, 4.33 mA
      - not expressible
      - not expressible
      - as above
@@ -519,7 +519,7 @@ covers, and both sidebands stay inside the band. The bias is tightest at
 ss_hot+res=low+cap=low, where the gate-level PMOS keeps 0.178 V above its
 Vdsat at the low supply. The leakage of the block runs shows only the
 schematic's symmetry, and the whole mixer's leakage shows the drawn core's.
-The largest quad switch voltage at the crossings, 1.750 V at ss_cold+vdd=1.98,
+The largest quad switch voltage at the crossings, 1.742 V at ss_cold+vdd=1.98,
 stays under ff_cold's 1.931 V, because the gate swing follows the supply and
 the fast corner already holds the high supply.
 
