@@ -24,19 +24,19 @@ Block diagram
 
 ::
 
-     lo_p  lo_n                                     vdd
-       |    |                                        |
-   +---v----v---+  lo_gp  +----------------+  out_p +---+  out_p
-en>| LO buffer  |-------->|  switch quad   |--------|   |------->
-   | (2 chains) |-------->|  (crossed      |--------| L |------->
-   +------------+  lo_gn  |   drains)      |  out_n | C |  out_n
-         |   ^ gate level +-------^--------+        +---+
-         |   |                    | src_p, src_n
-   +-----+---+--+  tail_g +-------+--------+
-en>|    bias    |-------->| transconductor |
-lp>+-----^--^---+         +-------^--------+
-         |  |                     |
-       iref +---- IF common mode -+---------- if_p, if_n
+        lo_p  lo_n                                     vdd
+          |    |                                        |
+      +---v----v---+  lo_gp  +----------------+  out_p +---+  out_p
+   en>| LO buffer  |-------->|  switch quad   |--------|   |------->
+      | (2 chains) |-------->|  (crossed      |--------| L |------->
+      +------------+  lo_gn  |   drains)      |  out_n | C |  out_n
+            |   ^ gate level +-------^--------+        +---+
+            |   |                    | src_p, src_n
+      +-----+---+--+  tail_g +-------+--------+
+   en>|    bias    |-------->| transconductor |
+   lp>+-----^--^---+         +-------^--------+
+            |  |                     |
+          iref +---- IF common mode -+---------- if_p, if_n
 
 The transconductor and the quad form the drawn core (layout/mixer_core.tcl).
 The LO buffer, the bias and the tanks are schematics (netlist/).
