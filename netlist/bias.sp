@@ -19,6 +19,7 @@ xlp iref lp ref2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 
 * power down: tail and mirrors off, gate level to vdd
 * The tail pull-down holds a running reference's 100 uA below the diode threshold.
+* The two PMOS pulls hold nodes that carry no DC once the mirrors are off, so they stay small.
 xoff_tail tail_g en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_mirror pmos_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_gate gate_cm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
