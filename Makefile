@@ -12,7 +12,7 @@ CROSSINGS := ss_cold+vdd=1.98 ff_cold+vdd=1.62+temp=125 ss_hot+res=low+cap=low f
 CROSSING_BENCHES := bias core lo_buffer tank
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach index,$(shell seq $(words $(CROSSINGS))),crossing-$(bench)-$(index)))
 
-.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db pd wake lp model-cg model-offset records blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
+.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db pd wake lp model-cg model-offset records conditions $(CONDITION_RUNS) blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
 
 all: model test
 
@@ -52,6 +52,23 @@ FITS := build/signoff/mixer.sim.model_cg/spec/model_cg
 records: model layout
 	-$(SIGNOFF) sim $(CONFIG) model_cg --samples 0
 	tclsh scripts/records.tcl $(FITS) build/records $(CORNERS)
+
+# LO duty, LO edge and IF common mode, one at a time about the nominal point,
+# on the whole mixer at two corners, outside CI (make -j3 conditions)
+CONDITION_CORNERS := tt ss_hot
+CONDITION_POINTS := nominal $(addprefix if_cm-,1.0 1.1 1.3 1.4) $(addprefix lo_edge-,125p 187.5p) \
+	$(addprefix lo_duty-,0.45 0.46 0.47 0.48 0.49 0.51 0.52 0.53 0.54 0.55)
+CONDITION_RUNS := $(foreach corner,$(CONDITION_CORNERS),$(foreach point,$(CONDITION_POINTS),condition-$(corner)-$(point)))
+CONDITION_DIR := build/records/conditions
+CONDITION_RECORDS := $(foreach corner,$(CONDITION_CORNERS),$(foreach point,$(CONDITION_POINTS),$(CONDITION_DIR)/$(corner)/$(point).row))
+
+# A run that crashes leaves a failed record and lets the others go on; the
+# collection fails at the end if any record is failed or missing.
+conditions: $(CONDITION_RUNS)
+	tclsh scripts/conditions.tcl collect build/records/conditions.csv $(CONDITION_RECORDS)
+
+$(CONDITION_RUNS): condition-%: layout
+	@SIGNOFF='$(SIGNOFF)' tclsh scripts/conditions.tcl run $(CONDITION_DIR) $(subst -, ,$*)
 
 # Verilog-A model
 model: build/model/mixer.osdi
