@@ -165,6 +165,34 @@ proc measure::spectra {columns lo if window} {
     return $figures
 }
 
+# The LO on its way to the output, over the last window of the file: the
+# highest and lowest value of each quad gate, and the LO bins of the source
+# nodes' half-sum and difference and of the outputs' sum and difference
+proc measure::balance {columns lo window} {
+    set times [column $columns time]
+    set stop [lindex $times end]
+    set start [expr {$stop - $window}]
+    set figures [dict create]
+
+    foreach gate {lo_gp lo_gn} {
+        lassign [clip $times [column $columns $gate] $start $stop] - values
+        dict set figures ${gate}_high_v [tcl::mathfunc::max {*}$values]
+        dict set figures ${gate}_low_v [tcl::mathfunc::min {*}$values]
+    }
+
+    foreach {pair plus minus sum sumScale} {src src_p src_n cm 0.5 out out_p out_n sum 1.0} {
+        set together {}
+        set apart {}
+        foreach p [column $columns $plus] n [column $columns $minus] {
+            lappend together [expr {$sumScale * ($p + $n)}]
+            lappend apart [expr {$p - $n}]
+        }
+        dict set figures ${pair}_${sum}_lo_mv [expr {1e3 * [tone $times $together $lo $start $stop]}]
+        dict set figures ${pair}_diff_lo_mv [expr {1e3 * [tone $times $apart $lo $start $stop]}]
+    }
+    return $figures
+}
+
 # Quad switches as drain, gate and source nodes (netlist/quad.sp)
 namespace eval measure {
     variable switches {
@@ -395,6 +423,7 @@ proc measure::print {figures} {
 #   tclsh scripts/measure.tcl p1db FILE FILE ...  (one file a rising IF amplitude, named as p1db_0.250v.dat)
 #   tclsh scripts/measure.tcl wake FILE LOG
 #   tclsh scripts/measure.tcl op LOG
+#   tclsh scripts/measure.tcl balance FILE
 namespace eval measure {
     variable lo 2.4e9
     variable if 20e6
@@ -449,8 +478,14 @@ proc measure::main {arguments} {
             operating_point [lindex $files 0]
             puts "operating_point = 1"
         }
+        balance {
+            if {[llength $files] != 1} {
+                error "usage: measure.tcl balance FILE"
+            }
+            print [balance [read_columns [lindex $files 0]] $lo $window]
+        }
         default {
-            error "usage: measure.tcl tran FILE | p1db FILE FILE ... | wake FILE LOG | op LOG"
+            error "usage: measure.tcl tran FILE | p1db FILE FILE ... | wake FILE LOG | op LOG | balance FILE"
         }
     }
 }

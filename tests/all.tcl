@@ -249,6 +249,61 @@ check command_line_tran_needs_switch_nodes {
     fails_with "*no column 'out_p'*" { exec [info nameofexecutable] $script tran [file join $work mixer_p_larger.dat] }
 }
 
+# LO paths: gate levels, source-node and output LO bins
+# Every figure has its own value, so a swapped gate, a swapped sign or a sum in
+# place of a half-sum reads wrong. The 4.8 GHz terms stand for the source
+# nodes' normal ripple and must not count.
+set path [file join $work balance.dat]
+write_waveform $path 0 60e-9 [dict create \
+    lo_gp {0 1.3 0 2.4e9 0.8 0} lo_gn {0 1.25 0 2.4e9 0.6 3.14159265} \
+    src_p {0 0.9 0 2.4e9 0.030 0.4 4.8e9 0.01 0} src_n {0 0.9 0 2.4e9 0.012 0.4 4.8e9 0.01 0} \
+    out_p {0 1.8 0 2.42e9 0.3 0 2.4e9 0.004 1.0} out_n {0 1.8 0 2.42e9 0.3 3.14159265 2.4e9 0.001 4.14159265}]
+set columns [measure::read_columns $path]
+check balance_gate_levels {
+    set figures [measure::balance $columns 2.4e9 50e-9]
+    near [dict get $figures lo_gp_high_v] 2.1 1e-3 "lo_gp_high_v"
+    near [dict get $figures lo_gp_low_v] 0.5 1e-3 "lo_gp_low_v"
+    near [dict get $figures lo_gn_high_v] 1.85 1e-3 "lo_gn_high_v"
+    near [dict get $figures lo_gn_low_v] 0.65 1e-3 "lo_gn_low_v"
+}
+check balance_source_nodes {
+    set figures [measure::balance $columns 2.4e9 50e-9]
+    near [dict get $figures src_cm_lo_mv] 21.0 0.2 "src_cm_lo_mv"
+    near [dict get $figures src_diff_lo_mv] 18.0 0.2 "src_diff_lo_mv"
+}
+check balance_outputs {
+    set figures [measure::balance $columns 2.4e9 50e-9]
+    near [dict get $figures out_sum_lo_mv] 3.0 0.1 "out_sum_lo_mv"
+    near [dict get $figures out_diff_lo_mv] 5.0 0.1 "out_diff_lo_mv"
+}
+
+# a spike on each gate before the window, high on lo_gp and low on lo_gn
+check balance_levels_inside_window {
+    set spiked $columns
+    set times [dict get $spiked time]
+    set index [lsearch -bisect -real $times 5e-9]
+    dict set spiked lo_gp [lreplace [dict get $spiked lo_gp] $index $index 3.0]
+    dict set spiked lo_gn [lreplace [dict get $spiked lo_gn] $index $index -1.0]
+    set figures [measure::balance $spiked 2.4e9 50e-9]
+    near [dict get $figures lo_gp_high_v] 2.1 1e-3 "lo_gp_high_v"
+    near [dict get $figures lo_gn_low_v] 0.65 1e-3 "lo_gn_low_v"
+}
+check balance_missing_column {
+    set partial $columns
+    dict unset partial src_n
+    fails_with "*no column 'src_n'*" { measure::balance $partial 2.4e9 50e-9 }
+}
+check command_line_balance {
+    set output [exec [info nameofexecutable] $script balance $path]
+    if {![regexp -line {^out_diff_lo_mv = (\S+)$} $output -> value]} {
+        error "no line 'out_diff_lo_mv = ...' in:\n$output"
+    }
+    near $value 5.0 0.1 "out_diff_lo_mv"
+}
+check command_line_balance_garbled {
+    fails_with "*not a number*" { exec [info nameofexecutable] $script balance [file join $here cases garbled_value.dat] }
+}
+
 # malformed input
 foreach {name pattern} {
     garbled_value "*not a number*"
