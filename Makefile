@@ -12,7 +12,7 @@ CROSSINGS := ss_cold+vdd=1.98 ff_cold+vdd=1.62+temp=125 ss_hot+res=low+cap=low f
 CROSSING_BENCHES := bias core lo_buffer tank
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach index,$(shell seq $(words $(CROSSINGS))),crossing-$(bench)-$(index)))
 
-.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db pd wake lp model-cg model-offset records conditions $(CONDITION_RUNS) blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
+.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db pd wake lp model-cg model-offset records conditions blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
 
 all: model test
 
@@ -55,17 +55,21 @@ records: model layout
 
 # LO duty, LO edge and IF common mode, one at a time about the nominal point,
 # on the whole mixer at two corners, outside CI (make -j3 conditions)
-CONDITION_CORNERS := tt ss_hot
+# Other corners go in their own file, for example
+# make -j3 conditions CONDITION_CORNERS=ff_cold CONDITIONS_CSV=build/records/conditions_ff_cold.csv
+CONDITION_CORNERS ?= tt ss_hot
+CONDITIONS_CSV ?= build/records/conditions.csv
 CONDITION_POINTS := nominal $(addprefix if_cm-,1.0 1.1 1.3 1.4) $(addprefix lo_edge-,125p 187.5p) \
 	$(addprefix lo_duty-,0.45 0.46 0.47 0.48 0.49 0.51 0.52 0.53 0.54 0.55)
 CONDITION_RUNS := $(foreach corner,$(CONDITION_CORNERS),$(foreach point,$(CONDITION_POINTS),condition-$(corner)-$(point)))
 CONDITION_DIR := build/records/conditions
 CONDITION_RECORDS := $(foreach corner,$(CONDITION_CORNERS),$(foreach point,$(CONDITION_POINTS),$(CONDITION_DIR)/$(corner)/$(point).row))
+.PHONY: $(CONDITION_RUNS)
 
 # A run that crashes leaves a failed record and lets the others go on; the
 # collection fails at the end if any record is failed or missing.
 conditions: $(CONDITION_RUNS)
-	tclsh scripts/conditions.tcl collect build/records/conditions.csv $(CONDITION_RECORDS)
+	tclsh scripts/conditions.tcl collect $(CONDITIONS_CSV) $(CONDITION_RECORDS)
 
 $(CONDITION_RUNS): condition-%: layout
 	@SIGNOFF='$(SIGNOFF)' tclsh scripts/conditions.tcl run $(CONDITION_DIR) $(subst -, ,$*)
@@ -122,7 +126,8 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 
 # pictures for doc/, outside CI
 # The curves read the last whole sign-off (build/signoff/mixer), or SPEC, a
-# folder laid out as its spec/ with the runs of signoff sim, and build/records.
+# folder laid out as its spec/ with the runs of signoff sim, and build/records
+# (make records, make -j3 conditions).
 SPEC ?= build/signoff/mixer/spec
 PYTHON_EXE ?= python3
 
@@ -130,6 +135,7 @@ figures: build/layout/mixer_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/mixer_core_layout.png 640 720
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/quad_crossing.png 800 480 -17 153.5 17 168.5
 	python3 scripts/datasheet_plots.py $(SPEC) build/records/records.csv doc
+	python3 scripts/conditions_plot.py build/records/conditions.csv doc
 
 $(EXTRACTED): build/layout/mixer_core.gds netlist/mixer_core.sp netlist/gm_stage.sp netlist/quad.sp
 	$(SIGNOFF) extract signoff/core.toml mixer_core

@@ -200,6 +200,12 @@ transistor run, `make model-offset CORNER=tt` fits the transconductor's
 offset alone, and `make records` sweeps the fitted model over IF amplitude
 and input offset at every corner into build/records/records.csv.
 
+`make -j3 conditions` runs the whole mixer on the extracted core at tt and
+ss_hot with the IF common mode (1.0 V to 1.4 V), the LO edges (up to 150 ps
+10 to 90 %) and the LO duty (45 % to 55 %) moved one at a time, and writes
+every run into build/records/conditions.csv, a failed one with its reason.
+The 34 runs take about 28 minutes with three at once.
+
 The tests are the measurement's own tests followed by `signoff run` on every
 configuration in signoff/:
 
@@ -221,5 +227,5 @@ on the drawn core's extraction (`make block-tank CORE=extracted`).
 ngspice 45, Magic, OpenVAF, the sky130A kit under $PDK_ROOT, Tcl 8.6 and
 `signoff`. `make figures` draws the layout pictures with KLayout's Python
 module and the datasheet curves with matplotlib (`python3 -m pip install
-matplotlib`), from the last whole `signoff run signoff/mixer.toml` and
-`make records`.
+matplotlib`), from the last whole `signoff run signoff/mixer.toml`,
+`make records` and `make -j3 conditions`.
