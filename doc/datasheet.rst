@@ -92,12 +92,86 @@ Operating conditions
    * - IF amplitude
      - up to the 1 dB point
      - 100 mV peak differential
+   * - IF common mode
+     - 1.0 V to 1.4 V (1.2 V to 1.4 V at ff_cold)
+     - 1.20 V
+   * - LO duty (lo_p high, at half swing)
+     - 45 % to 55 % (48 % to 51 % at ff_cold)
+     - 50 %
    * - LO edges
-     - 50 ps 10 to 90 %
-     - 62.5 ps 0 to 100 %
+     - up to 150 ps 10 to 90 %
+     - 50 ps 10 to 90 % (62.5 ps 0 to 100 %)
    * - Load
      - 200 fF a side
      - 200 fF a side
+
+The ranges of IF common mode, LO duty and LO edges come from ``make -j3
+conditions``. It runs ``signoff sim signoff/mixer.toml mixer_tran --corner
+CORNER --samples 0 --at NAME=VALUE`` on the extracted core at tt and ss_hot,
+moves one condition at a time with the others at the values that the benches
+use, and writes every run into build/records/conditions.csv. The LO legs stay
+exact complements, so lo_n is high for 100 % less the duty of lo_p. Over
+these ranges the conversion gain, the LO leakage and the LO-to-IF isolation
+meet their rows at both corners, and no run failed. The record stops at the
+ends of each range, so the mixer may work beyond them.
+
+.. list-table:: Least figure over each range, tt and ss_hot (``make -j3 conditions``)
+   :header-rows: 1
+
+   * - Condition moved
+     - Values run
+     - Conversion gain (at least 0 dB)
+     - LO leakage (at least 30 dB)
+     - LO-to-IF isolation (at least 40 dB)
+   * - None
+     - nominal
+     - 11.03 dB, 7.26 dB
+     - 61.6 dB, 62.8 dB
+     - 82.3 dB, 81.4 dB
+   * - IF common mode
+     - 1.0, 1.1, 1.3, 1.4 V
+     - 10.97 dB, 7.18 dB
+     - 61.3 dB, 62.8 dB
+     - 82.3 dB, 81.2 dB
+   * - LO edges, 10 to 90 %
+     - 100, 150 ps
+     - 11.03 dB, 7.25 dB
+     - 61.5 dB, 62.7 dB
+     - 82.1 dB, 81.2 dB
+   * - LO duty
+     - 45 % to 55 % in 1 % steps
+     - 10.89 dB, 7.04 dB
+     - 42.8 dB, 44.3 dB
+     - 53.9 dB, 56.2 dB
+
+Over its range the IF common mode moves the gain by at most 0.08 dB and the
+leakage by at most 0.7 dB, because the bias takes the quad gate level from
+the sensed IF common mode. The LO edges move them by at most 0.1 dB and
+0.3 dB.
+
+The LO duty is what costs margin. After the coupling capacitors a duty error
+leaves the two quad gates at different high levels, and the source node of
+each switch pair follows whichever gate is higher. The source nodes then
+carry LO in common mode, which reaches the outputs and, through the input
+pair, the IF pins. The exactly symmetric schematic keeps it common (98.1 dB
+of leakage at 45 % and tt, from the same command with ``--schematic``), but
+the drawn core's small asymmetry turns part of it into differential output.
+At 45 % the leakage falls to 42.8 dB at tt and 44.3 dB at ss_hot, against
+61.6 dB and 62.8 dB at 50 %. The duty term adds to the drawn core's own
+residual leakage with a phase, so the best leakage lies near 51 % rather
+than at 50 %.
+
+.. image:: leakage_duty.png
+
+The same sweep at ff_cold (``make -j3 conditions CONDITION_CORNERS=ff_cold
+CONDITIONS_CSV=build/records/conditions_ff_cold.csv``) meets the gain,
+leakage and isolation rows over every range as well, at 11.41 dB, 43.2 dB
+and 51.5 dB at worst. There the quad already runs at 1.93 V, and both a duty
+error and a low IF common mode lift its largest switch voltage past the
+1.98 V of its row: 2.05 V at 45 % and 2.07 V at 55 % of duty, and 2.10 V at
+1.0 V and 2.02 V at 1.1 V of IF common mode. The ranges in brackets in the table are those over which that
+row also holds at ff_cold (1.96 V at 48 % and at 51 %, 1.99 V at 47 % and at
+52 %). The LO edges leave it at 1.93 V or below.
 
 Results
 -------
