@@ -77,24 +77,26 @@ def spectrum(spec_dir, out_dir):
     save(figure, os.path.join(out_dir, "output_spectrum.png"), path)
 
 
-def read_records(path):
+def read_records(path, mode):
     records = {}
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            records.setdefault(row["corner"], []).append(row)
+            if row["mode"] == mode:
+                records.setdefault(row["corner"], []).append(row)
     if not records:
-        raise SystemExit(f"{path} holds no records")
+        raise SystemExit(f"{path} holds no records of the {mode} mode")
     return records
 
 
 def compression(spec_dir, records_path, out_dir):
-    records = read_records(records_path)
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
-    for corner in CORNERS:
-        points = [(float(row["point"]), float(row["value"])) for row in records.get(corner, [])
-                  if row["sweep"] == "amplitude_mv"]
-        if points:
-            axes.plot(*zip(*points), label=f"model, {corner}", linewidth=1.2)
+    for mode, style in [("normal", "-"), ("lp", ":")]:
+        records = read_records(records_path, mode)
+        for colour, corner in enumerate(CORNERS):
+            points = [(float(row["point"]), float(row["value"])) for row in records.get(corner, [])
+                      if row["sweep"] == "amplitude_mv"]
+            if points:
+                axes.plot(*zip(*points), style, color=f"C{colour}", label=f"model, {corner}, {mode}", linewidth=1.2)
     log = os.path.join(spec_dir, "mixer_p1db", "ss_hot", "post.log")
     transistors = [(amplitude, figure_value(log, f"cg_db_{amplitude}mv")) for amplitude in (50, 250, 350, 450)]
     axes.plot(*zip(*transistors), "ko", label="transistors, ss_hot (mixer_p1db)")
@@ -102,12 +104,12 @@ def compression(spec_dir, records_path, out_dir):
     axes.set_ylabel("Conversion gain to the USB (dB)")
     axes.set_title("Gain against IF amplitude", fontsize=10)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     save(figure, os.path.join(out_dir, "gain_compression.png"), f"{records_path} and {log}")
 
 
 def leakage(records_path, out_dir):
-    records = read_records(records_path)
+    records = read_records(records_path, "normal")
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     for corner in CORNERS:
         points = [(float(row["point"]), float(row["value"])) for row in records.get(corner, [])

@@ -100,9 +100,30 @@ proc fit::golden {function low high {steps 80}} {
     return [expr {($a + $b) / 2.0}]
 }
 
-# Transconductor law i = limit * tanh(gm * (v + offset) / limit) from a sweep of
-# the differential input against the two drain currents. The offset is the
-# input that the model adds, so the transfer crosses zero at v = -offset.
+# Share of the tail that a degenerated pair steers at input v, which solves
+# steer = tanh((v - degeneration * tail * steer) / knee). The right side falls
+# as steer rises, so the root is single and bisection finds it.
+proc fit::steering {v degeneration tail knee} {
+    set low -1.0
+    set high 1.0
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$middle - tanh(($v - $degeneration * $tail * $middle) / $knee) > 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Transconductor law from a sweep of the differential input against the two
+# drain currents. A degenerated pair steers its tail current I, so
+# v = degeneration * i + knee * atanh(i / I) with i the difference of the drain
+# currents: the limit is the tail current itself, and the small-signal
+# transconductance 1 / (degeneration + knee / I) ties the two voltages. The
+# offset is the input that the model adds, so the transfer crosses zero at
+# v = -offset.
 proc fit::transconductor {drive currentP currentN} {
     if {[llength $drive] < 20} {
         error "the transfer sweep has [llength $drive] points, too few to fit"
@@ -129,19 +150,6 @@ proc fit::transconductor {drive currentP currentN} {
         error "the transfer falls with the input (slope $gm S)"
     }
 
-    set largest 0.0
-    foreach i $difference {
-        set largest [expr {max($largest, abs($i))}]
-    }
-    set error [list apply {{drive difference gm zero limit} {
-        set sum 0.0
-        foreach v $drive i $difference {
-            set sum [expr {$sum + ($i - $limit * tanh($gm * ($v - $zero) / $limit))**2}]
-        }
-        return $sum
-    }} $drive $difference $gm $zero]
-    set limit [golden $error [expr {0.5 * $largest}] [expr {4.0 * $largest}]]
-
     # tail current where the transfer crosses zero
     set tail [lindex $total 0]
     set best inf
@@ -151,56 +159,131 @@ proc fit::transconductor {drive currentP currentN} {
             set tail $t
         }
     }
-    return [dict create transconductance $gm current_limit $limit \
-        input_offset [expr {-$zero}] tail_current $tail]
+    if {$tail <= 0} {
+        error "the pair carries no tail current ($tail A)"
+    }
+
+    # the knee alone is searched; the degeneration follows from the slope
+    set span [expr {$tail / $gm}]
+    set error [list apply {{drive difference zero tail span knee} {
+        set degeneration [expr {($span - $knee) / $tail}]
+        set sum 0.0
+        foreach v $drive i $difference {
+            set law [expr {$tail * [fit::steering [expr {$v - $zero}] $degeneration $tail $knee]}]
+            set sum [expr {$sum + ($i - $law)**2}]
+        }
+        return $sum
+    }} $drive $difference $zero $tail $span]
+    set knee [golden $error [expr {1e-3 * $span}] $span 50]
+    return [dict create tail_current $tail degeneration [expr {($span - $knee) / $tail}] \
+        knee_voltage $knee input_offset [expr {-$zero}] transconductance $gm]
 }
 
 # Differential current of the transconductor law at input v
 proc fit::law_current {law v} {
     dict with law {
-        return [expr {$current_limit * tanh($transconductance * ($v + $input_offset) / $current_limit)}]
+        return [expr {$tail_current * [steering [expr {$v + $input_offset}] $degeneration $tail_current $knee_voltage]}]
     }
 }
 
-# Commutated current of cores a and b (opposite IF) against the differential
-# gate voltage: the full-switched value from the ends of the sweep, and the width
-# of the tanh law through it by least squares
-proc fit::switching {gate currentA currentB} {
-    set count [llength $gate]
-    if {$count < 20} {
-        error "the switching sweep has $count points, too few to fit"
+# Forward channel current of a saturated switch (EKV), as model/mixer.va has it
+proc fit::channel {law gate source} {
+    dict with law {
+        set x [expr {(($gate - $switch_threshold) / $slope_factor - $source) / (2.0 * $thermal_voltage)}]
+        set soft [expr {$x > 40 ? $x : log(1.0 + exp($x))}]
+        return [expr {$switch_current * $soft * $soft}]
     }
-    set commutated {}
-    foreach a $currentA b $currentB {
-        lappend commutated [expr {($a - $b) / 2.0}]
-    }
-    set full [expr {([lindex $commutated end] - [lindex $commutated 0]) / 2.0}]
-    if {$full <= 0} {
-        error "the current does not follow the gates"
-    }
+}
 
-    # the last tenth of the sweep on each side must be flat within 2 %
-    set tenth [expr {max(1, $count / 10)}]
-    foreach near [list [lindex $commutated 0] [lindex $commutated end]] \
-            far [list [lindex $commutated $tenth] [lindex $commutated end-$tenth]] {
-        if {abs($near - $far) > 0.02 * $full} {
-            error "the sweep does not reach full switching ([format %.3g [expr {abs($near - $far) / $full}]] of the full current moves in its last tenth)"
+# Switch law from one switch's current against its gate and source voltages,
+# at two gate levels or more. For a trial specific current, every point gives
+# its normalised overdrive u, and 2 Ut u + Vs = (Vg - threshold) / slope is a
+# line in Vg; the specific current is searched for the least error in log
+# current. Points below 1 uA are left out, where the tail's own leakage counts.
+proc fit::switch_law {gate source current thermal} {
+    set gates {}
+    set sources {}
+    set currents {}
+    foreach g $gate s $source i $current {
+        if {$i >= 1e-6} {
+            lappend gates $g
+            lappend sources $s
+            lappend currents $i
         }
     }
+    if {[llength $currents] < 20} {
+        error "the switch sweep has [llength $currents] points above 1 uA, too few to fit"
+    }
+    set lowest inf
+    set highest -inf
+    foreach g $gates {
+        set lowest [expr {min($lowest, $g)}]
+        set highest [expr {max($highest, $g)}]
+    }
+    if {$highest - $lowest < 0.05} {
+        error "the switch sweep holds one gate level, two or more are needed"
+    }
+    set largest 0.0
+    foreach i $currents {
+        set largest [expr {max($largest, $i)}]
+    }
 
-    set span [expr {max(abs([lindex $gate 0]), abs([lindex $gate end]))}]
-    set residual [list apply {{gate commutated full width} {
+    set trial [list apply {{gates sources currents thermal logSpecific} {
+        set specific [expr {exp($logSpecific)}]
+        set overdrives {}
+        foreach s $sources i $currents {
+            set q [expr {sqrt($i / $specific)}]
+            set u [expr {$q > 30 ? $q : log(exp($q) - 1.0)}]
+            lappend overdrives [expr {2.0 * $thermal * $u + $s}]
+        }
+        lassign [fit::line $gates $overdrives] inverse intercept
+        if {$inverse <= 0} {
+            return [list inf 0 0]
+        }
+        set law [dict create switch_current $specific slope_factor [expr {1.0 / $inverse}] \
+            switch_threshold [expr {-$intercept / $inverse}] thermal_voltage $thermal]
         set sum 0.0
-        foreach v $gate i $commutated {
-            set sum [expr {$sum + ($i - $full * tanh($v / $width))**2}]
+        foreach g $gates s $sources i $currents {
+            set sum [expr {$sum + log([fit::channel $law $g $s] / $i)**2}]
         }
-        return $sum
-    }} $gate $commutated $full]
-    set width [golden $residual [expr {$span / 500.0}] $span]
-    return [dict create switching_voltage $width if_current $full]
+        return [list $sum $law]
+    }} $gates $sources $currents $thermal]
+    set residual [list apply {{trial logSpecific} {
+        return [lindex [{*}$trial $logSpecific] 0]
+    }} $trial]
+    set logSpecific [golden $residual [expr {log(1e-4 * $largest)}] [expr {log(10.0 * $largest)}] 60]
+    lassign [{*}$trial $logSpecific] sum law
+    if {$sum == inf} {
+        error "the switch current does not grow with its gate voltage"
+    }
+    return $law
 }
 
-# Gate levels, differential swing and 0-100 % edge time of the LO at the quad gates
+# Capacitance of a source node from its slew with both switches off: the
+# node's current over its falling slope, by least squares over [start, stop]
+proc fit::source_capacitance {times source current start stop} {
+    set xs {}
+    set ys {}
+    foreach time $times value $source {
+        if {$time >= $start && $time <= $stop} {
+            lappend xs $time
+            lappend ys $value
+        }
+    }
+    if {[llength $xs] < 5} {
+        error "the slew window holds [llength $xs] points, five or more are needed"
+    }
+    set slope [lindex [line $xs $ys] 0]
+    if {$slope >= 0} {
+        error "the source node does not fall with its switches off (slope $slope V/s)"
+    }
+    if {$current <= 0} {
+        error "the source node carries no current ($current A)"
+    }
+    return [expr {-$current / $slope}]
+}
+
+# Gate levels, differential swing and 10 to 90 % edge time of the LO at the quad gates
 proc fit::gate_drive {times lineP lineN} {
     set highP -inf; set lowP inf; set highN -inf; set lowN inf
     set gate {}
@@ -249,32 +332,40 @@ proc fit::gate_drive {times lineP lineN} {
         set sum [expr {$sum + $edge}]
     }
     return [dict create gate_swing $swing \
-        gate_edge [expr {$sum / [llength $edges] / 0.8}] \
+        gate_edge [expr {$sum / [llength $edges]}] \
         gate_level [expr {($highP + $lowP + $highN + $lowN) / 4.0}]]
 }
 
-# Switching efficiency: the LO-rate fundamental of the commutated current against
-# the static tanh law on the same gate waveform, over the whole LO periods at the
-# end. ifCurrent is the transconductor law's current at the run's IF.
-proc fit::efficiency {times gate currentA currentB lo switchingVoltage ifCurrent} {
+# Harmonics of the gate lines over their last whole LO period, as two lists
+# (lo_gp, lo_gn) of {order real imaginary}, the mean first as order 0. The
+# line is the sum of real cos(order w t) - imaginary sin(order w t).
+proc fit::gate_harmonics {times lineP lineN lo {orders 24}} {
+    set period [expr {1.0 / $lo}]
     set stop [lindex $times end]
-    set periods [expr {int(($stop - [lindex $times 0]) * $lo * (1.0 - 1e-9))}]
-    if {$periods < 4} {
-        error "the LO-rate run holds $periods whole periods, four or more are needed"
+    if {$stop - [lindex $times 0] < $period} {
+        error "the gate lines hold no whole LO period"
     }
-    set start [expr {$stop - $periods / $lo}]
-    set commutated {}
-    set law {}
-    foreach v $gate a $currentA b $currentB {
-        lappend commutated [expr {($a - $b) / 2.0}]
-        lappend law [expr {$ifCurrent * tanh($v / $switchingVoltage)}]
+    set start [expr {$stop - $period}]
+    set result {}
+    foreach line [list $lineP $lineN] {
+        set terms [list [list 0 [measure::tone $times $line 0 $start $stop] 0.0]]
+        for {set order 1} {$order <= $orders} {incr order} {
+            lassign [measure::phasor $times $line [expr {$order * $lo}] $start $stop] real imag
+            lappend terms [list $order $real $imag]
+        }
+        lappend result $terms
     }
-    set measured [measure::tone $times $commutated $lo $start $stop]
-    set predicted [measure::tone $times $law $lo $start $stop]
-    if {$predicted <= 0} {
-        error "the static law gives no LO-rate current"
+    return $result
+}
+
+# One LO-rate current phasor's magnitude over another's, for the switching
+# efficiency and the edge factor
+proc fit::current_ratio {numerator denominator} {
+    set magnitude [expr {hypot([lindex $denominator 0], [lindex $denominator 1])}]
+    if {$magnitude == 0} {
+        error "the LO-rate current to compare with is zero"
     }
-    return [expr {$measured / $predicted}]
+    return [expr {hypot([lindex $numerator 0], [lindex $numerator 1]) / $magnitude}]
 }
 
 # Phasor at frequency over the whole periods that end a run
@@ -415,12 +506,14 @@ proc fit::tank {lowFrequency lowReal lowImag highFrequency highReal highImag} {
         set conductance [expr {$yHighReal - $coilReal}]
         set capacitance [expr {($yHighImag - $coilImag) / $omegaHigh}]
     }
-    # a conductance below -1 uS is no rounding error
-    if {$inductance <= 0 || $capacitance <= 0 || $resistance < 0 || $conductance < -1e-6} {
+    # The node's conductance is the commutating core's loading, which the
+    # sidebands returning through the quad can make slightly negative; the
+    # tank as a whole must still lose power at the high frequency.
+    if {$inductance <= 0 || $capacitance <= 0 || $resistance < 0 || $conductance + $coilReal <= 0} {
         error "no passive tank fits: L = $inductance H, C = $capacitance F, R = $resistance ohm, G = $conductance S"
     }
     return [dict create inductance $inductance series_resistance $resistance \
-        node_capacitance $capacitance node_conductance [expr {max($conductance, 0.0)}]]
+        node_capacitance $capacitance node_conductance $conductance]
 }
 
 proc fit::admittance {real imag} {

@@ -6,7 +6,7 @@ source [file join $root scripts model_cg.tcl]
 namespace eval model_offset {}
 
 proc model_offset::main {} {
-    model_cg::prepare
+    model_cg::prepare normal 0
     lassign [model_cg::transconductor] bias drive levels gm
     set offset [dict get $gm input_offset]
     puts [format "offset_mv = %.6g" [expr {1e3 * abs($offset)}]]

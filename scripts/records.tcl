@@ -1,7 +1,8 @@
-# Compression and leakage records of the fitted model at each corner
+# Compression and leakage records of the fitted model at each corner, in both modes
 #   tclsh scripts/records.tcl FIT_DIR OUT_DIR CORNER...
-# FIT_DIR holds one model_cg run a corner (model_parameters.spice, header.spice
-# and mixer.osdi); OUT_DIR gets the runs and records.csv.
+# FIT_DIR holds one model_cg run a corner (header.spice, mixer.osdi, and
+# model_parameters.spice in a folder for each mode); OUT_DIR gets the runs and
+# records.csv.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_fit.tcl]
@@ -14,21 +15,22 @@ namespace eval records {
     variable amplitudes {0.010 0.050 0.100 0.150 0.200 0.250 0.300 0.350 0.400 0.450 0.500 0.600 0.700 0.800}
     # input offset at 100 mV of IF, across the 30 dB point of 1.6 mV
     variable offsets {0.0 0.1 0.2 0.4 0.8 1.2 1.6 2.0 3.0 4.0 6.0}
+    variable modes {normal lp}
 }
 
-proc records::deck {fit corner out} {
+proc records::deck {fit mode corner out} {
     variable amplitudes
     variable offsets
-    set card [open [file join $fit model_parameters.spice]]
+    set card [open [file join $fit $mode model_parameters.spice]]
     set parameters [read $card]
     close $card
 
     # the offset becomes a deck parameter so that alterparam can step it
     if {![regsub {input_offset=\S+} $parameters {input_offset={model_offset}} parameters]} {
-        error "[file join $fit model_parameters.spice] sets no input_offset"
+        error "[file join $fit $mode model_parameters.spice] sets no input_offset"
     }
     set channel [open [file join $out records.sp] w]
-    puts $channel "* Model records at $corner"
+    puts $channel "* Model records at $corner, $mode mode"
     puts $channel ".include [file join $fit header.spice]"
     puts $channel ".param model_offset=0"
     puts $channel $parameters
@@ -68,13 +70,13 @@ proc records::deck {fit corner out} {
     close $channel
 }
 
-proc records::run {fit corner out} {
+proc records::run {fit mode corner out} {
     variable amplitudes
     variable offsets
     variable lo
     variable if
     variable window
-    foreach name {model_parameters.spice header.spice mixer.osdi} {
+    foreach name [list header.spice mixer.osdi [file join $mode model_parameters.spice]] {
         if {![file exists [file join $fit $name]]} {
             error "$corner: no $name in $fit; run model_cg at $corner first"
         }
@@ -83,13 +85,13 @@ proc records::run {fit corner out} {
     set channel [open [file join $out .spiceinit] w]
     puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nosdi [file join $fit mixer.osdi]"
     close $channel
-    deck $fit $corner $out
+    deck $fit $mode $corner $out
     set here [pwd]
     cd $out
     set status [catch {exec ngspice -b records.sp < /dev/null > records.log 2>@1} message]
     cd $here
     if {$status} {
-        error "$corner: ngspice failed ($message); see [file join $out records.log]"
+        error "$corner, $mode: ngspice failed ($message); see [file join $out records.log]"
     }
 
     set rows {}
@@ -97,44 +99,47 @@ proc records::run {fit corner out} {
     foreach amplitude $amplitudes {
         set figures [measure::mixer [file join $out amplitude_$amplitude.dat] $lo $if $window]
         lappend gains [dict get $figures cg_db]
-        lappend rows [list $corner amplitude_mv [expr {1e3 * $amplitude}] cg_db [dict get $figures cg_db]]
+        lappend rows [list $corner $mode amplitude_mv [expr {1e3 * $amplitude}] cg_db [dict get $figures cg_db]]
     }
     set millivolts {}
     foreach amplitude $amplitudes {
         lappend millivolts [expr {1e3 * $amplitude}]
     }
     if {[catch {measure::compression $millivolts $gains} p1db]} {
-        lappend rows [list $corner p1db_mv {} failed $p1db]
+        lappend rows [list $corner $mode p1db_mv {} failed $p1db]
     } else {
-        lappend rows [list $corner p1db_mv {} value $p1db]
+        lappend rows [list $corner $mode p1db_mv {} value $p1db]
     }
     foreach offset $offsets {
         set figures [measure::mixer [file join $out offset_$offset.dat] $lo $if $window]
-        lappend rows [list $corner offset_mv $offset lo_leak_db [dict get $figures lo_leak_db]]
+        lappend rows [list $corner $mode offset_mv $offset lo_leak_db [dict get $figures lo_leak_db]]
     }
     return $rows
 }
 
 proc records::main {arguments} {
+    variable modes
     set corners [lassign $arguments fitRoot outRoot]
     if {![llength $corners]} {
         error "usage: records.tcl FIT_DIR OUT_DIR CORNER..."
     }
     set fitRoot [file normalize $fitRoot]
     set outRoot [file normalize $outRoot]
-    set lines [list "corner,sweep,point,figure,value"]
+    set lines [list "corner,mode,sweep,point,figure,value"]
     set failures 0
     foreach corner $corners {
-        if {[catch {run [file join $fitRoot $corner] $corner [file join $outRoot $corner]} rows]} {
-            puts stderr "records: $rows"
-            lappend lines "$corner,run,,failed,\"$rows\""
-            incr failures
-            continue
-        }
-        foreach row $rows {
-            lassign $row where sweep point figure value
-            lappend lines [join [list $where $sweep $point $figure \"$value\"] ,]
-            puts [format "%-8s %-12s %8s %-10s %s" $where $sweep $point $figure $value]
+        foreach mode $modes {
+            if {[catch {run [file join $fitRoot $corner] $mode $corner [file join $outRoot $corner $mode]} rows]} {
+                puts stderr "records: $rows"
+                lappend lines "$corner,$mode,run,,failed,\"$rows\""
+                incr failures
+                continue
+            }
+            foreach row $rows {
+                lassign $row where which sweep point figure value
+                lappend lines [join [list $where $which $sweep $point $figure \"$value\"] ,]
+                puts [format "%-8s %-7s %-12s %8s %-10s %s" $where $which $sweep $point $figure $value]
+            }
         }
     }
     set channel [open [file join $outRoot records.csv] w]

@@ -15,14 +15,14 @@ proc write_text {path text} {
     return $path
 }
 
-# Sweep of the transconductor law, as two drain currents about a tail
-proc transfer {gm limit offset tail} {
+# Sweep of the degenerated pair's law, as two drain currents about a tail
+proc transfer {degeneration knee offset tail} {
     set drive {}
     set currentP {}
     set currentN {}
     for {set k -120} {$k <= 120} {incr k} {
         set v [expr {$k * 0.005}]
-        set i [expr {$limit * tanh($gm * ($v + $offset) / $limit)}]
+        set i [expr {$tail * [fit::steering [expr {$v + $offset}] $degeneration $tail $knee]}]
         lappend drive $v
         lappend currentP [expr {($tail + $i) / 2.0}]
         lappend currentN [expr {($tail - $i) / 2.0}]
@@ -90,82 +90,145 @@ check line_one_point {
     fails_with "*two points*" { fit::line {1} {2} }
 }
 
-# transconductor law, both signs of offset
+# steering of the degenerated pair
+check steering_root {
+    set steer [fit::steering 0.2 122.0 2.8e-3 0.075]
+    near $steer [expr {tanh((0.2 - 122.0 * 2.8e-3 * $steer) / 0.075)}] 1e-9 steer
+    near [fit::steering -0.2 122.0 2.8e-3 0.075] [expr {-$steer}] 1e-12 "steer at -0.2 V"
+}
+check steering_undegenerated {
+    near [fit::steering 0.05 0.0 2.8e-3 0.075] [expr {tanh(0.05 / 0.075)}] 1e-12 steer
+}
+check steering_full {
+    near [fit::steering 2.0 122.0 2.8e-3 0.075] 1.0 1e-6 steer
+}
+
+# transconductor law, both signs of offset, both tails
 check transconductor_positive_offset {
-    set law [fit::transconductor {*}[transfer 6.7e-3 3.9e-3 6e-3 2.8e-3]]
+    set law [fit::transconductor {*}[transfer 122.0 0.075 6e-3 2.8e-3]]
     near [dict get $law input_offset] 6e-3 5e-5 input_offset
-    near [dict get $law transconductance] 6.7e-3 0.03e-3 transconductance
-    near [dict get $law current_limit] 3.9e-3 0.04e-3 current_limit
     near [dict get $law tail_current] 2.8e-3 1e-9 tail_current
+    near [dict get $law degeneration] 122.0 1.0 degeneration
+    near [dict get $law knee_voltage] 0.075 0.002 knee_voltage
+    near [dict get $law transconductance] [expr {1.0 / (122.0 + 0.075 / 2.8e-3)}] 0.02e-3 transconductance
 }
 check transconductor_negative_offset {
-    set law [fit::transconductor {*}[transfer 3.35e-3 1.95e-3 -6e-3 1.4e-3]]
+    set law [fit::transconductor {*}[transfer 60.0 0.040 -6e-3 1.4e-3]]
     near [dict get $law input_offset] -6e-3 5e-5 input_offset
-    near [dict get $law transconductance] 3.35e-3 0.015e-3 transconductance
-    near [dict get $law current_limit] 1.95e-3 0.02e-3 current_limit
     near [dict get $law tail_current] 1.4e-3 1e-9 tail_current
+    near [dict get $law degeneration] 60.0 1.0 degeneration
+    near [dict get $law knee_voltage] 0.040 0.001 knee_voltage
 }
 check transconductor_law_current {
-    set law [dict create transconductance 6.7e-3 current_limit 3.9e-3 input_offset 6e-3]
-    near [fit::law_current $law 0.0] [expr {3.9e-3 * tanh(6.7e-3 * 6e-3 / 3.9e-3)}] 1e-12 current
-    near [fit::law_current $law -6e-3] 0.0 1e-15 current
+    set law [dict create tail_current 2.8e-3 degeneration 122.0 knee_voltage 0.075 input_offset 6e-3]
+    near [fit::law_current $law 0.0] [expr {2.8e-3 * [fit::steering 6e-3 122.0 2.8e-3 0.075]}] 1e-12 current
+    near [fit::law_current $law -6e-3] 0.0 1e-12 current
+    near [fit::law_current $law 1.0] 2.8e-3 1e-8 "current at full steering"
 }
 check transconductor_swapped_drains {
-    lassign [transfer 6.7e-3 3.9e-3 0.0 2.8e-3] drive currentP currentN
+    lassign [transfer 122.0 0.075 0.0 2.8e-3] drive currentP currentN
     fails_with "*falls*" { fit::transconductor $drive $currentN $currentP }
 }
 check transconductor_short_sweep {
     fails_with "*too few*" { fit::transconductor {-0.1 0 0.1} {1 2 3} {3 2 1} }
 }
 check transconductor_no_crossing {
-    lassign [transfer 6.7e-3 3.9e-3 0.7 2.8e-3] drive currentP currentN
+    lassign [transfer 122.0 0.075 0.7 2.8e-3] drive currentP currentN
     fails_with "*never crosses*" { fit::transconductor $drive $currentP $currentN }
 }
 
-# switching law
-proc split_sweep {full width} {
+# switch law
+proc switch_points {specific threshold slope thermal gates} {
+    set law [dict create switch_current $specific switch_threshold $threshold slope_factor $slope thermal_voltage $thermal]
     set gate {}
-    set currentA {}
-    set currentB {}
-    for {set k -80} {$k <= 80} {incr k} {
-        set v [expr {$k * 0.01}]
-        set i [expr {$full * tanh($v / $width)}]
-        lappend gate $v
-        # a common part that the difference must drop
-        lappend currentA [expr {$i + 1e-4 * $v}]
-        lappend currentB [expr {-$i + 1e-4 * $v}]
+    set source {}
+    set current {}
+    foreach g $gates {
+        for {set s 0.6} {$s <= 1.6} {set s [expr {$s + 0.01}]} {
+            lappend gate $g
+            lappend source $s
+            lappend current [fit::channel $law $g $s]
+        }
     }
-    return [list $gate $currentA $currentB]
+    return [list $gate $source $current $thermal]
 }
-check switching_wide {
-    set law [fit::switching {*}[split_sweep 0.336e-3 0.2]]
-    near [dict get $law switching_voltage] 0.2 0.002 switching_voltage
-    near [dict get $law if_current] 0.336e-3 0.002e-3 if_current
+check channel_known {
+    set law [dict create switch_current 40e-6 switch_threshold 0.6 slope_factor 1.15 thermal_voltage 0.02585]
+    set x [expr {((2.14 - 0.6) / 1.15 - 1.0) / (2 * 0.02585)}]
+    near [fit::channel $law 2.14 1.0] [expr {40e-6 * log(1 + exp($x))**2}] 1e-12 current
+    # past the switch to the linear form the current runs on
+    set x [expr {((2.14 - 0.6) / 1.15 + 1.0) / (2 * 0.02585)}]
+    near [fit::channel $law 2.14 -1.0] [expr {40e-6 * $x * $x}] 1e-9 current
 }
-check switching_narrow {
-    set law [fit::switching {*}[split_sweep 0.168e-3 0.1]]
-    near [dict get $law switching_voltage] 0.1 0.001 switching_voltage
-    near [dict get $law if_current] 0.168e-3 0.001e-3 if_current
+check switch_law_known {
+    set law [fit::switch_law {*}[switch_points 40e-6 0.6 1.15 0.02585 {2.14 1.94 1.74}]]
+    near [dict get $law switch_current] 40e-6 0.4e-6 switch_current
+    near [dict get $law switch_threshold] 0.6 0.005 switch_threshold
+    near [dict get $law slope_factor] 1.15 0.005 slope_factor
 }
-check switching_not_reached {
-    fails_with "*does not reach full switching*" { fit::switching {*}[split_sweep 0.336e-3 0.6] }
+check switch_law_other {
+    set law [fit::switch_law {*}[switch_points 120e-6 0.45 1.4 0.0343 {2.3 2.0}]]
+    near [dict get $law switch_current] 120e-6 1.2e-6 switch_current
+    near [dict get $law switch_threshold] 0.45 0.005 switch_threshold
+    near [dict get $law slope_factor] 1.4 0.007 slope_factor
 }
-check switching_reversed {
-    lassign [split_sweep 0.336e-3 0.2] gate currentA currentB
-    fails_with "*does not follow*" { fit::switching $gate $currentB $currentA }
+check switch_law_one_level {
+    fails_with "*one gate level*" { fit::switch_law {*}[switch_points 40e-6 0.6 1.15 0.02585 {2.14}] }
+}
+check switch_law_few_points {
+    fails_with "*too few*" { fit::switch_law {2.1 2.1 1.9} {1.0 1.1 1.0} {1e-3 5e-4 4e-4} 0.02585 }
+}
+check switch_law_reversed {
+    lassign [switch_points 40e-6 0.6 1.15 0.02585 {2.14 1.74}] gate source current thermal
+    fails_with "*does not grow*" { fit::switch_law [lreverse $gate] $source $current $thermal }
+}
+
+# source node capacitance from its slew: 0.7 pF carrying 1.4 mA falls at 2 V/ns
+proc slew_run {} {
+    set times {}
+    set source {}
+    for {set k 0} {$k <= 250} {incr k} {
+        set time [expr {$k * 1e-12}]
+        lappend times $time
+        if {$time < 130e-12} {
+            # the falling gates kick the node before the window
+            lappend source [expr {1.14 - 0.2 * $time / 130e-12}]
+        } else {
+            lappend source [expr {0.94 - 2e9 * ($time - 130e-12)}]
+        }
+    }
+    return [list $times $source]
+}
+check source_capacitance_known {
+    near [fit::source_capacitance {*}[slew_run] 1.4e-3 140e-12 180e-12] 0.7e-12 0.001e-12 capacitance
+    near [fit::source_capacitance {*}[slew_run] 0.7e-3 140e-12 180e-12] 0.35e-12 0.001e-12 capacitance
+}
+check source_capacitance_rising {
+    lassign [slew_run] times source
+    set rising {}
+    foreach value $source {
+        lappend rising [expr {2.0 - $value}]
+    }
+    fails_with "*does not fall*" { fit::source_capacitance $times $rising 1.4e-3 140e-12 180e-12 }
+}
+check source_capacitance_short_window {
+    fails_with "*five or more*" { fit::source_capacitance {*}[slew_run] 1.4e-3 140e-12 142e-12 }
+}
+check source_capacitance_no_current {
+    fails_with "*no current*" { fit::source_capacitance {*}[slew_run] 0.0 140e-12 180e-12 }
 }
 
 # gate drive
 check gate_drive_known {
     set drive [fit::gate_drive {*}[gate_lines 1.331 1.6346 74e-12 8]]
     near [dict get $drive gate_swing] 3.2692 1e-3 gate_swing
-    near [dict get $drive gate_edge] 74e-12 0.5e-12 gate_edge
+    near [dict get $drive gate_edge] [expr {0.8 * 74e-12}] 0.4e-12 gate_edge
     near [dict get $drive gate_level] 1.331 1e-3 gate_level
 }
 check gate_drive_slow_edges {
     set drive [fit::gate_drive {*}[gate_lines 1.2 1.5 148e-12 8]]
     near [dict get $drive gate_swing] 3.0 1e-3 gate_swing
-    near [dict get $drive gate_edge] 148e-12 0.5e-12 gate_edge
+    near [dict get $drive gate_edge] [expr {0.8 * 148e-12}] 0.4e-12 gate_edge
 }
 check gate_drive_still {
     fails_with "*do not swing*" { fit::gate_drive {0 1e-12 2e-12} {1.3 1.3 1.3} {1.3 1.3 1.3} }
@@ -176,38 +239,46 @@ check gate_drive_one_edge {
     fails_with "*whole edges*" { fit::gate_drive [lrange $times 0 $cut] [lrange $lineP 0 $cut] [lrange $lineN 0 $cut] }
 }
 
-# switching efficiency, both sides of one
-proc commutated_run {efficiency full width periods} {
-    lassign [gate_lines 1.331 1.6346 74e-12 $periods] times lineP lineN
-    set gate {}
-    set currentA {}
-    set currentB {}
-    foreach time $times p $lineP n $lineN {
-        set v [expr {$p - $n}]
-        set i [expr {$efficiency * $full * tanh($v / $width)}]
-        # feedthrough common to both cores
-        set feedthrough [expr {2e-4 * sin(2 * $::pi * 2.4e9 * $time)}]
-        lappend gate $v
-        lappend currentA [expr {$i + $feedthrough}]
-        lappend currentB [expr {-$i + $feedthrough}]
+# harmonics of one recorded LO period of the gates
+proc harmonic_sum {terms time} {
+    set sum 0.0
+    foreach term $terms {
+        lassign $term order real imag
+        set phase [expr {2 * $::pi * $order * 2.4e9 * $time}]
+        set sum [expr {$sum + $real * cos($phase) - $imag * sin($phase)}]
     }
-    return [list $times $gate $currentA $currentB]
+    return $sum
 }
-check efficiency_below_one {
-    set efficiency [fit::efficiency {*}[commutated_run 0.6 0.336e-3 0.3 10] 2.4e9 0.3 0.336e-3]
-    near $efficiency 0.6 0.003 efficiency
+check gate_harmonics_known {
+    lassign [gate_lines 1.331 1.6346 74e-12 8] times lineP lineN
+    lassign [fit::gate_harmonics $times $lineP $lineN 2.4e9] termsP termsN
+    if {[llength $termsP] != 25 || [llength $termsN] != 25} {
+        error "[llength $termsP] and [llength $termsN] terms, expected 25 each"
+    }
+    near [lindex $termsP 0 1] 1.331 1e-3 "mean of lo_gp"
+    near [lindex $termsN 0 1] 1.331 1e-3 "mean of lo_gn"
+    # the sum follows the trapezoid: lo_gp high a quarter period in, low three quarters in
+    set period [expr {1.0 / 2.4e9}]
+    near [harmonic_sum $termsP [expr {0.3 * $period}]] [expr {1.331 + 1.6346 / 2}] 0.01 "lo_gp high"
+    near [harmonic_sum $termsN [expr {0.3 * $period}]] [expr {1.331 - 1.6346 / 2}] 0.01 "lo_gn low"
+    near [harmonic_sum $termsP [expr {0.8 * $period}]] [expr {1.331 - 1.6346 / 2}] 0.01 "lo_gp low"
+    near [harmonic_sum $termsP [expr {37e-12}]] 1.331 0.01 "lo_gp half way up its edge"
 }
-check efficiency_above_one {
-    set efficiency [fit::efficiency {*}[commutated_run 1.2 0.336e-3 0.3 10] 2.4e9 0.3 0.336e-3]
-    near $efficiency 1.2 0.006 efficiency
+check gate_harmonics_short {
+    lassign [gate_lines 1.331 1.6346 74e-12 1] times lineP lineN
+    set cut [lsearch -real -bisect $times 3e-10]
+    fails_with "*no whole LO period*" { fit::gate_harmonics [lrange $times 0 $cut] [lrange $lineP 0 $cut] [lrange $lineN 0 $cut] 2.4e9 }
 }
-check efficiency_other_width {
-    # the static law on the same gates takes the width into account
-    set efficiency [fit::efficiency {*}[commutated_run 0.8 0.336e-3 0.05 10] 2.4e9 0.05 0.336e-3]
-    near $efficiency 0.8 0.004 efficiency
+
+# ratio of two LO-rate currents, both sides of one
+check current_ratio_below_one {
+    near [fit::current_ratio {0.3e-3 0.4e-3} {-0.6e-3 -0.8e-3}] 0.5 1e-12 ratio
 }
-check efficiency_short_run {
-    fails_with "*whole periods*" { fit::efficiency {*}[commutated_run 0.8 0.336e-3 0.3 2] 2.4e9 0.3 0.336e-3 }
+check current_ratio_above_one {
+    near [fit::current_ratio {-0.6e-3 -0.8e-3} {0.3e-3 0.4e-3}] 2.0 1e-12 ratio
+}
+check current_ratio_zero {
+    fails_with "*is zero*" { fit::current_ratio {0.3e-3 0.4e-3} {0.0 0.0} }
 }
 
 # impedance in operation: an IF sine at the pins, the LO-rate current per volt
@@ -356,6 +427,12 @@ check tank_larger_coil {
     near [dict get $tank inductance] 12e-9 0.01e-9 inductance
     near [dict get $tank node_capacitance] 0.26e-12 0.001e-12 node_capacitance
     near [dict get $tank node_conductance] 0.0 0.001e-3 node_conductance
+}
+check tank_slightly_negative_node {
+    # a core that gives back 10 uS still leaves the coil's loss of about 1.4 mS
+    set tank [fit::tank 0.3e9 {*}[tank_impedance 11.4 6e-9 0.52e-12 -10e-6 0.3e9] \
+        2.42e9 {*}[tank_impedance 11.4 6e-9 0.52e-12 -10e-6 2.42e9]]
+    near [dict get $tank node_conductance] -10e-6 0.1e-6 node_conductance
 }
 check tank_not_passive {
     fails_with "*no passive tank*" { fit::tank 0.3e9 11.4 11.3 2.42e9 -150.0 -270.0 }

@@ -6,7 +6,7 @@ vif_p if_p 0 1.2
 vif_n if_n 0 1.2
 
 ven en 0 {vdd}
-vlp lp 0 0
+vlp lp 0 {lp_mode * vdd}
 
 xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss bias
 

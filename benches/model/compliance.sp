@@ -1,14 +1,13 @@
 * Output compliance: the core commutating at the LO rate while its held outputs
 * ramp down from the supply, slowly against the LO period
 * Cores a and b take opposite IF, so their difference drops the LO feedthrough.
+* model_cg adds the gate sources (bgate_p, bgate_n), which repeat the LO period
+* that gate_drive records behind the LO buffer, as 24 harmonics.
 .param lo_period={1/2.4e9}
-.param gate_low={gate_level - gate_swing / 4} gate_high={gate_level + gate_swing / 4}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vtail tail_g 0 {tail_g_v}
-vgate_p lo_gp 0 pulse({gate_low} {gate_high} 0 {gate_edge} {gate_edge} {lo_period/2-gate_edge} {lo_period})
-vgate_n lo_gn 0 pulse({gate_high} {gate_low} 0 {gate_edge} {gate_edge} {lo_period/2-gate_edge} {lo_period})
 
 vif_pa if_pa 0 {1.2 + if_test / 2}
 vif_na if_na 0 {1.2 - if_test / 2}

@@ -18,7 +18,7 @@ vout_p vdd out_p 0
 vout_n vdd out_n 0
 
 ven en 0 {vdd}
-vlp lp 0 0
+vlp lp 0 {lp_mode * vdd}
 
 xbuffer lo_p lo_n lo_gp lo_gn en vdd vss lo_buffer
 xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss bias

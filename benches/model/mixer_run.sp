@@ -1,6 +1,6 @@
 * Mixer transient at the mixer_tran drive, for model_cg
 ven en 0 {vdd}
-vlp lp 0 0
+vlp lp 0 {lp_mode * vdd}
 .save v(out_p) v(out_n) v(if_p) v(if_n) v(lo_p) v(lo_n) i(vdd)
 .control
 set num_threads=1

@@ -1,13 +1,12 @@
 * Tanks and next-stage load on the core in operation, with the 20 MHz IF, so the
 * outputs hold both sidebands as in the mixer
-.param lo_period={1/2.4e9} if_amp=0.1
-.param gate_low={gate_level - gate_swing / 4} gate_high={gate_level + gate_swing / 4}
+* model_cg adds the gate sources (bgate_p, bgate_n), which repeat the LO period
+* that gate_drive records behind the LO buffer, as 24 harmonics.
+.param if_amp=0.1
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vtail tail_g 0 {tail_g_v}
-vgate_p lo_gp 0 pulse({gate_low} {gate_high} 0 {gate_edge} {gate_edge} {lo_period/2-gate_edge} {lo_period})
-vgate_n lo_gn 0 pulse({gate_high} {gate_low} 0 {gate_edge} {gate_edge} {lo_period/2-gate_edge} {lo_period})
 
 * IF legs, 50 ohm a leg
 vif_p if_src_p 0 sin(1.2 {if_amp/2} 20e6)
@@ -24,8 +23,9 @@ cload_n out_n vss {load_capacitance}
 .control
 set num_threads=1
 
-* the tanks settle in about 1 ns; then one IF period
-tran 2p 55n 5n 2p
+* the tanks settle in about 1 ns; then one IF period, saved from a little before
+* it, because the gate sources put no time point at 5 ns
+tran 2p 55n 4.9n 2p
 let output = v(out_p) - v(out_n)
 let input = v(if_p) - v(if_n)
 set wr_singlescale
