@@ -47,8 +47,8 @@ model-offset: layout
 CORNERS := tt ss_hot ss_cold ff_cold
 FITS := build/signoff/mixer.sim.model_cg/spec/model_cg
 
-# sim ends non-zero while a model_cg row is pending; records.tcl fails on any
-# corner whose fit is missing
+# sim ends non-zero when a model_cg row misses, and the records still come
+# from its fits; records.tcl fails on any corner or mode whose fit is missing
 records: model layout
 	-$(SIGNOFF) sim $(CONFIG) model_cg --samples 0
 	tclsh scripts/records.tcl $(FITS) build/records $(CORNERS)

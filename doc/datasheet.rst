@@ -255,10 +255,17 @@ LO buffer, bias and tanks as schematics), or from the model.
      - extracted
    * - Model gain against the transistors
      - at most 0.5 dB
-     - 0.06 dB
-     - 0.27 dB
-     - 0.11 dB
-     - 0.28 dB
+     - 0.09 dB
+     - 0.12 dB
+     - 0.05 dB
+     - 0.21 dB
+     - model
+   * - Model gain against the transistors, low-current mode
+     - at most 0.5 dB
+     - 0.20 dB
+     - 0.08 dB
+     - 0.15 dB
+     - 0.23 dB
      - model
    * - Transconductor offset fitted into the model
      - at most 1.6 mV
@@ -269,10 +276,10 @@ LO buffer, bias and tanks as schematics), or from the model.
      - model
    * - IF-referred 1 dB compression, peak differential
      -
-     - 344 mV
-     - 362 mV
-     - 374 mV
-     - 309 mV
+     - 367 mV
+     - 355 mV
+     - 401 mV
+     - 396 mV
      - model
    * - Output noise at the upper sideband, differential (estimate)
      -
@@ -460,11 +467,15 @@ Compression
 The gain falls as the IF grows for two reasons. The degenerated pair runs out
 of tail current, and at large swings the outputs fall toward the quad source
 nodes, which cuts the current that the switches pass. The model carries both
-(the transconductor's tanh law and the output compliance), and
-``make records`` sweeps it from 10 mV to 800 mV of IF at every corner. At
-ss_hot the transistors compress at 335 mV and the model at 362 mV. The model
-reads 0.29 dB above the transistors at 50 mV, 0.50 dB at 350 mV and 0.66 dB
-at 450 mV (the transistor points are mixer_p1db's).
+(the degenerated pair's law, limited by the tail current, and the output
+compliance), and ``make records`` sweeps it from 10 mV to 800 mV of IF at
+every corner in both modes. At ss_hot the transistors compress at 335 mV and
+the model at 355 mV. The model reads 0.14 dB above the transistors at 50 mV,
+0.30 dB at 350 mV and 0.39 dB at 450 mV (the transistor points are
+mixer_p1db's, ``signoff sim signoff/mixer.toml mixer_p1db --corner ss_hot
+--samples 0``). In the low-current mode the tail is half as large, so the
+pair runs out of it sooner, and the transistors compress at 307 mV at
+ss_hot (``make p1db CORNER=ss_hot MODE=lp``) against the model's 321 mV.
 
 .. image:: gain_compression.png
 
@@ -477,20 +488,30 @@ at 450 mV (the transistor points are mixer_p1db's).
      - ss_cold
      - ff_cold
    * - IF-referred 1 dB point, peak differential
-     - 344 mV
-     - 362 mV
-     - 374 mV
-     - 309 mV
+     - 367 mV
+     - 355 mV
+     - 401 mV
+     - 396 mV
    * - Gain at 100 mV
-     - 11.09 dB
-     - 7.52 dB
-     - 9.05 dB
-     - 11.22 dB
+     - 10.94 dB
+     - 7.38 dB
+     - 8.89 dB
+     - 11.29 dB
    * - Gain at 450 mV
-     - 9.12 dB
-     - 5.91 dB
-     - 7.49 dB
-     - 9.37 dB
+     - 9.07 dB
+     - 5.64 dB
+     - 7.42 dB
+     - 9.76 dB
+   * - 1 dB point in the low-current mode
+     - 270 mV
+     - 321 mV
+     - 275 mV
+     - 225 mV
+   * - Gain at 100 mV, low-current mode
+     - 9.84 dB
+     - 6.29 dB
+     - 7.95 dB
+     - 10.01 dB
 
 LO leakage and offset
 ---------------------
@@ -502,7 +523,7 @@ sweeps the offset with everything else fitted at each corner.
 
 .. image:: leakage_offset.png
 
-.. list-table:: LO leakage of the model against input offset, 100 mV IF (``make records``)
+.. list-table:: LO leakage of the model against input offset, 100 mV IF, normal mode (``make records``)
    :header-rows: 1
 
    * - Offset
@@ -514,7 +535,7 @@ sweeps the offset with everything else fitted at each corner.
      - 41.9 dB
      - 41.5 dB
      - 41.5 dB
-     - 42.4 dB
+     - 42.3 dB
    * - 0.8 mV
      - 35.9 dB
      - 35.5 dB
@@ -523,13 +544,16 @@ sweeps the offset with everything else fitted at each corner.
    * - 1.6 mV
      - 29.9 dB
      - 29.4 dB
-     - 29.5 dB
-     - 30.3 dB
+     - 29.4 dB
+     - 30.2 dB
    * - 3.0 mV
      - 24.4 dB
      - 24.0 dB
      - 24.0 dB
-     - 24.9 dB
+     - 24.8 dB
+
+The low-current mode reads within 0.2 dB of these at every offset and
+corner, since the leakage goes with the offset over the IF amplitude.
 
 Mismatch alone gives an offset sigma of 0.146 mV on the extracted core
 (``make block-offset_core CORNER=tt CORE=extracted``, 200 seeds). The 30
@@ -569,17 +593,20 @@ output impedance.
 All 40 degeneration segments make noise in that run, and they give 40 % of the
 transconductor's noise (1.95 nV/rtHz at the input). The estimate takes the
 commutation as an ideal square wave, which passes 2/pi of the current to the
-fundamental. The LO-rate core run of the model passes 1.19 to 1.28 times what
-the static switching law gives, so the folded transconductor noise, which
-follows the signal, is likely low by up to 2 dB. Referred to the input with
+fundamental. At the LO rate the quad passes about 1.2 times what a
+memoryless commutator of its static law passes, because its source nodes hold
+the IF charge through each crossing (see the model), so the folded
+transconductor noise, which follows the signal, is likely low by up to 2 dB. Referred to the input with
 the real 11.03 dB of gain, the 13.6 nV/rtHz is 3.8 nV/rtHz.
 
 The model
 ---------
 
 model/mixer.va is a Verilog-A model that OpenVAF compiles (``make model``).
-It is continuous-time only. Each output draws half the tail current plus half
-the commutated current, scaled by its compliance:
+It is continuous-time only. The transconductor pulls each side's share of
+the tail out of a quad source node, four switches return it from the
+outputs, and each output takes its switches' current, scaled by its
+compliance, into its tank:
 
 .. list-table::
    :header-rows: 1
@@ -588,12 +615,21 @@ the commutated current, scaled by its compliance:
    * - Part
      - Law
    * - Transconductor
-     - i = limit tanh(Gm (v_if + offset) / limit)
+     - v_if + offset = R i + Vk atanh(i / I), with i the difference of the
+       two sides' currents and I the tail current, so the pair can steer
+       at most its tail
    * - LO at the gates
-     - the differential gate voltage slews between plus and minus half the
-       gate swing at swing / edge
-   * - Switching
-     - i_rf = efficiency i tanh(v_gate / switching_voltage)
+     - the differential gate voltage follows a tanh in time on every LO
+       edge, with the buffer's swing, level and 10 to 90 % edge time
+   * - Switches
+     - i = Is ln(1 + exp(((v_g - Vt) / n - v_s) / (2 kT/q)))^2 for each
+       of the four, from its gate line and its source node
+   * - Source nodes
+     - C_s dv_s/dt = (I +/- i) / 2 - (the two switches' currents), so a
+       node that cannot follow its falling gate cuts both switches off
+   * - Commutation
+     - each output takes its two switches' currents, the difference of the
+       outputs scaled by the switching efficiency and the edge factor
    * - Coupling imbalance
      - each LO line injects its net capacitance to out_p less out_n times the
        line's slope
@@ -603,11 +639,37 @@ the commutated current, scaled by its compliance:
    * - Tanks
      - L with its series R to vdd, across the node capacitance and conductance
 
-model_cg fits every parameter at each corner from block runs through the
-sign-off netlist (benches/model/), then runs the model and its own transistor
-run of the whole mixer at the mixer_tran drive and compares the gain.
+The source nodes are what sets the quad's gain at 2.4 GHz. Each node holds
+about 0.7 pF, mostly of the large input devices, and it can fall only at its
+side's current over that capacitance, about 2 V/ns, while the gates move at
+about 20 V/ns. So at every crossing both switches of a side are off for
+some 40 ps, the IF current charges the node, and the switch that turns on
+delivers the charge after the edge. The quad then passes about 1.2 times
+the current that a memoryless commutator of the same static law passes at
+the LO fundamental, because the charge moves from the edges toward the
+middle of each half period. A static law needs an efficiency above 1 to
+match that, and the law above gets it from the capacitance.
 
-.. list-table:: Fitted parameters (``signoff sim signoff/mixer.toml model_cg --samples 0``)
+model_cg fits every parameter at each corner and in each mode from block
+runs through the sign-off netlist (benches/model/), taken with lp low and
+high, then runs the model and its own transistor run of the whole mixer at
+the mixer_tran drive in that mode and compares the gain. The block runs at
+the LO rate drive the core's gates with the LO buffer's own gate period,
+recorded by gate_drive and repeated as 24 harmonics. The switching
+efficiency is the transistors' LO-rate current against the model's, with
+the transistors driven by the model's own tanh edges, so it is what the law
+lacks. It reads 0.968 to 0.998 in the normal mode, the lowest at ss_hot,
+where the falling source node takes the input pair near its saturation
+edge, and 0.993 to 1.002 in the low-current mode. The edge factor is what
+the buffer's edge passes beyond that tanh edge, 1.007 to 1.025, the most at
+ff_cold, where the edge is fastest.
+
+The fitted values read as device figures. The knee is 2 n kT/q and the
+degeneration n times the 80 ohm leg with n = 1.45 at tt, the tail current
+is the limit, and the switches' threshold and slope factor barely move
+between the modes, while the tail current halves.
+
+.. list-table:: Fitted parameters, normal mode (``signoff sim signoff/mixer.toml model_cg --corner CORNER --samples 0``)
    :header-rows: 1
 
    * - Parameter
@@ -616,65 +678,101 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
      - ss_cold
      - ff_cold
      - Block run
-   * - Transconductance
-     - 6.72 mS
-     - 5.56 mS
-     - 6.55 mS
-     - 8.00 mS
-     - gm_transfer
-   * - Current limit
-     - 3.89 mA
-     - 4.27 mA
-     - 3.89 mA
-     - 3.47 mA
-     - gm_transfer
-   * - Tail current
+   * - Tail current, the law's limit
      - 2.79 mA
      - 2.80 mA
      - 2.72 mA
      - 2.77 mA
      - gm_transfer
+   * - Degeneration, effective
+     - 122 ohm
+     - 138 ohm
+     - 130 ohm
+     - 102 ohm
+     - gm_transfer
+   * - Knee voltage
+     - 75.0 mV
+     - 115.7 mV
+     - 62.7 mV
+     - 63.0 mV
+     - gm_transfer
+   * - Transconductance at zero input
+     - 6.72 mS
+     - 5.56 mS
+     - 6.55 mS
+     - 8.00 mS
+     - gm_transfer
+   * - Gate level
+     - 1.331 V
+     - 1.366 V
+     - 1.342 V
+     - 1.294 V
+     - bias_point
    * - Gate swing, differential peak to peak
      - 3.24 V
      - 2.93 V
      - 2.96 V
      - 3.51 V
      - gate_drive
-   * - Gate edge, 0 to 100 %
-     - 77.9 ps
-     - 111.2 ps
-     - 98.9 ps
-     - 57.1 ps
+   * - Gate edge, 10 to 90 %
+     - 62.3 ps
+     - 89.0 ps
+     - 79.2 ps
+     - 45.7 ps
      - gate_drive
-   * - Switching voltage
-     - 294 mV
-     - 351 mV
-     - 276 mV
-     - 239 mV
-     - switch_sweep
+   * - Switch specific current
+     - 40.4 uA
+     - 58.7 uA
+     - 26.7 uA
+     - 38.0 uA
+     - switch_iv
+   * - Switch threshold
+     - 0.590 V
+     - 0.607 V
+     - 0.685 V
+     - 0.551 V
+     - switch_iv
+   * - Switch slope factor
+     - 1.150
+     - 1.159
+     - 1.151
+     - 1.148
+     - switch_iv
+   * - Source node capacitance
+     - 688 fF
+     - 871 fF
+     - 755 fF
+     - 621 fF
+     - source_slew
    * - Switching efficiency
-     - 1.234
-     - 1.267
-     - 1.279
-     - 1.190
-     - core_lo_rate
+     - 0.989
+     - 0.968
+     - 0.984
+     - 0.998
+     - core_model_edge against lo_rate_model
+   * - Edge factor
+     - 1.007
+     - 1.010
+     - 1.012
+     - 1.025
+     - core_lo_rate against core_model_edge
    * - Compliance level
-     - 0.594 V
-     - 0.690 V
+     - 0.592 V
+     - 0.687 V
      - 0.537 V
-     - 0.534 V
+     - 0.530 V
      - compliance
    * - Compliance width
-     - 85.1 mV
-     - 115.0 mV
-     - 74.5 mV
-     - 71.7 mV
+     - 84.0 mV
+     - 113.7 mV
+     - 73.6 mV
+     - 73.6 mV
      - compliance
    * - Compliance droop
+     - 0.008 /V
+     - -0.019 /V
      - 0.007 /V
-     - -0.016 /V
-     - 0.009 /V
-     - 0.016 /V
+     - 0.021 /V
      - compliance
    * - Coupling, lo_gp
      - -0.0098 fF
@@ -689,10 +787,10 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
      - -0.0165 fF
      - coupling
    * - Inductance
-     - 6.007 nH
+     - 6.009 nH
      - 6.003 nH
-     - 6.005 nH
-     - 6.035 nH
+     - 6.007 nH
+     - 6.036 nH
      - tank_impedance
    * - Series resistance
      - 11.32 ohm
@@ -701,22 +799,22 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
      - 11.33 ohm
      - tank_impedance
    * - Node capacitance, load excluded
-     - 533 fF
+     - 532 fF
      - 592 fF
      - 589 fF
-     - 488 fF
+     - 485 fF
      - tank_operating
    * - Node conductance
-     - 62 uS
-     - 36 uS
-     - 49 uS
-     - 272 uS
+     - 77 uS
+     - 41 uS
+     - 61 uS
+     - 282 uS
      - tank_operating
    * - Model gain
-     - 11.09 dB
-     - 7.52 dB
-     - 9.05 dB
-     - 11.22 dB
+     - 10.94 dB
+     - 7.38 dB
+     - 8.89 dB
+     - 11.29 dB
      - model run
    * - Transistor gain
      - 11.03 dB
@@ -725,11 +823,172 @@ run of the whole mixer at the mixer_tran drive and compares the gain.
      - 11.50 dB
      - mixer run
    * - Difference
-     - 0.06 dB
-     - 0.27 dB
-     - 0.11 dB
-     - 0.28 dB
+     - 0.09 dB
+     - 0.12 dB
+     - 0.05 dB
+     - 0.21 dB
      - 
+
+.. list-table:: Fitted parameters, low-current mode (the same runs)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Block run
+   * - Tail current, the law's limit
+     - 1.43 mA
+     - 1.45 mA
+     - 1.40 mA
+     - 1.41 mA
+     - gm_transfer
+   * - Degeneration, effective
+     - 127 ohm
+     - 150 ohm
+     - 135 ohm
+     - 108 ohm
+     - gm_transfer
+   * - Knee voltage
+     - 73.8 mV
+     - 94.4 mV
+     - 61.6 mV
+     - 61.9 mV
+     - gm_transfer
+   * - Transconductance at zero input
+     - 5.59 mS
+     - 4.64 mS
+     - 5.59 mS
+     - 6.60 mS
+     - gm_transfer
+   * - Gate level
+     - 1.315 V
+     - 1.347 V
+     - 1.328 V
+     - 1.280 V
+     - bias_point
+   * - Gate swing, differential peak to peak
+     - 3.25 V
+     - 2.94 V
+     - 2.96 V
+     - 3.52 V
+     - gate_drive
+   * - Gate edge, 10 to 90 %
+     - 61.3 ps
+     - 87.3 ps
+     - 77.3 ps
+     - 45.1 ps
+     - gate_drive
+   * - Switch specific current
+     - 40.8 uA
+     - 57.2 uA
+     - 27.0 uA
+     - 38.7 uA
+     - switch_iv
+   * - Switch threshold
+     - 0.594 V
+     - 0.605 V
+     - 0.688 V
+     - 0.563 V
+     - switch_iv
+   * - Switch slope factor
+     - 1.147
+     - 1.156
+     - 1.148
+     - 1.139
+     - switch_iv
+   * - Source node capacitance
+     - 658 fF
+     - 723 fF
+     - 700 fF
+     - 611 fF
+     - source_slew
+   * - Switching efficiency
+     - 1.001
+     - 0.993
+     - 0.998
+     - 1.002
+     - core_model_edge against lo_rate_model
+   * - Edge factor
+     - 1.010
+     - 1.010
+     - 1.012
+     - 1.025
+     - core_lo_rate against core_model_edge
+   * - Compliance level
+     - 0.581 V
+     - 0.649 V
+     - 0.525 V
+     - 0.533 V
+     - compliance
+   * - Compliance width
+     - 80.8 mV
+     - 97.8 mV
+     - 75.3 mV
+     - 77.0 mV
+     - compliance
+   * - Compliance droop
+     - 0.024 /V
+     - 0.009 /V
+     - 0.021 /V
+     - 0.030 /V
+     - compliance
+   * - Coupling, lo_gp
+     - -0.0066 fF
+     - -0.0049 fF
+     - -0.0070 fF
+     - -0.0123 fF
+     - coupling
+   * - Coupling, lo_gn
+     - -0.0041 fF
+     - -0.0024 fF
+     - -0.0045 fF
+     - -0.0098 fF
+     - coupling
+   * - Inductance
+     - 6.005 nH
+     - 5.996 nH
+     - 6.000 nH
+     - 6.030 nH
+     - tank_impedance
+   * - Series resistance
+     - 11.32 ohm
+     - 11.32 ohm
+     - 11.32 ohm
+     - 11.33 ohm
+     - tank_impedance
+   * - Node capacitance, load excluded
+     - 532 fF
+     - 595 fF
+     - 592 fF
+     - 478 fF
+     - tank_operating
+   * - Node conductance
+     - 48 uS
+     - -14 uS
+     - 13 uS
+     - 232 uS
+     - tank_operating
+   * - Model gain
+     - 9.84 dB
+     - 6.29 dB
+     - 7.95 dB
+     - 10.01 dB
+     - model run
+   * - Transistor gain
+     - 10.04 dB
+     - 6.37 dB
+     - 8.10 dB
+     - 10.24 dB
+     - mixer run
+   * - Difference
+     - 0.20 dB
+     - 0.08 dB
+     - 0.15 dB
+     - 0.23 dB
+     - 
+
 
 Layout
 ------

@@ -130,15 +130,15 @@ Cases from a second review
    * - C2
      - The model has no source-node loss, so its gain would read about 4.7 dB
        high against the transistors.
-     - The model carries a switching efficiency, taken at each corner from a
-       core block run at the LO rate (benches/model/core_lo_rate.sp), never
-       from the transistor run it is compared with. The case does not hold in
-       this design. The LO-rate current is 1.19 to 1.28 times what the static
-       tanh law gives on the same gate waveform, so a static model would read
-       low, not high. The efficiency carries it either way.
-     - model_agreement: the model lands within 0.06 to 0.28 dB of the
-       transistors over the four corners (``signoff sim signoff/mixer.toml
-       model_cg --samples 0``).
+     - The case does not hold in this design. The LO-rate current is about
+       1.2 times what a static tanh law gives on the same gate waveform, so a
+       static model would read low, not high. The model now holds the quad's
+       source nodes with their capacitance, which gives that current from its
+       cause (E2), and keeps a switching efficiency for what the law still
+       lacks, taken from core block runs at the LO rate, never from the
+       transistor run it is compared with.
+     - model_agreement and lp_model_agreement on model_cg at the four
+       corners (E2).
 
 Cases from the review of the drawn core
 ---------------------------------------
@@ -295,6 +295,75 @@ LO buffer and bias.
      - A fresh clone with an empty HOME ran ``make tran CORNER=tt`` first,
        which built the layout and printed every figure in 3 min 38 s.
        ``bash .ci/run`` runs ``make test`` on a fresh clone.
+   * - E2
+     - Two fitted parameters of the model are not physical. The switching
+       efficiency read 1.19 to 1.28, although a commutator without memory
+       passes at most the square wave's share of its current, and the
+       transconductor's tanh limit (3.47 to 4.29 mA) exceeded the 2.72 to
+       2.80 mA tail that it steers. The two cancel at one drive only.
+     - Both causes are in the law now. The LO-rate run of the core at tt,
+       with its source nodes probed, shows each switch cut off for about
+       40 ps around every crossing, because the source node (about 0.69 pF)
+       falls at only its side's current over its capacitance, about 2 V/ns
+       against the gate's 20 V/ns. The IF current charges the node while
+       both switches are off and the rising switch delivers it after the
+       edge, which moves charge toward the middle of each half period and
+       lifts the LO-rate current by about 23 %. The model holds both source
+       nodes with that capacitance (measured from their slew with both
+       switches off) behind four EKV switches fitted in place, and the
+       transconductor is the degenerated pair's own law,
+       v = R i + Vk atanh(i / I), whose limit is the tail current I. Its
+       knee (62 to 116 mV over the corners in the normal mode) is 2 n kT/q, and its R is
+       n times the 80 ohm leg. Every block run is taken in each mode. The
+       efficiency is what the transistors lack against the model on the same
+       gate drive, and the edge factor is what the buffer's own edge passes
+       beyond the model's tanh edge of the same 10 to 90 % time, taken from
+       the transistors on both drives.
+     - model_cg at the four corners in both modes (``signoff sim
+       signoff/mixer.toml model_cg --corner CORNER --samples 0``): the
+       current limit equals the tail current (2.72 to 2.80 mA normal, 1.40
+       to 1.45 mA low current), the switching efficiency reads 0.968 to
+       0.998 in the normal mode and 0.993 to 1.002 in the low-current mode,
+       the edge factor 1.007 to 1.025, and the model lands within 0.05 to
+       0.21 dB of the transistors in the normal mode and 0.08 to 0.23 dB in
+       the low-current mode. The efficiency stays above 1 at two points, by
+       0.06 % at tt and 0.16 % at ff_cold in the low-current mode. The decks
+       of those two comparisons, run again with a 1 ps step in place of
+       2 ps, read the same to 0.01 %, so that is the law's own residual (its
+       fitted switch law and source capacitance), not the step.
+   * - E3
+     - A 45 % LO duty costs about 20 dB of LO leakage on the extracted core
+       and the rows are stated at 50 % only.
+     - ``make -j3 conditions`` records the whole mixer on the extracted core
+       at tt and ss_hot with the IF common mode (1.0 to 1.4 V), the LO edges
+       (to 150 ps 10 to 90 %) and the LO duty (45 to 55 %) moved one at a
+       time, and the datasheet states the ranges from it. Leakage, gain and
+       isolation meet their rows over the whole of each range, so the design
+       keeps its gate drive. The quad voltage row narrows the ranges at
+       ff_cold (below).
+     - The mechanism, from ``signoff sim signoff/mixer.toml mixer_tran
+       --corner tt --samples 0 --at lo_duty=D`` with and without
+       ``--schematic``, read by ``tclsh scripts/measure.tcl balance``. The
+       coupling capacitors hold each gate's mean, so 45 % duty moves the two
+       gates' high levels 0.18 V apart (2.244 and 2.068 V). Each source node
+       follows the higher gate of its pair, so both source nodes carry LO in
+       common mode (31.8 mV, against 1.3 mV at 50 %) while their difference
+       stays below 0.06 mV. That swing is charged from the tanks through the
+       switches, so both outputs carry LO in common mode too (427 mV in
+       out_p + out_n), and it reaches the IF pins through the input pair,
+       which lowers the isolation to 54.5 dB on the extraction and 56.1 dB
+       on the symmetric schematic alike. The schematic turns almost none of
+       the output common mode into difference (98.2 dB of leakage at 45 %),
+       the extraction about 0.6 % (42.8 dB). The extraction puts 12.79 fF of
+       wiring on out_n against 11.64 fF on out_p, and the schematic at 45 %
+       with 1.15 fF added from out_n to vss reads 43.8 dB, close to the
+       extraction. The duty term adds as a phasor to the core's own residual
+       at 50 %, so 51 % reads best (65.5 dB at tt) and 45 % about 2 dB worse
+       than 55 %. At ff_cold, which ``make -j3 conditions
+       CONDITION_CORNERS=ff_cold`` records outside the two required corners,
+       the quad voltage row (1.98 V) is missed at 1.0 and 1.1 V of IF common
+       mode (2.10 and 2.02 V) and below 48 % and above 51 % duty (up to
+       2.07 V), while leakage, gain and isolation still hold.
 
 Changes found while designing
 -----------------------------
@@ -338,16 +407,21 @@ the schematic tank peaks at 2.443 GHz at tt. On the extracted core it peaks at
 (``make block-tank CORNER=tt CORE=extracted``).
 
 D7. Model. The plan's model (tanh switching, transconductor law, coupling
-imbalance, tanks) needed two changes to follow the transistors. The
-source-node case (C2) went the other way, and the tank has to be read on a
-commutating core with both sidebands present, because a core at rest or a
-single test tone reads up to 0.3 mS of loading that the mixer does not see
+imbalance, tanks) needed more than the plan gave it to follow the
+transistors. The source-node case (C2) went the other way, and its cause is
+now in the law (E2): the quad's source nodes hold their capacitance behind
+four EKV switches, and the transconductor is the degenerated pair's own law
+with the tail current as its limit. The tank has to be read on a commutating
+core with both sidebands present, because a core at rest or a single test
+tone reads up to 0.3 mS of loading that the mixer does not see
 (doc/failures.rst). An output compliance law was added too. Held 0.9 V below
 the supply at ss_hot, the quad passes 0.66 of its current at the LO rate,
 and without that law the model compressed at 550 mV against the
-transistors' 335 mV at ss_hot. With it the model reads 362 mV
-(``make records``), and its gain stays within 0.3 dB of the transistors at
-every corner.
+transistors' 335 mV at ss_hot. The block runs at the LO rate drive the gates
+with the buffer's own recorded waveform, and the model is fitted in both
+modes. Its gain stays within 0.21 dB of the transistors in the normal mode
+and 0.23 dB in the low-current mode at every corner (``signoff sim
+signoff/mixer.toml model_cg --corner CORNER --samples 0``).
 
 Crossings of the ranges
 -----------------------

@@ -178,3 +178,79 @@ Gate skew moved by the supply header
    the floor of this topology: every width moves the eight conditions in
    nearly the same proportions, and the sizes before the gating gave
    3.25 ps at the same eight.
+
+Transconductor law limited above its tail
+   The first model's transconductor law, i = limit tanh(Gm v / limit),
+   fitted its limit at 3.47 to 4.29 mA over the corners, above the 2.72 to
+   2.80 mA of the tail that the pair steers (``signoff sim
+   signoff/mixer.toml model_cg --samples 0``). A degenerated pair stays
+   linear longer than a tanh and then stops hard at its tail current, and
+   least squares lifts the tanh's limit to follow the linear part. The law
+   is now the degenerated pair's own, v = R i + Vk atanh(i / I), whose limit
+   is the tail current I. On the same gm_transfer sweep at tt its residual
+   is 16 uA rms against the tanh's 68 uA, and its knee of 75 mV and 122 ohm
+   are 2 n kT/q and n times the 80 ohm leg with n = 1.45.
+
+Static switching law short of the quad at the LO rate
+   The first model commutated with a static tanh law from a DC sweep of the
+   gates and needed a switching efficiency of 1.19 to 1.28 to pass the
+   core's LO-rate current (core_lo_rate), although a commutator without
+   memory passes at most the square wave's share. In the LO-rate run at tt
+   each switch cuts off for about 40 ps around every crossing: its gate
+   falls below the source node plus its threshold, while the source node,
+   which holds about 0.69 pF, can only fall at its side's current over that
+   capacitance (about 2 V/ns against about 20 V/ns at the gate). Both
+   switches of a side stay off until the rising gate catches up, the IF
+   current charges the source node meanwhile, and the switch that turns on
+   delivers it after the edge. The charge moves from the edges toward the
+   middle of each half period, which lifts the LO-rate current by about
+   23 %. The model now holds each source node with its capacitance, taken from
+   its slew with both switches off (source_slew), and EKV switches fitted in
+   place in the core (switch_iv). Under the same gate drive the transistors
+   pass 0.968 to 1.002 times the model's LO-rate current over the corners
+   and modes (``signoff sim signoff/mixer.toml model_cg --corner CORNER
+   --samples 0``, lo_rate_model against core_model_edge).
+
+Model gate edge as a trapezoid
+   Once the switches cut off in the law, the commutated current follows the
+   shape of the gate edges near their tops. The first fit in the
+   low-current mode drove the block runs and the model with trapezoid edges
+   of the buffer's swing and 10 to 90 % time, and the model read 0.52 dB
+   below the transistors at ff_cold (``signoff sim signoff/mixer.toml
+   model_cg --corner ff_cold --samples 0``). The buffer's edge leaves its
+   level earlier and reaches the next one later than a trapezoid. The block
+   runs at the LO rate now repeat the buffer's own recorded gate period,
+   and the model's edges follow a tanh in time with the same 10 to 90 %
+   time. What the buffer's edge still passes beyond the model's is the edge
+   factor, 1.007 to 1.025, taken from the transistors on both drives. The
+   error at ff_cold in the low-current mode went from 0.52 dB to 0.23 dB.
+
+Gate waveform repeated as a piecewise-linear source
+   The first repeated gate period was a piecewise-linear source with 200
+   points a period, and ngspice stopped at every point: core_lo_rate took
+   76 s instead of 21 s at tt, compliance 180 s instead of 44 s and
+   tank_operating 174 s instead of 51 s. The gates are now sums of 24
+   harmonics in a behavioural source, which set no breakpoints. The
+   tank_operating window then lost its first point at 5 ns, which left the
+   IF window one point short of a period, so it is saved from 4.9 ns.
+
+Gate voltage as a variable under ddt() in OpenVAF
+   With the model's gate voltage kept as a variable, a tanh of the edge's
+   ramp node, out_n rang between 0.5 and 3.1 V at the LO rate in the model's
+   mixer run at tt, while out_p stayed within 0.3 V of the supply. The only
+   term that took the time derivative of that variable was the coupling
+   imbalance, and the ringing stayed with that coefficient set to zero. The
+   gate voltage is now an internal node set by a voltage contribution, and
+   ddt() acts on the node, as in the first model. Both outputs then swing
+   by about 0.25 V.
+
+Tank fit refused at ss_hot in the low-current mode
+   The tank fit failed at ss_hot with lp high, since the node conductance
+   came out at -10.8 uS and the check refused any conductance below -1 uS
+   (``signoff sim signoff/mixer.toml model_cg --corner ss_hot --samples
+   0``). The node conductance is the commutating core's loading, and the
+   sidebands that return through the quad can make it slightly negative,
+   while the coil's own loss is about 1.4 mS at the sideband. The check now
+   requires the tank as a whole to lose power at the sideband, and the
+   model carries the conductance as it comes (-14.1 uS there, with the
+   model 0.08 dB from the transistors).

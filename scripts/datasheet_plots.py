@@ -99,7 +99,7 @@ def compression(spec_dir, records_path, out_dir):
                 axes.plot(*zip(*points), style, color=f"C{colour}", label=f"model, {corner}, {mode}", linewidth=1.2)
     log = os.path.join(spec_dir, "mixer_p1db", "ss_hot", "post.log")
     transistors = [(amplitude, figure_value(log, f"cg_db_{amplitude}mv")) for amplitude in (50, 250, 350, 450)]
-    axes.plot(*zip(*transistors), "ko", label="transistors, ss_hot (mixer_p1db)")
+    axes.plot(*zip(*transistors), "ko", label="transistors, ss_hot, normal (mixer_p1db)")
     axes.set_xlabel("IF amplitude, peak differential (mV)")
     axes.set_ylabel("Conversion gain to the USB (dB)")
     axes.set_title("Gain against IF amplitude", fontsize=10)

@@ -57,6 +57,12 @@ proc model_cg::simulate {step parameters {body {}} {lines {}} {run {}}} {
     }
     puts $channel ".end"
     close $channel
+    # the bench writes its own file name, so an earlier run's file is set aside
+    set waveform [file join $directory $step.dat]
+    set kept [file join $directory $step.kept.dat]
+    if {$run ne $step && [file exists $waveform]} {
+        file rename -force $waveform $kept
+    }
     set log [file join $directory $run.log]
     if {[catch {exec ngspice -b $deck < /dev/null > $log 2>@1} message]} {
         error "ngspice failed on $run ($message); see $log"
@@ -70,7 +76,10 @@ proc model_cg::simulate {step parameters {body {}} {lines {}} {run {}}} {
         }
     }
     if {$run ne $step} {
-        file rename -force [file join $directory $step.dat] [file join $directory $run.dat]
+        file rename -force $waveform [file join $directory $run.dat]
+        if {[file exists $kept]} {
+            file rename -force $kept $waveform
+        }
     }
     return $log
 }
