@@ -642,8 +642,8 @@ compliance, into its tank:
 The source nodes are what sets the quad's gain at 2.4 GHz. Each node holds
 about 0.7 pF, mostly of the large input devices, and it can fall only at its
 side's current over that capacitance, about 2 V/ns, while the gates move at
-about 20 V/ns. So at every crossing both switches of a side are off for
-some 40 ps, the IF current charges the node, and the switch that turns on
+20 to 30 V/ns. So at every crossing both switches of a side are off for
+some 35 ps, the IF current charges the node, and the switch that turns on
 delivers the charge after the edge. The quad then passes about 1.2 times
 the current that a memoryless commutator of the same static law passes at
 the LO fundamental, because the charge moves from the edges toward the

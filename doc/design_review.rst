@@ -303,9 +303,9 @@ LO buffer and bias.
        2.80 mA tail that it steers. The two cancel at one drive only.
      - Both causes are in the law now. The LO-rate run of the core at tt,
        with its source nodes probed, shows each switch cut off for about
-       40 ps around every crossing, because the source node (about 0.69 pF)
+       35 ps around every crossing, because the source node (about 0.69 pF)
        falls at only its side's current over its capacitance, about 2 V/ns
-       against the gate's 20 V/ns. The IF current charges the node while
+       against the gate's 20 to 30 V/ns. The IF current charges the node while
        both switches are off and the rising switch delivers it after the
        edge, which moves charge toward the middle of each half period and
        lifts the LO-rate current by about 23 %. The model holds both source

@@ -196,20 +196,21 @@ Static switching law short of the quad at the LO rate
    gates and needed a switching efficiency of 1.19 to 1.28 to pass the
    core's LO-rate current (core_lo_rate), although a commutator without
    memory passes at most the square wave's share. In the LO-rate run at tt
-   each switch cuts off for about 40 ps around every crossing: its gate
-   falls below the source node plus its threshold, while the source node,
-   which holds about 0.69 pF, can only fall at its side's current over that
-   capacitance (about 2 V/ns against about 20 V/ns at the gate). Both
-   switches of a side stay off until the rising gate catches up, the IF
-   current charges the source node meanwhile, and the switch that turns on
-   delivers it after the edge. The charge moves from the edges toward the
-   middle of each half period, which lifts the LO-rate current by about
-   23 %. The model now holds each source node with its capacitance, taken from
-   its slew with both switches off (source_slew), and EKV switches fitted in
-   place in the core (switch_iv). Under the same gate drive the transistors
-   pass 0.968 to 1.002 times the model's LO-rate current over the corners
-   and modes (``signoff sim signoff/mixer.toml model_cg --corner CORNER
-   --samples 0``, lo_rate_model against core_model_edge).
+   (core_lo_rate, which records core a's source nodes) each switch cuts off
+   for about 35 ps around every crossing: its gate falls below the source
+   node plus its threshold, while the source node, which holds about
+   0.69 pF, can only fall at its side's current over that capacitance (about
+   2 V/ns against 20 to 30 V/ns at the gate). Both switches of a side stay
+   off until the rising gate catches up, the IF current charges the source
+   node meanwhile, and the switch that turns on delivers it after the edge.
+   The charge moves from the edges toward the middle of each half period,
+   which lifts the LO-rate current by about 23 %. The model now holds each
+   source node with its capacitance, taken from its slew with both switches
+   off (source_slew), and EKV switches fitted in place in the core
+   (switch_iv). Under the same gate drive the transistors pass 0.968 to
+   1.002 times the model's LO-rate current over the corners and modes
+   (``signoff sim signoff/mixer.toml model_cg --corner CORNER --samples 0``,
+   lo_rate_model against core_model_edge).
 
 Model gate edge as a trapezoid
    Once the switches cut off in the law, the commutated current follows the
