@@ -264,6 +264,25 @@ check gate_harmonics_known {
     near [harmonic_sum $termsP [expr {0.8 * $period}]] [expr {1.331 - 1.6346 / 2}] 0.01 "lo_gp low"
     near [harmonic_sum $termsP [expr {37e-12}]] 1.331 0.01 "lo_gp half way up its edge"
 }
+# the behavioural gate sources that model_cg writes from those harmonics
+check gate_sources_expression {
+    source [file join $here .. scripts model_cg.tcl]
+    lassign [gate_lines 1.331 1.6346 74e-12 8] times lineP lineN
+    set harmonics [fit::gate_harmonics $times $lineP $lineN 2.4e9]
+    set lines [split [model_cg::gate_sources $harmonics] \n]
+    if {[llength $lines] != 2} {
+        error "[llength $lines] source lines, expected 2"
+    }
+    foreach line $lines name {p n} terms $harmonics {
+        if {![regexp "^bgate_$name lo_g$name 0 v = (.*)\$" $line -> expression]} {
+            error "unexpected source line '$line'"
+        }
+        foreach time {0.0 37e-12 1.25e-10 3.3e-10} {
+            set value [expr [string map [list time "($time)"] $expression]]
+            near $value [harmonic_sum $terms $time] 1e-4 "bgate_$name at $time s"
+        }
+    }
+}
 check gate_harmonics_short {
     lassign [gate_lines 1.331 1.6346 74e-12 1] times lineP lineN
     set cut [lsearch -real -bisect $times 3e-10]

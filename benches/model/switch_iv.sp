@@ -1,6 +1,7 @@
 * One switch's current against its gate and source voltages, in place in the core
-* M1 alone is on, with its gate at the LO's high level and 0.2 V and 0.4 V
-* below it; the tail sweeps its current from leakage to about twice its own.
+* lo_gp is on, at the LO's high level and 0.2 V and 0.4 V below it, so out_p
+* carries M1's current alone (M3 is off); the tail sweeps it from leakage to
+* about twice its own.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsweep sweep 0 0
