@@ -1,5 +1,5 @@
 * LO buffer, inverter chains into AC-coupled quad gates
-.subckt lo_buffer lo_p lo_n lo_gp lo_gn en vdd vss
+.subckt lo_buffer lo_p lo_n gate_cm lo_gp lo_gn en vdd vss
 
 * The weak PMOS at 1.62 V and -40 C moves each stage's rise and fall delays apart by
 * 15 to 40 ps across the corners. Stage 2 enters the gate skew with the opposite sign
@@ -22,7 +22,7 @@ xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 * capacitors' 5 ns DC restore, and starts after the bias has settled the gate level.
 xsoft_up header_g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsoft_dn soft en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr_soft header_g soft vss sky130_fd_pr__res_high_po w=0.69 l=211 ; 100 kohm
+xr_soft header_g soft vss sky130_fd_pr__res_high_po_0p69 l=211 ; 100 kohm
 xc_soft header_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, with the header's own gate about 200 ns
 xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=40 ad=58 as=59.45 pd=420.6 ps=431.2 ; 1.2 ohm on at ss_hot; high Vt because a standard one leaks 0.6 uA off at 125 C
 xc_vddl vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF with the next, carries stage 3's edges
@@ -73,8 +73,14 @@ xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.56
 xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.385 l=0.15 nf=1 ad=0.982 as=0.982 pd=7.35 ps=7.35
 
 * coupling capacitors, top plate on the gate
-xcp lo_gp gp3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF, passes 0.9 of the plate swing into two 20 um gates
-xcn lo_gn gn3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Upright, so that the pair spans about 11 um either side of the axis and keeps
+* the bottom plates clear of the core's output exits at 15 um.
+xcp lo_gp gp3 sky130_fd_pr__cap_mim_m3_1 w=10 l=19.6 ; 400 fF, passes 0.9 of the plate swing into two 20 um gates
+xcn lo_gn gn3 sky130_fd_pr__cap_mim_m3_1 w=10 l=19.6
+
+* gate level to the quad, beside the top plates
+xrgp gate_cm lo_gp vss sky130_fd_pr__res_high_po_0p69 l=20 ; 10 kohm, DC restore in about 5 ns
+xrgn gate_cm lo_gn vss sky130_fd_pr__res_high_po_0p69 l=20
 
 * wire-load estimates, removed once drawn
 cw1p gp1 vss 2f ; 10 um of met1, across to the other chain's pair
@@ -83,10 +89,13 @@ cw2p gp2 vss 2f ; 10 um of met1 to the stage 3 gates
 cw2n gn2 vss 2f
 cw3p gp3 vss 3f ; 15 um of met1 and met2 to the capacitor
 cw3n gn3 vss 3f
-cw4p gp3 vss 6f ; bottom plate, 14 x 14 um of met3 over field
+cw4p gp3 vss 6f ; bottom plate, 10 x 19.6 um of met3 over field
 cw4n gn3 vss 6f
 cw5p lo_gp vss 2f ; 10 um of met4 to the port
 cw5n lo_gn vss 2f
+cw6p lo_gp vss 2f ; resistor stub at the top plate
+cw6n lo_gn vss 2f
+cw_gate_cm gate_cm vss 2f ; 10 um of met1 between the two resistors
 cw_en_b en_b vss 6f ; 30 um of met1 along the pulls on the axis
 cw_header_g header_g vss 4f ; 20 um of met1 across the header fingers
 .ends

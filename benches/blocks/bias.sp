@@ -18,17 +18,19 @@ vif_n if_src_n 0 sin(1.2 {-if_amp/2} 20e6)
 rif_p if_src_p if_p 50
 rif_n if_src_n if_n 50
 
-* LO buffer stand-in
+* LO buffer stand-in, with its gate resistors
 vlo_p lo_drive_p 0 pulse(0 {vdd} 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
 vlo_n lo_drive_n 0 pulse({vdd} 0 0 {lo_edge} {lo_edge} {lo_period/2-lo_edge} {lo_period})
 clo_p lo_drive_p lo_gp 400f
 clo_n lo_drive_n lo_gn 400f
+xrgp gate_cm lo_gp vss sky130_fd_pr__res_high_po_0p69 l=20
+xrgn gate_cm lo_gn vss sky130_fd_pr__res_high_po_0p69 l=20
 
 * normal mode
 ven en 0 {vdd}
 vlp lp 0 0
 
-xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd_bias vss bias
+xbias iref if_p if_n gate_cm tail_g en lp vdd_bias vss bias
 xcore if_p if_n lo_gp lo_gn out_p out_n tail_g vss mixer_core
 xtank out_p out_n vdd tank
 cload_p out_p vss 200f
@@ -36,14 +38,14 @@ cload_n out_n vss 200f
 
 .save v(vdd) v(out_p) v(out_n) v(if_p) v(if_n) v(lo_gp) v(lo_gn) i(vdd) i(vdd_bias)
 .save v(xcore.src_p) v(xcore.src_n) v(xcore.xgm.tail) v(xcore.xgm.deg_p) v(tail_g)
-.save v(xbias.gate_cm) v(xbias.sense) v(xbias.replica_src) v(xbias.replica_tail) v(xbias.pmos_gate)
+.save v(gate_cm) v(xbias.sense) v(xbias.replica_src) v(xbias.replica_tail) v(xbias.pmos_gate)
 
 .control
 set num_threads=1
 
 * operating point, quad gates at the crossing
 op
-set gate_cm_op = "$&v(xbias.gate_cm)"
+set gate_cm_op = "$&v(gate_cm)"
 set tail_g_op = "$&v(tail_g)"
 set sense_op = "$&v(xbias.sense)"
 set replica_src_op = "$&v(xbias.replica_src)"
@@ -83,7 +85,7 @@ meas tran src_min_v min v(xcore.src_p) from=60n to=110n
 meas tran deg_v avg v(xcore.xgm.deg_p) from=60n to=110n
 meas tran replica_src_v avg v(xbias.replica_src) from=60n to=110n
 meas tran sense_v avg v(xbias.sense) from=60n to=110n
-meas tran gate_cm_tran_v avg v(xbias.gate_cm) from=60n to=110n
+meas tran gate_cm_tran_v avg v(gate_cm) from=60n to=110n
 let itail_ma = -1e3 * itail
 let ibias_ma = -1e3 * ibias
 echo "itail_ma = $&itail_ma"
@@ -120,7 +122,7 @@ alter @iref[pulse] = [ 0 100u 0 1u 1n 1 2 ]
 alter @vlo_p[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vlo_n[pulse] = [ 0 0 0 1n 1n 1 2 ]
 tran 1n 2u 0 2n
-meas tran ramp_gate_cm_v find v(xbias.gate_cm) at=2u
+meas tran ramp_gate_cm_v find v(gate_cm) at=2u
 meas tran ramp_tail_g_v find v(tail_g) at=2u
 meas tran ramp_sense_v find v(xbias.sense) at=2u
 meas tran ramp_replica_src_v find v(xbias.replica_src) at=2u

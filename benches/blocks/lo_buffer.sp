@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 vsupply40 vdd40 0 {vdd}
 vdrain drain 0 {vdd}
 vsource source 0 0.7
-vbias bias 0 1.5
+vgate gate_cm 0 1.5
 ven en 0 {vdd}
 
 * LO drive, antiphase, 50 ohm per leg
@@ -19,24 +19,20 @@ rsp drive_p lo_p 50
 rsn drive_n lo_n 50
 
 * buffer with two 20 um switches on each gate
-xbuffer lo_p lo_n lo_gp lo_gn en vdd 0 lo_buffer
+xbuffer lo_p lo_n gate_cm lo_gp lo_gn en vdd 0 lo_buffer
 xs1 drain lo_gp source 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xs2 drain lo_gp source 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xs3 drain lo_gn source 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xs4 drain lo_gn source 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrp lo_gp bias 0 sky130_fd_pr__res_high_po w=0.69 l=20 ; 9.9 kohm at tt
-xrn lo_gn bias 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
 * second buffer with 40 um switches, for the swing only
 rsp40 drive_p lo_p40 50
 rsn40 drive_n lo_n40 50
-xbuffer40 lo_p40 lo_n40 gp40 gn40 en vdd40 0 lo_buffer
+xbuffer40 lo_p40 lo_n40 gate_cm gp40 gn40 en vdd40 0 lo_buffer
 xs5 drain gp40 source 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xs6 drain gp40 source 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xs7 drain gn40 source 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xs8 drain gn40 source 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp40 gp40 bias 0 sky130_fd_pr__res_high_po w=0.69 l=20
-xrn40 gn40 bias 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
 .control
 set num_threads=1

@@ -8,11 +8,11 @@ vif_n if_n 0 1.2
 ven en 0 {vdd}
 vlp lp 0 {lp_mode * vdd}
 
-xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss bias
+xbias iref if_p if_n gate_cm tail_g en lp vdd vss bias
 
 .control
 set num_threads=1
 op
-echo "gate_level_v = $&v(lo_gp)"
+echo "gate_level_v = $&v(gate_cm)"
 echo "tail_g_v = $&v(tail_g)"
 .endc

@@ -20,8 +20,8 @@ vout_n vdd out_n 0
 ven en 0 {vdd}
 vlp lp 0 {lp_mode * vdd}
 
-xbuffer lo_p lo_n lo_gp lo_gn en vdd vss lo_buffer
-xbias iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss bias
+xbuffer lo_p lo_n gate_cm lo_gp lo_gn en vdd vss lo_buffer
+xbias iref if_p if_n gate_cm tail_g en lp vdd vss bias
 xcore if_p if_n lo_gp lo_gn out_p out_n tail_g vss mixer_core
 
 .save v(lo_gp) v(lo_gn)
