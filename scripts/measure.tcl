@@ -376,6 +376,110 @@ proc measure::wake {columns lo {share 0.01}} {
     return [list $figures $peak]
 }
 
+# First crossing of the differential LO at the pins through zero, for an LO
+# that rests at a rail until it starts, as {time restedHigh}
+proc measure::lo_start_edge {times values} {
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    set first [lindex $values 0]
+    if {$largest == 0 || abs($first) < 0.5 * $largest} {
+        error "the LO does not rest at a rail when the run starts"
+    }
+    set high [expr {$first > 0}]
+    foreach time $times value $values {
+        if {[info exists previousTime] && ($value > 0) != $high} {
+            set time [expr {$previousTime + $previousValue * ($time - $previousTime) / ($previousValue - $value)}]
+            return [list $time $high]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    error "the LO never starts"
+}
+
+# Last crossing of the differential LO through zero, for an LO that stops and
+# then rests at a rail for 1 ns or more before the run ends
+proc measure::lo_stop_edge {times values} {
+    foreach time $times value $values {
+        if {[info exists previousTime] && ($value > 0) != ($previousValue > 0)} {
+            set last [expr {$previousTime + $previousValue * ($time - $previousTime) / ($previousValue - $value)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    if {![info exists last]} {
+        error "the LO never runs"
+    }
+    if {[lindex $times end] - $last < 1e-9} {
+        error "the LO does not stop before the run ends"
+    }
+    return $last
+}
+
+# First falling crossing of half the highest level, for an enable that starts high
+proc measure::falling_edge {times values} {
+    set highest [tcl::mathfunc::max {*}$values]
+    if {$highest <= 0} {
+        error "the enable is never high"
+    }
+    set half [expr {$highest / 2.0}]
+    if {[lindex $values 0] < $half} {
+        error "the enable does not start high"
+    }
+    foreach time $times value $values {
+        if {[info exists previousTime] && $previousValue >= $half && $value < $half} {
+            return [expr {$previousTime + ($previousValue - $half) * ($time - $previousTime) / ($previousValue - $value)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    error "the enable never falls"
+}
+
+# The quad from a moment to the end of the run: its largest switch voltage and
+# when that came, how long after the moment it was last above the quad rows'
+# limit, its largest over the last part of the run, and each gate's highest
+# and lowest. The run must go on long enough after the moment to show the
+# ring-down, so a short one is refused.
+proc measure::aftermath {columns moment {limit 1.98} {late 10e-9} {held 20e-9}} {
+    variable switches
+    set times [column $columns time]
+    set stop [lindex $times end]
+    if {$stop - $moment < $held} {
+        error [format "the run ends %.1f ns after the moment it measures from, too soon to show the ring-down" \
+            [expr {1e9 * ($stop - $moment)}]]
+    }
+    set peak [switch_peak $columns [expr {$stop - $moment}]]
+    set figures [dict create]
+    dict set figures quad_vmax_v [dict get $peak volts]
+    dict set figures peak_ns [expr {1e9 * ([dict get $peak time] - $moment)}]
+
+    foreach node {out_p out_n lo_gp lo_gn src_p src_n} {
+        lassign [clip $times [column $columns $node] $moment $stop] clipped wave($node)
+    }
+    set above $moment
+    dict for {name terminals} $switches {
+        lassign $terminals drain gate source
+        foreach {plus minus} [list $gate $source $gate $drain $drain $source] {
+            foreach time $clipped high $wave($plus) low $wave($minus) {
+                if {abs($high - $low) > $limit && $time > $above} {
+                    set above $time
+                }
+            }
+        }
+    }
+    dict set figures overstress_ns [expr {1e9 * ($above - $moment)}]
+    dict set figures late_quad_vmax_v [dict get [switch_peak $columns $late] volts]
+
+    foreach gate {lo_gp lo_gn} {
+        dict set figures ${gate}_high_v [tcl::mathfunc::max {*}$wave($gate)]
+        dict set figures ${gate}_low_v [tcl::mathfunc::min {*}$wave($gate)]
+    }
+    return [list $figures $peak]
+}
+
 # A run's log must show that the transient started from a converged operating
 # point: ngspice otherwise falls back to a transient one, which leaves any
 # latch to chance
@@ -424,6 +528,8 @@ proc measure::print {figures} {
 #   tclsh scripts/measure.tcl wake FILE LOG
 #   tclsh scripts/measure.tcl op LOG
 #   tclsh scripts/measure.tcl balance FILE
+#   tclsh scripts/measure.tcl lo_start FILE LOG
+#   tclsh scripts/measure.tcl en_fall FILE LOG
 namespace eval measure {
     variable lo 2.4e9
     variable if 20e6
@@ -484,8 +590,41 @@ proc measure::main {arguments} {
             }
             print [balance [read_columns [lindex $files 0]] $lo $window]
         }
+        lo_start - en_fall {
+            if {[llength $files] != 2} {
+                error "usage: measure.tcl $mode FILE LOG"
+            }
+            operating_point [lindex $files 1]
+            set columns [read_columns [lindex $files 0]]
+            set times [column $columns time]
+            if {$mode eq "lo_start"} {
+                lassign [lo_start_edge $times [column $columns lo_d]] moment restedHigh
+                set what [format "LO started at %.3f ns from lo_p %s" [expr {1e9 * $moment}] \
+                    [expr {$restedHigh ? "high" : "low"}]]
+            } else {
+                set moment [falling_edge $times [column $columns en]]
+                set stopped [lo_stop_edge $times [column $columns lo_d]]
+                if {$stopped < $moment} {
+                    error [format "the LO stopped at %.3f ns, before en fell" [expr {1e9 * $stopped}]]
+                }
+                set what [format "en fell at %.3f ns and the LO stopped at %.3f ns" \
+                    [expr {1e9 * $moment}] [expr {1e9 * $stopped}]]
+            }
+            lassign [aftermath $columns $moment] figures peak
+            if {$mode eq "en_fall"} {
+                set later [switch_peak $columns [expr {[lindex $times end] - $stopped}]]
+                dict set figures lo_stopped_quad_vmax_v [dict get $later volts]
+            }
+            dict for {name value} $figures {
+                dict set named ${mode}_$name $value
+            }
+            print $named
+            puts $what
+            puts [describe_peak $peak]
+        }
         default {
-            error "usage: measure.tcl tran FILE | p1db FILE FILE ... | wake FILE LOG | op LOG | balance FILE"
+            error "usage: measure.tcl tran FILE | p1db FILE FILE ... | wake FILE LOG | op LOG | balance FILE\
+                | lo_start FILE LOG | en_fall FILE LOG"
         }
     }
 }

@@ -447,6 +447,224 @@ check command_line_wake_checks_log {
     fails_with "*fell back*" { exec [info nameofexecutable] $script wake [file join $work wake_swing_last.dat] [file join $here cases ngspice_fallback.log] }
 }
 
+# LO start and en fall
+# The quad nodes sit at 1.0 V with flat-topped pulses as in write_nodes. Each
+# drive is a column and its shape:
+#   lo_d {start REST}: rests at REST volts and starts as a cosine at 2 ns, so it
+#     crosses zero a quarter period later, at 2.1042 ns
+#   lo_d {stop CYCLES}: a 1.8 V cosine from t = 0 that rests at 1.8 V after
+#     CYCLES periods, last crossing zero a quarter period before
+#   en fall: falls from 1.8 V over 0.1 ns from 2 ns, through half at 2.05 ns
+proc write_sequence {path stop drives pulses} {
+    set pi [expr {acos(-1.0)}]
+    set nodes {out_p out_n lo_gp lo_gn src_p src_n}
+    set channel [open $path w]
+    puts $channel " [join [concat time [dict keys $drives] $nodes] { }]"
+    set time 0.0
+    set step 0
+    while {$time <= $stop} {
+        set row [list [format %.9e $time]]
+        dict for {column shape} $drives {
+            lassign $shape kind setting
+            switch -- $kind {
+                start {
+                    set drive [expr {$time < 2e-9 ? $setting : $setting * cos(2 * $pi * 2.4e9 * ($time - 2e-9))}]
+                }
+                stop {
+                    set drive [expr {$time < $setting / 2.4e9 ? 1.8 * cos(2 * $pi * 2.4e9 * $time) : 1.8}]
+                }
+                fall {
+                    set drive [expr {$time < 2e-9 ? 1.8 : max(0.0, 1.8 * (1 - ($time - 2e-9) / 0.1e-9))}]
+                }
+            }
+            lappend row [format %.9e $drive]
+        }
+        foreach node $nodes {
+            set value 1.0
+            foreach pulse $pulses {
+                lassign $pulse pulseNode at height
+                set offset [expr {abs($time - $at)}]
+                if {$pulseNode eq $node && $offset < 0.25e-9} {
+                    set value [expr {$value + $height * min(1.0, (0.25e-9 - $offset) / 0.1e-9)}]
+                }
+            }
+            lappend row [format %.9e $value]
+        }
+        puts $channel " [join $row { }]"
+        if {$time == $stop} {
+            break
+        }
+        set time [expr {min($stop, $time + (5.0 + 6.0 * (($step * 7) % 11) / 10.0) * 1e-12)}]
+        incr step
+    }
+    close $channel
+}
+
+proc lo_start_figures {path} {
+    set columns [measure::read_columns $path]
+    lassign [measure::lo_start_edge [measure::column $columns time] [measure::column $columns lo_d]] moment high
+    lassign [measure::aftermath $columns $moment] figures peak
+    return [list $moment $high $figures $peak]
+}
+
+# A pair at 3.0 V before the start must not count, nor the spike on lo_gn.
+# M1 reaches 2.4 V at 5.85 ns, the start of its pulse's flat top, and stays
+# above 1.98 V until 6.1675 ns; M4 reaches 1.6 V at 25 ns, inside the last 10 ns.
+set path [file join $work lo_start.dat]
+write_sequence $path 30e-9 {lo_d {start -1.8}} {
+    {lo_gn 1e-9 1.5} {src_n 1e-9 -1.5}
+    {lo_gp 6e-9 1.2} {out_p 6e-9 -1.2}
+    {lo_gn 12e-9 -0.5}
+    {out_n 25e-9 0.8} {src_n 25e-9 -0.8}
+}
+check lo_start_known_answer {
+    lassign [lo_start_figures $path] moment high figures peak
+    near $moment 2.1042e-9 2e-12 "start"
+    if {$high} { error "lo_p read as resting high" }
+    expect_peak $peak M1 vgd 2.4
+    near [dict get $peak value] 2.4 1e-6 "signed peak"
+    near [dict get $figures quad_vmax_v] 2.4 1e-6 "quad_vmax_v"
+    near [dict get $figures peak_ns] 3.7458 0.015 "peak_ns"
+    near [dict get $figures overstress_ns] 4.0633 0.015 "overstress_ns"
+    near [dict get $figures late_quad_vmax_v] 1.6 1e-6 "late_quad_vmax_v"
+}
+check lo_start_gate_levels {
+    set figures [lindex [lo_start_figures $path] 2]
+    near [dict get $figures lo_gp_high_v] 2.2 1e-6 "lo_gp_high_v"
+    near [dict get $figures lo_gp_low_v] 1.0 1e-6 "lo_gp_low_v"
+    near [dict get $figures lo_gn_high_v] 1.0 1e-6 "lo_gn_high_v"
+    near [dict get $figures lo_gn_low_v] 0.5 1e-6 "lo_gn_low_v"
+}
+
+# two pairs above the limit, the larger first and the larger last, from each
+# resting state; the quad was last above 1.98 V after the later pulse either way
+foreach {order rest first second switch pair at overstress} {
+    earlier_larger -1.8 1.15 1.05 M1 vgd 6e-9 8.0515
+    later_larger 1.8 1.05 1.15 M4 vds 10e-9 8.0597
+} {
+    set path [file join $work lo_start_$order.dat]
+    write_sequence $path 30e-9 [list lo_d [list start $rest]] [list \
+        [list lo_gp 6e-9 $first] [list out_p 6e-9 -$first] \
+        [list out_n 10e-9 $second] [list src_n 10e-9 -$second]]
+    check lo_start_$order {
+        lassign [lo_start_figures $path] moment high figures peak
+        near $moment 2.1042e-9 2e-12 "start"
+        if {$high != ($rest > 0)} { error "lo_p read as resting [expr {$high ? "high" : "low"}]" }
+        expect_peak $peak $switch $pair 2.3
+        near [dict get $figures peak_ns] [expr {1e9 * $at - 0.15 - 2.1042}] 0.015 "peak_ns"
+        near [dict get $figures overstress_ns] $overstress 0.015 "overstress_ns"
+    }
+}
+
+check lo_start_below_limit {
+    set path [file join $work lo_start_low.dat]
+    write_sequence $path 30e-9 {lo_d {start 1.8}} {{lo_gn 8e-9 0.45} {src_p 8e-9 -0.45}}
+    set figures [lindex [lo_start_figures $path] 2]
+    near [dict get $figures quad_vmax_v] 0.9 1e-6 "quad_vmax_v"
+    near [dict get $figures overstress_ns] 0.0 1e-9 "overstress_ns"
+}
+check lo_start_never_starts {
+    set columns [measure::read_columns [file join $work lo_start.dat]]
+    dict set columns lo_d [lrepeat [llength [dict get $columns lo_d]] -1.8]
+    fails_with "*never starts*" { measure::lo_start_edge [dict get $columns time] [dict get $columns lo_d] }
+}
+check lo_start_not_resting {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        lappend times [expr {$index * 2e-12}]
+        lappend values [expr {1.8 * sin(2 * acos(-1.0) * 2.4e9 * $index * 2e-12)}]
+    }
+    fails_with "*does not rest*" { measure::lo_start_edge $times $values }
+}
+check lo_start_run_too_short {
+    set path [file join $work lo_start_short.dat]
+    write_sequence $path 20e-9 {lo_d {start -1.8}} {{lo_gp 6e-9 1.2} {out_p 6e-9 -1.2}}
+    fails_with "*too soon*" { lo_start_figures $path }
+}
+check lo_start_missing_column {
+    set columns [measure::read_columns [file join $work lo_start.dat]]
+    dict unset columns src_p
+    fails_with "*no column 'src_p'*" { measure::aftermath $columns 2.1042e-9 }
+}
+check command_line_lo_start {
+    set output [exec [info nameofexecutable] $script lo_start [file join $work lo_start.dat] [file join $here cases ngspice_converged.log]]
+    foreach {name expected tolerance} {lo_start_quad_vmax_v 2.4 1e-4 lo_start_overstress_ns 4.0633 0.015 lo_start_lo_gp_high_v 2.2 1e-4} {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            error "no line '$name = ...' in:\n$output"
+        }
+        near $value $expected $tolerance $name
+    }
+    if {![regexp -line {^LO started at 2\.104 ns from lo_p low$} $output]} {
+        error "no line on the LO start in:\n$output"
+    }
+}
+check command_line_lo_start_checks_log {
+    fails_with "*fell back*" { exec [info nameofexecutable] $script lo_start [file join $work lo_start.dat] [file join $here cases ngspice_fallback.log] }
+}
+check command_line_lo_start_garbled {
+    fails_with "*'1.0O' is not a number*" { exec [info nameofexecutable] $script lo_start [file join $here cases lo_start_garbled.dat] [file join $here cases ngspice_converged.log] }
+}
+
+# en falling, then the LO stopping after 24 periods, at 10 ns (last crossing
+# zero at 9.8958 ns); a pulse on M3 before the fall must not count, one on M3
+# at 6 ns counts only from the fall, one on M2 at 14 ns from the LO stop too
+set path [file join $work en_fall.dat]
+write_sequence $path 30e-9 {en fall lo_d {stop 24}} {
+    {lo_gn 1.5e-9 0.9} {out_p 1.5e-9 -0.9}
+    {lo_gn 6e-9 0.4} {src_n 6e-9 -0.4}
+    {out_n 14e-9 0.3} {src_p 14e-9 -0.3}
+}
+check en_fall_known_answer {
+    set columns [measure::read_columns $path]
+    set moment [measure::falling_edge [dict get $columns time] [dict get $columns en]]
+    near $moment 2.05e-9 2e-12 "en falling"
+    lassign [measure::aftermath $columns $moment] figures peak
+    expect_peak $peak M3 vgs 0.8
+    near [dict get $figures peak_ns] 3.8 0.015 "peak_ns"
+    near [dict get $figures overstress_ns] 0.0 1e-9 "overstress_ns"
+    near [dict get $figures lo_gn_high_v] 1.4 1e-6 "lo_gn_high_v"
+}
+check lo_stop_known_answer {
+    set columns [measure::read_columns $path]
+    near [measure::lo_stop_edge [dict get $columns time] [dict get $columns lo_d]] 9.8958e-9 2e-12 "LO stop"
+}
+check en_fall_never_falls {
+    set columns [measure::read_columns [file join $work en_fall.dat]]
+    set high [lrepeat [llength [dict get $columns en]] 1.8]
+    fails_with "*never falls*" { measure::falling_edge [dict get $columns time] $high }
+}
+check en_fall_starts_low {
+    set columns [measure::read_columns [file join $work en_fall.dat]]
+    fails_with "*does not start high*" { measure::falling_edge [dict get $columns time] [lreverse [dict get $columns en]] }
+}
+check lo_stop_never_stops {
+    set columns [measure::read_columns [file join $work lo_start.dat]]
+    fails_with "*does not stop*" { measure::lo_stop_edge [dict get $columns time] [dict get $columns lo_d] }
+}
+check lo_stop_never_runs {
+    set columns [measure::read_columns [file join $work en_fall.dat]]
+    set still [lrepeat [llength [dict get $columns lo_d]] 1.8]
+    fails_with "*never runs*" { measure::lo_stop_edge [dict get $columns time] $still }
+}
+check command_line_en_fall {
+    set output [exec [info nameofexecutable] $script en_fall [file join $work en_fall.dat] [file join $here cases ngspice_converged.log]]
+    foreach {name expected} {en_fall_quad_vmax_v 0.8 en_fall_lo_stopped_quad_vmax_v 0.6} {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            error "no line '$name = ...' in:\n$output"
+        }
+        near $value $expected 1e-4 $name
+    }
+}
+check command_line_lo_stop_before_fall {
+    set path [file join $work lo_stop_early.dat]
+    write_sequence $path 30e-9 {en fall lo_d {stop 2}} {}
+    fails_with "*before en fell*" { exec [info nameofexecutable] $script en_fall $path [file join $here cases ngspice_converged.log] }
+}
+check command_line_en_fall_needs_enable {
+    fails_with "*no column 'en'*" { exec [info nameofexecutable] $script en_fall [file join $work lo_start.dat] [file join $here cases ngspice_converged.log] }
+}
+
 # compression point
 check compression_interpolates {
     near [measure::compression {50 200 300 400} {10.0 9.8 9.2 8.6}] 333.33 0.1 "p1db_mv"
