@@ -12,7 +12,7 @@ CROSSINGS := ss_cold+vdd=1.98 ff_cold+vdd=1.62+temp=125 ss_hot+res=low+cap=low f
 CROSSING_BENCHES := bias core lo_buffer tank
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach index,$(shell seq $(words $(CROSSINGS))),crossing-$(bench)-$(index)))
 
-.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db pd wake lp model-cg model-offset records conditions blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
+.PHONY: all model test measure-test signoff layout figures tran tran-samples p1db pd wake lp model-cg model-offset records conditions lo-start blocks $(addprefix block-,$(BLOCKS)) crossings $(CROSSING_RUNS) clean
 
 all: model test
 
@@ -73,6 +73,24 @@ conditions: $(CONDITION_RUNS)
 
 $(CONDITION_RUNS): condition-%: layout
 	@SIGNOFF='$(SIGNOFF)' tclsh scripts/conditions.tcl run $(CONDITION_DIR) $(subst -, ,$*)
+
+# The LO started while enabled, from each of its resting states, and en
+# falling before the LO stops, at every corner, outside CI (make -j2 lo-start).
+# No row reads them, since the datasheet's LO sequence forbids the first.
+# The worst start is drawn into doc/lo_start.png.
+LO_START_RUNS := $(foreach corner,$(CORNERS),$(foreach rest,0 1,lo-start-$(corner)-$(rest)))
+LO_STOP_RUNS := $(addprefix lo-stop-,$(CORNERS))
+.PHONY: $(LO_START_RUNS) $(LO_STOP_RUNS)
+
+lo-start: $(LO_START_RUNS) $(LO_STOP_RUNS)
+	python3 scripts/lo_start_plot.py build/signoff/lo_start doc/lo_start.png
+
+$(LO_START_RUNS): lo-start-%: layout
+	$(SIGNOFF) sim $(CONFIG) mixer_lo_start --corner $(word 1,$(subst -, ,$*)) --samples 0 -j 1 \
+	  --at lo_rest=$(word 2,$(subst -, ,$*)) --out build/signoff/lo_start/$*
+
+$(LO_STOP_RUNS): lo-stop-%: layout
+	$(SIGNOFF) sim $(CONFIG) mixer_lo_stop --corner $* --samples 0 -j 1 --out build/signoff/lo_stop/$*
 
 # Verilog-A model
 model: build/model/mixer.osdi
