@@ -604,11 +604,9 @@ proc measure::main {arguments} {
             } else {
                 set moment [falling_edge $times [column $columns en]]
                 set stopped [lo_stop_edge $times [column $columns lo_d]]
-                if {$stopped < $moment} {
-                    error [format "the LO stopped at %.3f ns, before en fell" [expr {1e9 * $stopped}]]
-                }
-                set what [format "en fell at %.3f ns and the LO stopped at %.3f ns" \
-                    [expr {1e9 * $moment}] [expr {1e9 * $stopped}]]
+                set what [format "en fell at %.3f ns and the LO stopped at %.3f ns, %s" \
+                    [expr {1e9 * $moment}] [expr {1e9 * $stopped}] \
+                    [expr {$stopped > $moment ? "in the datasheet's order" : "the LO first, outside the datasheet's order"}]]
             }
             lassign [aftermath $columns $moment] figures peak
             if {$mode eq "en_fall"} {

@@ -656,10 +656,25 @@ check command_line_en_fall {
         near $value $expected 1e-4 $name
     }
 }
+
+# the other order: the LO stops after 2 periods, before en falls at 2.05 ns;
+# the 1.8 V pulse on M3 at 1.5 ns counts only from the LO stop
 check command_line_lo_stop_before_fall {
     set path [file join $work lo_stop_early.dat]
-    write_sequence $path 30e-9 {en fall lo_d {stop 2}} {}
-    fails_with "*before en fell*" { exec [info nameofexecutable] $script en_fall $path [file join $here cases ngspice_converged.log] }
+    write_sequence $path 30e-9 {en fall lo_d {stop 2}} {
+        {lo_gn 1.5e-9 0.9} {out_p 1.5e-9 -0.9}
+        {lo_gn 6e-9 0.4} {src_n 6e-9 -0.4}
+    }
+    set output [exec [info nameofexecutable] $script en_fall $path [file join $here cases ngspice_converged.log]]
+    foreach {name expected} {en_fall_quad_vmax_v 0.8 en_fall_lo_stopped_quad_vmax_v 1.8} {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            error "no line '$name = ...' in:\n$output"
+        }
+        near $value $expected 1e-4 $name
+    }
+    if {![string match "*the LO first*" $output]} {
+        error "the order is not reported in:\n$output"
+    }
 }
 check command_line_en_fall_needs_enable {
     fails_with "*no column 'en'*" { exec [info nameofexecutable] $script en_fall [file join $work lo_start.dat] [file join $here cases ngspice_converged.log] }
