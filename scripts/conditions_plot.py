@@ -31,7 +31,7 @@ def leakage_duty(records_path, out_dir):
     axes.set_title("Leakage against LO duty, extracted core (make -j3 conditions)", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, os.path.join(out_dir, "leakage_duty.png"), records_path)
+    save(figure, os.path.join(out_dir, "leakage_duty.png"), records_path, "scripts/conditions_plot.py")
 
 
 if __name__ == "__main__":
