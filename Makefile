@@ -74,15 +74,17 @@ conditions: $(CONDITION_RUNS)
 $(CONDITION_RUNS): condition-%: layout
 	@SIGNOFF='$(SIGNOFF)' tclsh scripts/conditions.tcl run $(CONDITION_DIR) $(subst -, ,$*)
 
-# The LO started while enabled, from each of its resting states, and en
-# falling before the LO stops, at every corner, outside CI (make -j2 lo-start).
-# No row reads them, since the datasheet's LO sequence forbids the first.
-# The worst start is drawn into doc/lo_start.png.
+# The LO started while enabled, from each of its resting states, en falling
+# before the LO stops, and the LO stopping 15 ns before en falls, at every
+# corner, outside CI (make -j2 lo-start). No row reads them, since the
+# datasheet's LO sequence forbids the first. The worst start is drawn into
+# doc/lo_start.png.
 LO_START_RUNS := $(foreach corner,$(CORNERS),$(foreach rest,0 1,lo-start-$(corner)-$(rest)))
 LO_STOP_RUNS := $(addprefix lo-stop-,$(CORNERS))
-.PHONY: $(LO_START_RUNS) $(LO_STOP_RUNS)
+LO_STOP_FIRST_RUNS := $(addprefix lo-stop-first-,$(CORNERS))
+.PHONY: $(LO_START_RUNS) $(LO_STOP_RUNS) $(LO_STOP_FIRST_RUNS)
 
-lo-start: $(LO_START_RUNS) $(LO_STOP_RUNS)
+lo-start: $(LO_START_RUNS) $(LO_STOP_RUNS) $(LO_STOP_FIRST_RUNS)
 	python3 scripts/lo_start_plot.py build/signoff/lo_start doc/lo_start.png
 
 $(LO_START_RUNS): lo-start-%: layout
@@ -91,6 +93,10 @@ $(LO_START_RUNS): lo-start-%: layout
 
 $(LO_STOP_RUNS): lo-stop-%: layout
 	$(SIGNOFF) sim $(CONFIG) mixer_lo_stop --corner $* --samples 0 -j 1 --out build/signoff/lo_stop/$*
+
+$(LO_STOP_FIRST_RUNS): lo-stop-first-%: layout
+	$(SIGNOFF) sim $(CONFIG) mixer_lo_stop --corner $* --samples 0 -j 1 --at lo_cycles=48 --at en_fall=35n \
+	  --out build/signoff/lo_stop_first/$*
 
 # Verilog-A model
 model: build/model/mixer.osdi
