@@ -30,7 +30,7 @@ Block diagram
    en>| LO buffer  |-------->|  switch quad   |--------|   |------->
       | (2 chains) |-------->|  (crossed      |--------| L |------->
       +------------+  lo_gn  |   drains)      |  out_n | C |  out_n
-            |   ^ gate level +-------^--------+        +---+
+            |   ^ gate_cm    +-------^--------+        +---+
             |   |                    | src_p, src_n
       +-----+---+--+  tail_g +-------+--------+
    en>|    bias    |-------->| transconductor |
@@ -39,7 +39,10 @@ Block diagram
           iref +---- IF common mode -+---------- if_p, if_n
 
 The transconductor and the quad form the drawn core (layout/mixer_core.tcl).
-The LO buffer, the bias and the tanks are schematics (netlist/).
+The LO buffer, the bias and the tanks are schematics (netlist/). The bias
+sends the quad gate level to the LO buffer as a DC net, gate_cm, and two
+10 kohm resistors beside the coupling capacitors set each gate's DC from it.
+The LO nets therefore stay between the capacitors and the quad.
 
 Pins
 ----
@@ -104,6 +107,10 @@ Operating conditions
    * - Load
      - 200 fF a side
      - 200 fF a side
+   * - LO and en sequence
+     - the LO runs before en rises and never starts while en is high; en
+       falls before the LO stops
+     - mixer_wake: en rises with the LO running
 
 The ranges of IF common mode, LO duty and LO edges come from ``make -j3
 conditions``. It runs ``signoff sim signoff/mixer.toml mixer_tran --corner
@@ -435,7 +442,10 @@ header's threshold sets when vddl starts, so the slow, cold corner wakes last.
 
 The curves are the four runs of ``signoff sim signoff/mixer.toml mixer_wake
 --corner CORNER --samples 0``, averaged over each LO period by
-scripts/datasheet_plots.py.
+scripts/datasheet_plots.py. The bench's window is 350 ns from power-down and
+must end on 20 ns with every figure settled, so it can show a wake-up of at
+most 328 ns from en rising at 2 ns. The limit is therefore 320 ns, well inside
+a radio's transmit ramp-up of tens of microseconds.
 
 .. image:: wake_up.png
 
@@ -449,7 +459,7 @@ scripts/datasheet_plots.py.
      - ss_cold
      - ff_cold
    * - Tail current, gate level and gate swing within 1 %
-     - at most 1000 ns
+     - at most 320 ns
      - 166 ns
      - 233 ns
      - 277 ns
@@ -460,6 +470,63 @@ scripts/datasheet_plots.py.
      - 1.35 V
      - 1.33 V
      - 1.93 V
+
+**LO sequence.** The coupling capacitors hold the gates' DC, so the LO must
+already run when en rises, as it does in mixer_wake. An LO that stands still
+while en is high leaves each capacitor with a rail on its buffer side and the
+gate level on the quad side, and its first edges then reach the gates whole.
+lo_gp and lo_gn overshoot to about 3.0 V and -0.4 V, the tanks ring, and the
+quad sees up to 2.45 V for up to 9 ns, against 1.98 V in steady operation.
+The datasheet therefore requires the LO to run before en rises and never to
+start while en is high, and asks for en to fall before the LO stops. Stopping
+the LO first is harmless in itself (at most 1.82 V), but it leaves an enabled
+mixer whose LO must not start again until en has fallen.
+
+A radio starts its synthesizer and waits for lock, tens of microseconds,
+before it enables the transmit chain, so the sequence costs it nothing. A
+circuit that tolerated an LO starting while enabled would have to sense the
+LO's arrival and restart the buffer's soft start, but the first edge reaches
+the gates within a gate delay, before any detector can act, so the hazard
+would only move to a pause shorter than the detector's reaction.
+
+.. image:: lo_start.png
+
+.. list-table:: Largest Vgs, Vgd or Vds of a quad switch outside and inside the sequence (make -j2 lo-start)
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - LO started with en high, worst resting state
+     - 2.45 V
+     - 2.11 V
+     - 2.24 V
+     - 2.45 V
+   * - Time above 1.98 V after the start
+     - 4.2 ns
+     - 1.4 ns
+     - 1.8 ns
+     - 9.1 ns
+   * - en falling with the LO running, then the LO stopping
+     - 1.61 V
+     - 1.32 V
+     - 1.30 V
+     - 1.93 V
+   * - LO stopping, then en falling 15 ns later
+     - 1.52 V
+     - 1.33 V
+     - 1.30 V
+     - 1.82 V
+
+The runs are ``signoff sim signoff/mixer.toml mixer_lo_start --corner CORNER
+--samples 0 --at lo_rest=R`` for both resting states of the LO (within 9 mV
+of each other), and mixer_lo_stop in both orders. The LO starts at 12.5 ns,
+at the IF's positive peak, where the output swing adds most to the first
+ring. A start near the IF's zero crossing reads up to 0.26 V less. The mixer
+benches themselves start the LO at t = 0 with en high, but their windows
+open at 20 ns or later, after that ring has died out.
 
 Compression
 -----------

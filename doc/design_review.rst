@@ -255,7 +255,7 @@ LO buffer and bias.
        wake-up adds no stress (``signoff sim signoff/mixer.toml mixer_wake
        --corner CORNER --samples 0`` at each corner, a 350 ns run). The
        wake-up itself (row wake_up) takes 166 ns at tt, 233 ns at ss_hot,
-       277 ns at ss_cold and 117 ns at ff_cold against 1000 ns.
+       277 ns at ss_cold and 117 ns at ff_cold against 320 ns (P3).
    * - M2
      - Identical chains gated identically force the same level on both
        sides of each weak cross-coupled pair, which then fights the
@@ -364,6 +364,137 @@ LO buffer and bias.
        the quad voltage row (1.98 V) is missed at 1.0 and 1.1 V of IF common
        mode (2.10 and 2.02 V) and below 48 % and above 51 % duty (up to
        2.07 V), while leakage, gain and isolation still hold.
+
+Cases from the review of the macro plan
+---------------------------------------
+
+The macro plan moved the quad gates' 10 kohm resistors from the bias into the
+LO buffer, beside the coupling capacitors' top plates, so that the LO nets run
+only from the capacitors to the quad and never reach the bias. gate_cm, the
+bias's gate level, is now a port of both blocks and a DC net between them,
+with a 30 fF wire-load estimate in netlist/mixer.sp for 150 um of metal2 from
+the bias up to the buffer. The circuit is unchanged, and the whole mixer's
+figures move by at most 0.006 dB, 0.1 uA and 0.1 mV. The runs after the move
+also hold the drawable device sizes of M5 below, and 6 fF more on gate_cm:
+
+.. list-table:: mixer_tran before and after the move, before / after (``signoff sim signoff/mixer.toml mixer_tran --corner CORNER --samples 0``)
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - LO leakage (dB)
+     - Isolation (dB)
+     - Supply current (mA)
+     - Quad voltage (V)
+   * - tt
+     - 11.034 / 11.034
+     - 61.617 / 61.614
+     - 82.328 / 82.333
+     - 4.3331 / 4.3332
+     - 1.6057 / 1.6058
+   * - ss_hot
+     - 7.2562 / 7.2565
+     - 62.752 / 62.752
+     - 81.418 / 81.424
+     - 4.1737 / 4.1738
+     - 1.3234 / 1.3234
+   * - ss_cold
+     - 8.9381 / 8.9384
+     - 61.025 / 61.023
+     - 81.172 / 81.177
+     - 4.0023 / 4.0023
+     - 1.3038 / 1.3038
+   * - ff_cold
+     - 11.502 / 11.503
+     - 62.229 / 62.228
+     - 79.408 / 79.410
+     - 4.4642 / 4.4643
+     - 1.9313 / 1.9314
+
+The LO buffer's block bench now drives the quad's gate load through the
+buffer's own resistors from a gate_cm source, and carries the resistors'
+2 fF stubs that the bias used to carry. That moves its swing by 0.4 % and its
+gate skew by at most 0.14 ps (larger of rising and falling skew 1.71, 2.73,
+2.85 and 2.69 ps at tt, ss_hot, ss_cold and ff_cold, against 1.74, 2.76, 2.99
+and 2.65 ps before; ``make block-lo_buffer CORNER=CORNER``). The bias's block
+bench reads the same operating point to 0.1 mV (``make block-bias``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - M5
+     - bias.sp held two devices that the kit's generators do not draw as
+       netlisted, a 31.5 um MIM and a 2 um res_high_po.
+     - The gate level's 2 pF is two 22.2 um MIMs, the 1 pF unit of the
+       tail and header capacitors (1.998 pF against 2.003 pF). The reference
+       diode's 1 kohm filter is a res_high_po_2p85 of 7.63 um, which reads
+       1.012 kohm at tt like the 2 um one it replaces. Every resistor of both
+       blocks now names its generator's width variant (0p69 at 211 um and
+       20 um, 5p73 at 27 um), which the kit's models simulate exactly as the
+       generic device of that width. The coupling capacitors are drawn
+       upright at 10 by 19.6 um (401 fF against 400 fF), so that the macro's
+       pair spans about 11 um either side of the axis (P5). Every
+       transistor's fingers are single fingers or equal fingers up to
+       30 um, which the nfet and pfet generators draw at any width. The
+       reference diode keeps the core tail's 30 um finger, and the replica
+       tail (22.5 um) and the mirror leg (11.25 um) are single fingers of
+       the same length beside it.
+     - A Magic session placed each resistor and capacitor size of both
+       netlists with the kit's generator and extracted it: each came back
+       under its netlisted name and size, with no warning. mixer_tran at the
+       four corners (table above), mixer_wake, mixer_pd, mixer_p1db at
+       ss_hot and model_cg read as before the change. The signoff run of
+       the bias's configuration, with DRC and LVS of the drawn bias, comes
+       with the drawing.
+   * - P3
+     - mixer_wake's 350 ns window, which must end on 20 ns held settled,
+       shows a wake-up of at most about 330 ns, so the row's 1000 ns said
+       more than the bench can show.
+     - The row holds 320 ns, inside the 328 ns that the window can show
+       from en rising at 2 ns. A radio ramps its transmitter up over tens of
+       microseconds, so 320 ns costs it nothing.
+     - mixer_wake at the four corners: 166 ns at tt, 233 ns at ss_hot,
+       277 ns at ss_cold and 117 ns at ff_cold (``signoff sim
+       signoff/mixer.toml mixer_wake --corner CORNER --samples 0``). The
+       time step and settling of the long benches are in the comparison
+       below.
+   * - H1
+     - The README's results table printed template placeholders in the
+       model's row.
+     - Every README figure is filled from its named run, and no document
+       holds a placeholder.
+     - A search of README.md and doc/ for the template's @NAME@ form finds
+       none, and the README's rows were read against the four-corner runs
+       named in it.
+   * - H2
+     - An LO that starts while en is high passes its first edges whole
+       through the coupling capacitors and overstresses the quad.
+     - The datasheet's operating conditions require the LO to run before en
+       rises and never to start while en is high, and en to fall before the
+       LO stops. A circuit fix would have to sense the LO's arrival and
+       restart the buffer's soft start, but the first edge reaches the gates
+       within a gate delay, before any detector could act, so it would only
+       move the hazard to a pause in the LO shorter than the detector's
+       reaction. A radio locks its synthesizer before it enables the
+       transmit chain, so the sequence costs it nothing.
+     - ``make -j2 lo-start`` (benches/mixer_lo_start.sp and
+       mixer_lo_stop.sp, read by scripts/measure.tcl lo_start and en_fall).
+       Started with en high from either resting state, the quad reaches
+       2.45 V at tt, 2.11 V at ss_hot, 2.24 V at ss_cold and 2.45 V at
+       ff_cold, above 1.98 V for up to 9.1 ns, with lo_gp at 3.03 V. The two
+       resting states read within 9 mV of each other. At tt the review's
+       run read 2.32 V: the peak depends on where in the IF period the LO
+       starts (2.19 V near the IF's zero crossing, 2.45 V at its peak), and
+       the bench starts it at the peak. en falling with the LO running peaks
+       at 1.93 V at ff_cold, the steady level of the moment, not the review's
+       1.76 V for the same reason, and the LO stopping 15 ns before en falls
+       peaks at 1.82 V. Outside the sequence the figures are records, not
+       rows.
 
 Changes found while designing
 -----------------------------

@@ -255,3 +255,30 @@ Tank fit refused at ss_hot in the low-current mode
    requires the tank as a whole to lose power at the sideband, and the
    model carries the conductance as it comes (-14.1 uS there, with the
    model 0.08 dB from the transistors).
+
+Bias devices that the generators do not draw
+   bias.sp held a 31.5 um MIM, which the kit's generator silently draws at
+   its 30 um limit (1.82 pF against 2.01 pF), and a 2 um res_high_po, a
+   width that no generator draws, so the drawn bias would have failed LVS.
+   The gate level's capacitor is now two 22.2 um MIMs (1.998 pF) and the
+   reference filter a res_high_po_2p85 of 7.63 um (1.012 kohm at tt, as
+   before). mixer_tran moved by at most 0.006 dB at the four corners
+   (``signoff sim signoff/mixer.toml mixer_tran --corner CORNER --samples
+   0``).
+
+Wake-up row wider than its bench
+   The wake_up row allowed 1000 ns, but mixer_wake's 350 ns window must end
+   on 20 ns held settled, so it can show at most 328 ns, and a legal 500 ns
+   wake-up would have failed as unsettled. The row now holds 320 ns. The
+   slowest corner, ss_cold, wakes in 277 ns (``signoff sim
+   signoff/mixer.toml mixer_wake --corner ss_cold --samples 0``).
+
+LO started while enabled
+   With en high and the LO standing still, each coupling capacitor restores
+   to a rail on its buffer side, so the LO's first edges reach the gates
+   whole. lo_gp rises to 3.03 V and the quad sees 2.45 V for up to 9.1 ns at
+   ff_cold and 2.45 V at tt (``make -j2 lo-start``), against the 1.98 V that
+   its rows hold. No circuit can react before the first edge, so the
+   datasheet requires the LO to run before en rises and never to start
+   while en is high, and en to fall before the LO stops. Inside that
+   sequence the quad stays at 1.93 V at ff_cold (mixer_wake, mixer_lo_stop).

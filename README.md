@@ -26,11 +26,11 @@ reaches the IF pins only through the pair's drains.
                     |
              +------v------+  lo_gp, lo_gn   +-------------+  out_p, out_n
   en ------->|  lo_buffer  |---------------->|             |-------+------> next stage (200 fF)
-             +-------------+   (MIM coupled) |    quad     |       |
-                                   ^         |             |   +---+---+
-             +-------------+  gate |         +------^------+   | tank  |--- vdd
-  iref ----->|    bias     |-------+                | src_p,   +-------+
-  en, lp --->|             |  level                 | src_n
+             +------^------+   (MIM coupled) |    quad     |       |
+                    | gate_cm                |             |   +---+---+
+             +------+------+                 +------^------+   | tank  |--- vdd
+  iref ----->|    bias     |                        | src_p,   +-------+
+  en, lp --->|             |                        | src_n
              |             |--- tail_g ---->  +-----+-------+
         +--->|             |                  |   gm_stage   |
         |    +-------------+                  +------^-------+
@@ -47,7 +47,7 @@ reaches the IF pins only through the pair's drains.
 | lo_p, lo_n | input | LO, 2.400 GHz, each leg a 0 V to vdd square wave from 50 ohm |
 | out_p, out_n | output | upper sideband at 2.420 GHz, each output on its tank to vdd |
 | iref | input | 100 uA reference current into the pin, off while en is low |
-| en | input | enable, 0 V or vdd. Low powers the mixer down. |
+| en | input | enable, 0 V or vdd. Low powers the mixer down. The LO must run before en rises. |
 | lp | input | low-current mode, 0 V or vdd. High halves the tail current. |
 | vdd, vss | supply | 1.62 V to 1.98 V, ground |
 
@@ -58,8 +58,8 @@ reaches the IF pins only through the pair's drains.
 | Transconductor | netlist/gm_stage.sp | if_p if_n src_p src_n tail_g vss |
 | Switch quad | netlist/quad.sp | lo_gp lo_gn src_p src_n out_p out_n vss |
 | Core (drawn part) | netlist/mixer_core.sp, layout/mixer_core.tcl | if_p if_n lo_gp lo_gn out_p out_n tail_g vss |
-| LO buffer | netlist/lo_buffer.sp | lo_p lo_n lo_gp lo_gn en vdd vss |
-| Bias | netlist/bias.sp | iref if_p if_n lo_gp lo_gn tail_g en lp vdd vss |
+| LO buffer | netlist/lo_buffer.sp | lo_p lo_n gate_cm lo_gp lo_gn en vdd vss |
+| Bias | netlist/bias.sp | iref if_p if_n gate_cm tail_g en lp vdd vss |
 | Tank | netlist/tank.sp | out_p out_n vdd |
 | Top | netlist/mixer.sp | if_p if_n lo_p lo_n out_p out_n iref en lp vdd vss |
 
@@ -124,10 +124,16 @@ swing grows over about 20 ns, well behind the coupling capacitors' 5 ns DC
 restore. The first edges push the gates up, away from the drains, so the
 switch voltages never exceed those of normal operation.
 
+The LO must run before en rises and must never start while en is high, and en
+should fall before the LO stops. An LO that starts while the mixer is enabled
+passes its first edges whole through the coupling capacitors and takes the
+quad to 2.45 V for up to 9 ns (`make -j2 lo-start`, tt and ff_cold), which
+the datasheet records with the other orders.
+
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Power-down current, LO and IF running, reference off | at most 1 uA | -0.002 uA | 0.031 uA | -0.008 uA | -0.005 uA | mixer_pd |
-| Wake-up, en to the tail current, gate level and gate swing within 1 % | at most 1000 ns | 166 ns | 233 ns | 277 ns | 117 ns | mixer_wake |
+| Wake-up, en to the tail current, gate level and gate swing within 1 % | at most 320 ns | 166 ns | 233 ns | 277 ns | 117 ns | mixer_wake |
 | Largest Vgs, Vgd or Vds of a quad switch over the wake-up | at most 1.98 V | 1.60 V | 1.35 V | 1.33 V | 1.93 V | mixer_wake |
 | Supply current in the low-current mode, iref included | at most 3.0 mA | 2.92 mA | | | | mixer_lp |
 | Conversion gain in the low-current mode | at least 0 dB | 10.04 dB | 6.37 dB | 8.10 dB | 10.24 dB | mixer_lp |
@@ -205,7 +211,10 @@ build/records/records.csv.
 ss_hot with the IF common mode (1.0 V to 1.4 V), the LO edges (up to 150 ps
 10 to 90 %) and the LO duty (45 % to 55 %) moved one at a time, and writes
 every run into build/records/conditions.csv, a failed one with its reason.
-The 34 runs take about 28 minutes with three at once.
+The 34 runs take about 28 minutes with three at once. `make -j2 lo-start`
+records the LO starting while en is high, from both of its resting states,
+and en falling before and after the LO stops, at every corner (16 runs, about
+12 minutes), and draws doc/lo_start.png.
 
 The tests are the measurement's own tests followed by `signoff run` on every
 configuration in signoff/:
