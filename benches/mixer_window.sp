@@ -1,5 +1,13 @@
 * Transient of the whole mixer and its waveform file, shared by mixer_tran and mixer_lp
 
+* Largest time step and settling before the window. The window stays one IF
+* period long, and --at tran_step=3p --at tran_settle=40n runs another pair.
+* .csparam hands the values to the .control block as vectors.
+.param tran_step=2p tran_settle=60n
+.csparam tran_step={tran_step}
+.csparam tran_settle={tran_settle}
+.csparam tran_stop={tran_settle + 1/20e6}
+
 * pins, quad gates and supply, and the quad source nodes for the switch voltages
 .save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
 .save v(xdut.xcore.src_p) v(xdut.xcore.src_n)
@@ -7,8 +15,9 @@
 .control
 set num_threads=1
 
-* 60 ns of settling, then one IF period of 120 LO periods
-tran 2p 110n 60n 2p
+* settling, then one IF period of 120 LO periods, with the command in the log
+echo "tran $&tran_step $&tran_stop $&tran_settle $&tran_step"
+tran $&tran_step $&tran_stop $&tran_settle $&tran_step
 
 let out_d = v(out_p) - v(out_n)
 let if_d = v(if_p) - v(if_n)
