@@ -74,6 +74,48 @@ conditions: $(CONDITION_RUNS)
 $(CONDITION_RUNS): condition-%: layout
 	@SIGNOFF='$(SIGNOFF)' tclsh scripts/conditions.tcl run $(CONDITION_DIR) $(subst -, ,$*)
 
+# Largest time step and settling of the transient window (benches/mixer_window.sp)
+# against the 2 ps and 60 ns that CI runs, outside CI (make -j3 step-compare)
+# mixer_tran runs at the three outer corners and, in one job, at tt with its
+# first STEP_SAMPLES mismatch samples. mixer_lp runs at every corner for the
+# candidates in STEP_LP. A candidate is STEP-SETTLE, and 2p-60n is the baseline.
+STEP_STEPS ?= 2p 3p 5p
+STEP_SETTLES ?= 60n 40n 30n
+STEP_CANDIDATES := $(foreach step,$(STEP_STEPS),$(foreach settle,$(STEP_SETTLES),$(step)-$(settle)))
+STEP_LP ?= 2p-60n 3p-60n 5p-60n 2p-40n 3p-40n 5p-40n
+STEP_SAMPLES ?= 5
+STEP_CSV ?= build/records/step_compare.csv
+STEP_DIR := build/records/step
+STEP_RECORDS := $(foreach candidate,$(STEP_CANDIDATES),$(STEP_DIR)/mixer_tran/samples/$(candidate).log \
+	$(foreach corner,ss_hot ss_cold ff_cold,$(STEP_DIR)/mixer_tran/$(corner)/$(candidate).log)) \
+	$(foreach candidate,$(STEP_LP),$(foreach corner,$(CORNERS),$(STEP_DIR)/mixer_lp/$(corner)/$(candidate).log))
+.PHONY: step-compare step-runs
+
+step-compare: step-runs
+	tclsh scripts/step_compare.tcl collect $(STEP_CSV) signoff/mixer.limits.toml signoff/mixer.toml -- $(STEP_RECORDS:.log=)
+
+step-runs: $(STEP_RECORDS)
+
+NGSPICE_REAL := $(shell command -v ngspice)
+
+$(STEP_DIR)/shim/ngspice: scripts/ngspice_timed.sh
+	@mkdir -p $(dir $@)
+	ln -sf $(CURDIR)/$< $@
+
+# ngspice runs through scripts/ngspice_timed.sh, which leaves its processor time
+# beside each deck. The log is moved into place only when signoff has finished,
+# so an interrupted run is run again. A row that misses ends signoff non-zero,
+# and the collection judges the run from its own files.
+$(STEP_DIR)/%.log: build/layout/mixer_core.gds $(STEP_DIR)/shim/ngspice benches/mixer_window.sp
+	@set -- $(subst /, ,$*); bench=$$1; corner=$$2; samples=0; \
+	[ $$corner = samples ] && { corner=tt; samples=$(STEP_SAMPLES); }; \
+	set -- $(subst -, ,$(notdir $*)); \
+	mkdir -p $(dir $@); echo "step: $$bench $$corner, $$samples samples, step $$1, settle $$2"; \
+	PATH=$(CURDIR)/$(STEP_DIR)/shim:$$PATH NGSPICE_REAL=$(NGSPICE_REAL) \
+	$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j 1 \
+	  --at tran_step=$$1 --at tran_settle=$$2 --out $(STEP_DIR)/$* > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; mv $@.part $@
+
 # Verilog-A model
 model: build/model/mixer.osdi
 
@@ -87,7 +129,7 @@ test:
 	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
 measure-test:
-	@status=0; for test in tests/all.tcl tests/model_fit.tcl tests/core_coupling.tcl; do \
+	@status=0; for test in tests/all.tcl tests/model_fit.tcl tests/core_coupling.tcl tests/step_compare.tcl; do \
 	  tclsh $$test || status=1; done; exit $$status
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
