@@ -404,7 +404,8 @@ proc step::worst {lines} {
 }
 
 # Summary: for each candidate and bench group, the worst move of each row, the
-# largest move of each figure, and the processor time against the baseline's
+# largest move of each figure, and the processor time and the window's time
+# points against the baseline's
 proc step::summary {lines} {
     variable baseline
     set worst [worst $lines]
@@ -426,7 +427,8 @@ proc step::summary {lines} {
         }
         lappend figureNames($group) [dict get $line figure]
         set run [list $group $candidate [dict get $line corner] [dict get $line sample]]
-        set cpu($run) [list [dict get $line cpu_s] [dict get $line baseline_cpu_s]]
+        set cpu($run) [list [dict get $line cpu_s] [dict get $line baseline_cpu_s] \
+            [dict get $line points] [dict get $line baseline_points]]
     }
 
     set output {}
@@ -436,43 +438,52 @@ proc step::summary {lines} {
             lindex $slot 2
         }]]
         lappend output "" "== [join $group { }]: worst move of each row as a share of the tenth of its margin (1 is the edge)"
-        lappend output [format "%-8s %-4s %-8s %-7s %s" candidate runs cpu_s "vs base" "row ratio (where) ... verdict"]
+        set widths [lmap name $rowNames {expr {max([string length $name], 5) + 1}}]
+        lappend output [format "%-8s %-4s %-7s %-8s %-11s %s verdict" candidate runs cpu_s cpu/base points/base \
+            [join [lmap name $rowNames width $widths {format %-${width}s $name}] ""]]
         foreach candidate [lsort -unique -command step::by_candidate $candidates($group)] {
-            set own 0.0
-            set theirs 0.0
-            set runs 0
+            lassign {0.0 0.0 0 0 0} own theirs points basePoints runs
             foreach run [array names cpu] {
                 if {[lindex $run 0] eq $group && [lindex $run 1] eq $candidate} {
-                    set own [expr {$own + [lindex $cpu($run) 0]}]
-                    set theirs [expr {$theirs + [lindex $cpu($run) 1]}]
+                    lassign $cpu($run) runSeconds baseSeconds runPoints runBasePoints
+                    set own [expr {$own + $runSeconds}]
+                    set theirs [expr {$theirs + $baseSeconds}]
+                    incr points $runPoints
+                    incr basePoints $runBasePoints
                     incr runs
                 }
             }
-            set moves {}
+            set cells {}
             set verdict within
-            foreach rowName $rowNames {
+            set highest -1
+            foreach rowName $rowNames width $widths {
                 set slot [list $group $candidate $rowName]
-                if {![dict exists $worst $slot]} continue
+                if {![dict exists $worst $slot]} {
+                    lappend cells [format %-${width}s -]
+                    continue
+                }
                 lassign [dict get $worst $slot] ratio delta tenth where
-                lappend moves [format "%s %.2f (%s)" $rowName $ratio $where]
-                if {$ratio > 1.0} {
-                    set verdict MOVES
+                lappend cells [format %-${width}.2f $ratio]
+                if {$ratio > $highest && $ratio > 0} {
+                    set highest $ratio
+                    set verdict "[expr {$ratio > 1.0 ? "MOVES" : "within"}] ($rowName at $where)"
                 }
             }
-            lappend output [format "%-8s %-4d %-8.0f %-7.2f %s ... %s" $candidate $runs $own \
-                [expr {$own / max($theirs, 1e-9)}] [join $moves {, }] $verdict]
+            lappend output [format "%-8s %-4d %-7.0f %-8.2f %-11.2f %s %s" $candidate $runs $own \
+                [expr {$own / max($theirs, 1e-9)}] [expr {double($points) / max($basePoints, 1)}] \
+                [join $cells ""] $verdict]
         }
         set names [lsort -unique $figureNames($group)]
         lappend output "" "   largest move of each figure against $baseline"
-        lappend output [format "%-8s %s" candidate [join [lmap name $names {format %-21s $name}] ""]]
+        lappend output [format "%-8s %s" candidate [join [lmap name $names {format %-19s $name}] ""]]
         foreach candidate [lsort -unique -command step::by_candidate $candidates($group)] {
             set cells [lmap name $names {
                 set slot [list $group $candidate $name]
                 if {[info exists largest($slot)]} {
                     lassign $largest($slot) delta where
-                    format %-21s [format "%+.4g %s" $delta $where]
+                    format %-19s [format "%+.4g %s" $delta $where]
                 } else {
-                    format %-21s -
+                    format %-19s -
                 }
             }]
             lappend output [format "%-8s %s" $candidate [join $cells ""]]
