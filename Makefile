@@ -77,12 +77,12 @@ $(CONDITION_RUNS): condition-%: layout
 # Largest time step and settling of the transient window (benches/mixer_window.sp)
 # against the 2 ps and 60 ns that CI runs, outside CI (make -j3 step-compare)
 # mixer_tran runs at the three outer corners and, in one job, at tt with its
-# first STEP_SAMPLES mismatch samples. mixer_lp runs at every corner for the
+# first STEP_SAMPLES mismatch samples, and mixer_lp at every corner for the
 # candidates in STEP_LP. A candidate is STEP-SETTLE, and 2p-60n is the baseline.
 STEP_STEPS ?= 2p 3p 5p
 STEP_SETTLES ?= 60n 40n 30n
 STEP_CANDIDATES := $(foreach step,$(STEP_STEPS),$(foreach settle,$(STEP_SETTLES),$(step)-$(settle)))
-STEP_LP ?= 2p-60n 3p-60n 5p-60n 2p-40n 3p-40n 5p-40n
+STEP_LP ?= $(STEP_CANDIDATES)
 STEP_SAMPLES ?= 5
 STEP_CSV ?= build/records/step_compare.csv
 STEP_DIR := build/records/step
