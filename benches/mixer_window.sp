@@ -1,9 +1,12 @@
 * Transient of the whole mixer and its waveform file, shared by mixer_tran and mixer_lp
 
 * Largest time step and settling before the window. The window stays one IF
-* period long, and --at tran_step=3p --at tran_settle=40n runs another pair.
+* period long, and --at tran_step=2p --at tran_settle=60n runs another pair.
 * .csparam hands the values to the .control block as vectors.
-.param tran_step=2p tran_settle=60n
+* 5 ps and 40 ns read every row's figure within a quarter of a tenth of its
+* margin of 2 ps and 60 ns, at the four corners, on five mismatch samples and
+* in the low-current mode, for about 0.4 of the CPU (make -j3 step-compare).
+.param tran_step=5p tran_settle=40n
 .csparam tran_step={tran_step}
 .csparam tran_settle={tran_settle}
 .csparam tran_stop={tran_settle + 1/20e6}
