@@ -11,6 +11,11 @@
 .csparam tran_settle={tran_settle}
 .csparam tran_stop={tran_settle + 1/20e6}
 
+* Saving starts 0.1 ns early. ngspice keeps no point exactly at the start, and
+* a first point 0.5 ps late left the window one point short at ss_hot with
+* 52 % LO duty.
+.csparam tran_save={tran_settle - 0.1n}
+
 * pins, quad gates and supply, and the quad source nodes for the switch voltages
 .save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
 .save v(xdut.xcore.src_p) v(xdut.xcore.src_n)
@@ -19,8 +24,8 @@
 set num_threads=1
 
 * settling, then one IF period of 120 LO periods, with the command in the log
-echo "tran $&tran_step $&tran_stop $&tran_settle $&tran_step"
-tran $&tran_step $&tran_stop $&tran_settle $&tran_step
+echo "tran $&tran_step $&tran_stop $&tran_save $&tran_step"
+tran $&tran_step $&tran_stop $&tran_save $&tran_step
 
 let out_d = v(out_p) - v(out_n)
 let if_d = v(if_p) - v(if_n)

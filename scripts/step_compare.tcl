@@ -5,6 +5,8 @@
 namespace eval step {
     variable baseline 2p-60n
     variable window 50e-9
+    # benches/mixer_window.sp starts saving this long before the window
+    variable early 0.1e-9
     variable figures {usb_mv cg_db lsb_db lo_leak_db lo_if_iso_db idd_ma mixes quad_vmax_v}
     variable header {bench corner sample candidate step settle figure row bound limit
         baseline value delta margin tenth ratio within points baseline_points cpu_s baseline_cpu_s status reason}
@@ -126,6 +128,7 @@ proc step::read_limits {paths} {
 proc step::read_point {folder} {
     variable figures
     variable window
+    variable early
     set name [file tail $folder]
     if {![regexp {^(.+)_tran_settle_([^_]+)_tran_step_([^_]+)(?:_sample_([0-9]+))?$} $name -> corner settle step sample]} {
         error "$folder is not named as a point with tran_step and tran_settle"
@@ -146,9 +149,10 @@ proc step::read_point {folder} {
     }
     set wantedStep [number $step]
     set wantedSettle [number $settle]
+    set settled [expr {[number $start] + $early}]
     foreach {what ran wanted} [list "time step" [number $printStep] $wantedStep \
-            "largest step" [number $maximumStep] $wantedStep "settling" [number $start] $wantedSettle \
-            "window" [expr {[number $stop] - [number $start]}] $window] {
+            "largest step" [number $maximumStep] $wantedStep "settling" $settled $wantedSettle \
+            "window" [expr {[number $stop] - $settled}] $window] {
         if {abs($ran - $wanted) > 1e-6 * $wanted} {
             error [format "%s ran a %s of %.4g s, not %.4g s" $folder $what $ran $wanted]
         }

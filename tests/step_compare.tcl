@@ -28,7 +28,7 @@ proc write_point {run corner step settle sample changes {tran {}} {cpu step_cpu.
     write_file [file join $folder post.log] $post
     if {$tran eq ""} {
         set stop [expr {[step::number $settle] + 50e-9}]
-        set tran [format "tran %g %g %g %g" [step::number $step] $stop [step::number $settle] [step::number $step]]
+        set tran [format "tran %g %g %g %g" [step::number $step] $stop [expr {[step::number $settle] - 0.1e-9}] [step::number $step]]
     }
     set log [step::read_text [file join $cases step_run.log] log]
     regsub -line {^tran .*$} $log $tran log
@@ -131,15 +131,15 @@ check point_sample_of_a_corner_with_underscore {
     }
 }
 check point_window_not_one_period {
-    set folder [write_point [file join $work window] tt 2p 60n "" {} "tran 2E-12 1.05E-07 6E-08 2E-12"]
+    set folder [write_point [file join $work window] tt 2p 60n "" {} "tran 2E-12 1.05E-07 5.99E-08 2E-12"]
     fails_with "*window of 4.5e-08 s, not 5e-08 s*" { step::read_point $folder }
 }
 check point_default_step_ran {
-    set folder [write_point [file join $work default] tt 5p 60n "" {} "tran 2E-12 1.1E-07 6E-08 2E-12"]
+    set folder [write_point [file join $work default] tt 5p 60n "" {} "tran 2E-12 1.1E-07 5.99E-08 2E-12"]
     fails_with "*time step of 2e-12 s, not 5e-12 s*" { step::read_point $folder }
 }
 check point_settling_not_moved {
-    set folder [write_point [file join $work settle] tt 2p 40n "" {} "tran 2E-12 1.1E-07 6E-08 2E-12"]
+    set folder [write_point [file join $work settle] tt 2p 40n "" {} "tran 2E-12 1.1E-07 5.99E-08 2E-12"]
     fails_with "*settling of 6e-08 s, not 4e-08 s*" { step::read_point $folder }
 }
 check point_killed_run {
