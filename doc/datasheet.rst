@@ -132,39 +132,39 @@ ends of each range, so the mixer may work beyond them.
      - LO-to-IF isolation (at least 40 dB)
    * - None
      - nominal
-     - 11.03 dB, 7.26 dB
-     - 61.6 dB, 62.8 dB
-     - 82.3 dB, 81.4 dB
+     - 11.03 dB, 7.23 dB
+     - 61.9 dB, 62.2 dB
+     - 82.4 dB, 81.8 dB
    * - IF common mode
      - 1.0, 1.1, 1.3, 1.4 V
-     - 10.97 dB, 7.18 dB
-     - 61.3 dB, 62.8 dB
-     - 82.3 dB, 81.2 dB
+     - 10.97 dB, 7.16 dB
+     - 61.4 dB, 62.3 dB
+     - 82.3 dB, 81.5 dB
    * - LO edges, 10 to 90 %
      - 100, 150 ps
-     - 11.03 dB, 7.25 dB
-     - 61.5 dB, 62.7 dB
-     - 82.1 dB, 81.2 dB
+     - 11.07 dB, 7.22 dB
+     - 61.5 dB, 62.0 dB
+     - 82.2 dB, 81.6 dB
    * - LO duty
      - 45 % to 55 % in 1 % steps
-     - 10.89 dB, 7.04 dB
+     - 10.89 dB, 7.01 dB
      - 42.8 dB, 44.3 dB
-     - 53.9 dB, 56.2 dB
+     - 54.0 dB, 56.3 dB
 
 Over its range the IF common mode moves the gain by at most 0.08 dB and the
 leakage by at most 0.7 dB, because the bias takes the quad gate level from
 the sensed IF common mode. The LO edges move them by at most 0.1 dB and
-0.3 dB.
+0.4 dB.
 
 The LO duty is what costs margin. After the coupling capacitors a duty error
 leaves the two quad gates at different high levels, and the source node of
 each switch pair follows whichever gate is higher. The source nodes then
 carry LO in common mode, which reaches the outputs and, through the input
-pair, the IF pins. The exactly symmetric schematic keeps it common (98.1 dB
+pair, the IF pins. The exactly symmetric schematic keeps it common (99.0 dB
 of leakage at 45 % and tt, from the same command with ``--schematic``), but
 the drawn core's small asymmetry turns part of it into differential output.
 At 45 % the leakage falls to 42.8 dB at tt and 44.3 dB at ss_hot, against
-61.6 dB and 62.8 dB at 50 %. The duty term adds to the drawn core's own
+61.9 dB and 62.2 dB at 50 %. The duty term adds to the drawn core's own
 residual leakage with a phase, so the best leakage lies near 51 % rather
 than at 50 %.
 
@@ -172,7 +172,7 @@ than at 50 %.
 
 The same sweep at ff_cold (``make -j3 conditions CONDITION_CORNERS=ff_cold
 CONDITIONS_CSV=build/records/conditions_ff_cold.csv``) meets the gain,
-leakage and isolation rows over every range as well, at 11.41 dB, 43.2 dB
+leakage and isolation rows over every range as well, at 11.43 dB, 43.2 dB
 and 51.5 dB at worst. There the quad already runs at 1.93 V, and both a duty
 error and a low IF common mode lift its largest switch voltage past the
 1.98 V of its row: 2.05 V at 45 % and 2.07 V at 55 % of duty, and 2.10 V at
@@ -207,36 +207,36 @@ LO buffer, bias and tanks as schematics), or from the model.
    * - Conversion gain to the upper sideband
      - at least 0 dB
      - 11.03 dB
-     - 7.26 dB
-     - 8.94 dB
-     - 11.50 dB
+     - 7.23 dB
+     - 8.91 dB
+     - 11.53 dB
      - extracted
    * - LO leakage below the upper sideband
      - at least 30 dB
-     - 61.6 dB
-     - 62.8 dB
-     - 61.0 dB
+     - 61.9 dB
+     - 62.2 dB
+     - 61.1 dB
      - 62.2 dB
      - extracted
    * - LO leakage, worst of 30 mismatch samples
      -
-     - 44.5 dB
+     - 44.4 dB
      -
      -
      -
      - extracted
    * - LO leakage, mean minus 3 sigma of 30 samples
      - at least 20 dB
-     - 36.2 dB
+     - 36.3 dB
      -
      -
      -
      - extracted
    * - LO-to-IF isolation
      - at least 40 dB
-     - 82.3 dB
+     - 82.4 dB
+     - 81.8 dB
      - 81.4 dB
-     - 81.2 dB
      - 79.4 dB
      - extracted
    * - IF-referred 1 dB compression, peak differential
@@ -330,15 +330,15 @@ enable.
      - high
      - low
      - 4.33 mA
-     - 11.03 dB, 7.26 dB (ss_hot)
-     - 61.0 dB (ss_cold)
+     - 11.03 dB, 7.23 dB (ss_hot)
+     - 61.1 dB (ss_cold)
      - 335 mV
    * - Low current
      - high
      - high
      - 2.92 mA
-     - 10.04 dB, 6.37 dB (ss_hot)
-     - 66.3 dB (ff_cold)
+     - 10.04 dB, 6.35 dB (ss_hot)
+     - 66.4 dB (ff_cold)
      - 307 mV
    * - Power-down
      - low
@@ -377,20 +377,20 @@ headroom.
    * - Conversion gain to the upper sideband
      - at least 0 dB
      - 10.04 dB
-     - 6.37 dB
-     - 8.10 dB
-     - 10.24 dB
+     - 6.35 dB
+     - 8.07 dB
+     - 10.26 dB
    * - LO leakage below the upper sideband
      - at least 30 dB
-     - 67.3 dB
-     - 68.3 dB
      - 67.4 dB
-     - 66.3 dB
+     - 67.4 dB
+     - 67.2 dB
+     - 66.4 dB
    * - LO-to-IF isolation
      -
-     - 83.6 dB
-     - 83.3 dB
-     - 83.0 dB
+     - 83.7 dB
+     - 83.7 dB
+     - 83.2 dB
      - 80.3 dB
    * - Largest Vgs, Vgd or Vds of a quad switch
      -
@@ -624,7 +624,8 @@ corner, since the leakage goes with the offset over the IF amplitude.
 
 Mismatch alone gives an offset sigma of 0.146 mV on the extracted core
 (``make block-offset_core CORNER=tt CORE=extracted``, 200 seeds). The 30
-mismatch samples of the whole mixer spread as below.
+mismatch samples of the whole mixer spread as below (``signoff sim
+signoff/mixer.toml mixer_tran --corner tt``).
 
 .. image:: leakage_mismatch.png
 
@@ -734,7 +735,10 @@ ff_cold, where the edge is fastest.
 The fitted values read as device figures. The knee is 2 n kT/q and the
 degeneration n times the 80 ohm leg with n = 1.45 at tt, the tail current
 is the limit, and the switches' threshold and slope factor barely move
-between the modes, while the tail current halves.
+between the modes, while the tail current halves. model_cg runs the model
+and the transistors through the same 110 ns transient at 2 ps after 60 ns of
+settling, so its transistor gains differ from mixer_tran's, whose window
+runs at 5 ps after 40 ns, by up to 0.03 dB.
 
 .. list-table:: Fitted parameters, normal mode (``signoff sim signoff/mixer.toml model_cg --corner CORNER --samples 0``)
    :header-rows: 1
@@ -759,7 +763,7 @@ between the modes, while the tail current halves.
      - gm_transfer
    * - Knee voltage
      - 75.0 mV
-     - 115.7 mV
+     - 115.6 mV
      - 62.7 mV
      - 63.0 mV
      - gm_transfer

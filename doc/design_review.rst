@@ -7,7 +7,10 @@ the faults they could show. The table keeps each fault, its fix, and the run
 that covers it with that run's result. Each figure names the command that made
 it and says whether it comes from the schematic or from the extracted core
 (transconductor and quad drawn in layout/mixer_core.tcl, the other blocks
-schematic).
+schematic). Figures from mixer_tran and mixer_lp before the review of the
+macro plan were taken with their window at 2 ps after 60 ns of settling.
+That review's section shows how far each figure moves at today's 5 ps after
+40 ns.
 
 Findings on the plan
 --------------------
@@ -363,7 +366,11 @@ LO buffer and bias.
        CONDITION_CORNERS=ff_cold`` records outside the two required corners,
        the quad voltage row (1.98 V) is missed at 1.0 and 1.1 V of IF common
        mode (2.10 and 2.02 V) and below 48 % and above 51 % duty (up to
-       2.07 V), while leakage, gain and isolation still hold.
+       2.07 V), while leakage, gain and isolation still hold. These runs
+       had the window at 2 ps after 60 ns of settling. With the window at
+       5 ps after 40 ns (the comparison below), 45 % duty at tt reads
+       42.8 dB of leakage and 54.6 dB of isolation on the extraction, and
+       99.0 dB of leakage and 56.2 dB of isolation on the schematic.
 
 Cases from the review of the macro plan
 ---------------------------------------
@@ -410,6 +417,13 @@ also hold the drawable device sizes of M5 below, and 6 fF more on gate_cm:
      - 79.408 / 79.410
      - 4.4642 / 4.4643
      - 1.9313 / 1.9314
+
+ngspice draws the mismatch samples in the netlist's device order, so the
+moved resistors and the split capacitor give every sample new draws. Over
+the 30 samples at tt the leakage's mean minus 3 sigma reads 36.3 dB against
+36.2 dB before, and the worst sample 44.4 dB against 44.5 dB, with the
+window of the comparison below (``signoff sim signoff/mixer.toml mixer_tran
+--corner tt``).
 
 The LO buffer's block bench now drives the quad's gate load through the
 buffer's own resistors from a gate_cm source, and carries the resistors'
@@ -495,6 +509,93 @@ bench reads the same operating point to 0.1 mV (``make block-bias``).
        1.76 V for the same reason, and the LO stopping 15 ns before en falls
        peaks at 1.82 V. Outside the sequence the figures are records, not
        rows.
+
+Time step and settling of the long transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+mixer_tran and mixer_lp share one transient (benches/mixer_window.sp), whose
+settling and largest time step set most of CI's time. ``make -j3
+step-compare`` runs it at 2, 3 and 5 ps with 60, 40 and 30 ns of settling, at
+the four corners, on the first five mismatch samples at tt and in the
+low-current mode, and compares every figure that a row reads with the same
+run at 2 ps and 60 ns. A change is taken only where no figure moves by more
+than a tenth of its margin to its row's limit. The table gives the largest
+move as a share of that tenth, and the CPU time against 2 ps and 60 ns. The
+CPU was measured with the machine fully loaded by other runs, so the share of
+the window's time points is the steadier guide.
+
+.. list-table:: make -j3 step-compare (72 runs on the extracted core)
+   :header-rows: 1
+
+   * - Step and settling
+     - Corners
+     - Five samples
+     - Low-current mode
+     - CPU, measured
+     - Time points
+   * - 2 ps, 40 ns
+     - 0.16 (leakage, ss_hot)
+     - 0.02
+     - 0.24 (leakage, ss_hot)
+     - 0.88
+     - 0.82
+   * - 2 ps, 30 ns
+     - 0.62 (leakage, ss_hot)
+     - 0.07
+     - 0.82 (leakage, ss_hot)
+     - 0.77
+     - 0.73
+   * - 3 ps, 60 ns
+     - 0.01
+     - 0.00
+     - 0.01
+     - 0.78
+     - 0.69
+   * - 3 ps, 40 ns
+     - 0.16
+     - 0.02
+     - 0.24
+     - 0.65
+     - 0.57
+   * - 3 ps, 30 ns
+     - 0.62
+     - 0.07
+     - 0.82
+     - 0.54
+     - 0.50
+   * - 5 ps, 60 ns
+     - 0.11 (stretch leakage, tt)
+     - 0.02
+     - 0.06 (supply current, tt)
+     - 0.52
+     - 0.43
+   * - 5 ps, 40 ns
+     - 0.16
+     - 0.02
+     - 0.24
+     - 0.41
+     - 0.35
+   * - 5 ps, 30 ns
+     - 0.62
+     - 0.07
+     - 0.82
+     - 0.35
+     - 0.31
+
+The settling moves the leakage and the isolation, most at ss_hot: at 40 ns
+the leakage reads 0.53 dB lower and the isolation 0.33 dB higher than at
+60 ns, and at 30 ns 2.0 dB and 1.6 dB. The low-current mode settles more
+slowly, 0.91 dB and 3.1 dB of leakage at ss_hot. The 5 ps step moves the gain
+by 0.024 dB, the quad voltage by 0.5 mV at ff_cold (a tenth of its margin is
+4.9 mV) and the supply current by 0.9 uA. The window now runs at 5 ps after
+40 ns of settling, the largest move is a quarter of a tenth, and the run
+needs about 0.35 to 0.41 of the CPU. 30 ns would save little more and uses
+0.82 of a tenth in the low-current mode, which leaves nothing for the drawn
+blocks to come, so the comparison is run again when they change the
+settling. mixer_wake already ran at 5 ps (the same wake-up and switch
+voltages as at 2 ps) and mixer_p1db at 5 ps after 20 ns. model_cg keeps its
+own mixer runs at 2 ps and 60 ns, because its row compares the model with
+the transistors on the same run and was not part of this comparison.
 
 Changes found while designing
 -----------------------------

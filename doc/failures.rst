@@ -282,3 +282,13 @@ LO started while enabled
    datasheet requires the LO to run before en rises and never to start
    while en is high, and en to fall before the LO stops. Inside that
    sequence the quad stays at 1.93 V at ff_cold (mixer_wake, mixer_lo_stop).
+
+Transient window one point short at 5 ps
+   With the window at 5 ps and 40 ns of settling, ``make -j3 conditions``
+   failed at 46 % and 52 % LO duty at tt and ss_hot: ngspice kept its first
+   point 0.5 ps after the start of the window, so the measurement found the
+   IF period one point short and refused it. ngspice need not keep a point
+   exactly at the start of saving, and the same record at 2 ps and 60 ns had
+   failed nowhere. The window is now saved from 0.1 ns before its start, and
+   mixer_tran reads the same figures at tt to the last digit (``signoff sim
+   signoff/mixer.toml mixer_tran --corner tt --samples 0``).

@@ -76,14 +76,14 @@ zero to rounding because the extraction holds no resistance.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst of 30 mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|---|
 | Mixes (upper sideband above -10 dB, sidebands within 3 dB, LO 10 dB down) | 1 | 1 | 1 | 1 | 1 | 1 | mixer_tran |
-| Conversion gain to the upper sideband | at least 0 dB | 11.03 dB | 7.26 dB | 8.94 dB | 11.50 dB | 10.98 dB | mixer_tran |
-| LO leakage below the upper sideband | at least 30 dB | 61.6 dB | 62.8 dB | 61.0 dB | 62.2 dB | 44.5 dB | mixer_tran |
-| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 36.2 dB | | | | | mixer_tran |
-| LO-to-IF isolation | at least 40 dB | 82.3 dB | 81.4 dB | 81.2 dB | 79.4 dB | 70.3 dB | mixer_tran |
+| Conversion gain to the upper sideband | at least 0 dB | 11.03 dB | 7.23 dB | 8.91 dB | 11.53 dB | 10.97 dB | mixer_tran |
+| LO leakage below the upper sideband | at least 30 dB | 61.9 dB | 62.2 dB | 61.1 dB | 62.2 dB | 44.4 dB | mixer_tran |
+| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 36.3 dB | | | | | mixer_tran |
+| LO-to-IF isolation | at least 40 dB | 82.4 dB | 81.8 dB | 81.4 dB | 79.4 dB | 70.3 dB | mixer_tran |
 | IF-referred 1 dB compression, peak differential | at least 200 mV | | 335 mV | | | | mixer_p1db |
-| Supply current, iref included | at most 8 mA | 4.33 mA | | | | 4.43 mA | mixer_tran |
-| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.64 V | mixer_tran |
-| LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.6 dB | | | | | mixer_tran |
+| Supply current, iref included | at most 8 mA | 4.33 mA | | | | 4.38 mA | mixer_tran |
+| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.63 V | mixer_tran |
+| LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.9 dB | | | | | mixer_tran |
 | Model against transistors, conversion gain | at most 0.5 dB | 0.09 dB | 0.12 dB | 0.05 dB | 0.21 dB | | model_cg |
 | Transconductor offset fitted into the model | at most 1.6 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.000 mV | | model_offset |
 
@@ -103,8 +103,8 @@ buffer and the bias, lp to the bias alone.
 
 | Mode | en | lp | Tail | Supply current at tt | Gain, worst corner | LO leakage, worst corner | Compression at ss_hot |
 |---|---|---|---|---|---|---|---|
-| Normal | high | low | about 2.8 mA | 4.33 mA | 7.26 dB (ss_hot) | 61.0 dB (ss_cold) | 335 mV |
-| Low current | high | high | about 1.4 mA | 2.92 mA | 6.37 dB (ss_hot) | 66.3 dB (ff_cold) | 307 mV |
+| Normal | high | low | about 2.8 mA | 4.33 mA | 7.23 dB (ss_hot) | 61.1 dB (ss_cold) | 335 mV |
+| Low current | high | high | about 1.4 mA | 2.92 mA | 6.35 dB (ss_hot) | 66.4 dB (ff_cold) | 307 mV |
 | Power-down | low | either | off | 0.031 uA at most (ss_hot) | | | |
 
 In power-down the bias pulls the tail's gate to vss and the gate-level
@@ -136,8 +136,8 @@ the datasheet records with the other orders.
 | Wake-up, en to the tail current, gate level and gate swing within 1 % | at most 320 ns | 166 ns | 233 ns | 277 ns | 117 ns | mixer_wake |
 | Largest Vgs, Vgd or Vds of a quad switch over the wake-up | at most 1.98 V | 1.60 V | 1.35 V | 1.33 V | 1.93 V | mixer_wake |
 | Supply current in the low-current mode, iref included | at most 3.0 mA | 2.92 mA | | | | mixer_lp |
-| Conversion gain in the low-current mode | at least 0 dB | 10.04 dB | 6.37 dB | 8.10 dB | 10.24 dB | mixer_lp |
-| LO leakage in the low-current mode | at least 30 dB | 67.3 dB | 68.3 dB | 67.4 dB | 66.3 dB | mixer_lp |
+| Conversion gain in the low-current mode | at least 0 dB | 10.04 dB | 6.35 dB | 8.07 dB | 10.26 dB | mixer_lp |
+| LO leakage in the low-current mode | at least 30 dB | 67.4 dB | 67.4 dB | 67.2 dB | 66.4 dB | mixer_lp |
 | Model against transistors in the low-current mode | at most 0.5 dB | 0.20 dB | 0.08 dB | 0.15 dB | 0.23 dB | model_cg |
 
 The power-down current is the leakage of the whole mixer, a few nA except at
@@ -211,7 +211,7 @@ build/records/records.csv.
 ss_hot with the IF common mode (1.0 V to 1.4 V), the LO edges (up to 150 ps
 10 to 90 %) and the LO duty (45 % to 55 %) moved one at a time, and writes
 every run into build/records/conditions.csv, a failed one with its reason.
-The 34 runs take about 28 minutes with three at once. `make -j2 lo-start`
+The 34 runs take about 20 minutes with three at once. `make -j2 lo-start`
 records the LO starting while en is high, from both of its resting states,
 and en falling before and after the LO stops, at every corner (16 runs, about
 12 minutes), and draws doc/lo_start.png.
