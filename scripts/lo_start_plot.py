@@ -16,6 +16,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from datasheet_plots import read_columns  # noqa: E402
+
 # drain, gate and source of each switch (netlist/quad.sp)
 SWITCHES = {
     "M1": ("out_p", "lo_gp", "src_p"),
@@ -40,16 +42,6 @@ def read_figures(path):
     if "lo_start_quad_vmax_v" not in figures or started is None:
         raise SystemExit(f"{path} holds no LO start figures")
     return figures, started
-
-
-def read_columns(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
-    if not rows:
-        raise SystemExit(f"{path} holds no waveform")
-    data = np.array(rows)
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def worst_run(runs_dir):

@@ -2,6 +2,8 @@
 #   tclsh scripts/step_compare.tcl collect CSV LIMITS_TOML... -- RUN_DIR...
 # A RUN_DIR is the --out folder of one `signoff sim` with --at tran_step and --at tran_settle.
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval step {
     variable baseline 2p-60n
     variable window 50e-9
@@ -12,15 +14,7 @@ namespace eval step {
         baseline value delta margin tenth ratio within points baseline_points cpu_s baseline_cpu_s status reason}
 }
 
-proc step::read_text {path what} {
-    if {![file readable $path]} {
-        error "no $what $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+interp alias {} step::read_text {} measure::read_text
 
 proc step::number {text} {
     if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnum]?)$} $text -> mantissa suffix]} {

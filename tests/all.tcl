@@ -118,16 +118,39 @@ check mixer_one_sideband {
 }
 
 # quad switch voltages
-# Six quad nodes at 1.0 V on a 5 to 11 ps grid, with flat-topped pulses
+# Six quad nodes at 1.0 V on a 5 to 11 ps grid, with flat-topped pulses, and
+# drive columns beside them
 #   pulses: list of {node time height}, each with 0.1 ns edges and a 0.3 ns top
-proc write_nodes {path stop pulses} {
+#   drives: each a column and its shape
+#   lo_d {start REST}: rests at REST volts and starts as a cosine at 2 ns, so it
+#     crosses zero a quarter period later, at 2.1042 ns
+#   lo_d {stop CYCLES}: a 1.8 V cosine from t = 0 that rests at 1.8 V after
+#     CYCLES periods, last crossing zero a quarter period before
+#   en fall: falls from 1.8 V over 0.1 ns from 2 ns, through half at 2.05 ns
+proc write_sequence {path stop drives pulses} {
+    set pi [expr {acos(-1.0)}]
     set nodes {out_p out_n lo_gp lo_gn src_p src_n}
     set channel [open $path w]
-    puts $channel " [join [concat time $nodes] { }]"
+    puts $channel " [join [concat time [dict keys $drives] $nodes] { }]"
     set time 0.0
     set step 0
     while {$time <= $stop} {
         set row [list [format %.9e $time]]
+        dict for {column shape} $drives {
+            lassign $shape kind setting
+            switch -- $kind {
+                start {
+                    set drive [expr {$time < 2e-9 ? $setting : $setting * cos(2 * $pi * 2.4e9 * ($time - 2e-9))}]
+                }
+                stop {
+                    set drive [expr {$time < $setting / 2.4e9 ? 1.8 * cos(2 * $pi * 2.4e9 * $time) : 1.8}]
+                }
+                fall {
+                    set drive [expr {$time < 2e-9 ? 1.8 : max(0.0, 1.8 * (1 - ($time - 2e-9) / 0.1e-9))}]
+                }
+            }
+            lappend row [format %.9e $drive]
+        }
         foreach node $nodes {
             set value 1.0
             foreach pulse $pulses {
@@ -147,6 +170,10 @@ proc write_nodes {path stop pulses} {
         incr step
     }
     close $channel
+}
+
+proc write_nodes {path stop pulses} {
+    write_sequence $path $stop {} $pulses
 }
 
 proc quad_peak {path} {
@@ -448,57 +475,6 @@ check command_line_wake_checks_log {
 }
 
 # LO start and en fall
-# The quad nodes sit at 1.0 V with flat-topped pulses as in write_nodes. Each
-# drive is a column and its shape:
-#   lo_d {start REST}: rests at REST volts and starts as a cosine at 2 ns, so it
-#     crosses zero a quarter period later, at 2.1042 ns
-#   lo_d {stop CYCLES}: a 1.8 V cosine from t = 0 that rests at 1.8 V after
-#     CYCLES periods, last crossing zero a quarter period before
-#   en fall: falls from 1.8 V over 0.1 ns from 2 ns, through half at 2.05 ns
-proc write_sequence {path stop drives pulses} {
-    set pi [expr {acos(-1.0)}]
-    set nodes {out_p out_n lo_gp lo_gn src_p src_n}
-    set channel [open $path w]
-    puts $channel " [join [concat time [dict keys $drives] $nodes] { }]"
-    set time 0.0
-    set step 0
-    while {$time <= $stop} {
-        set row [list [format %.9e $time]]
-        dict for {column shape} $drives {
-            lassign $shape kind setting
-            switch -- $kind {
-                start {
-                    set drive [expr {$time < 2e-9 ? $setting : $setting * cos(2 * $pi * 2.4e9 * ($time - 2e-9))}]
-                }
-                stop {
-                    set drive [expr {$time < $setting / 2.4e9 ? 1.8 * cos(2 * $pi * 2.4e9 * $time) : 1.8}]
-                }
-                fall {
-                    set drive [expr {$time < 2e-9 ? 1.8 : max(0.0, 1.8 * (1 - ($time - 2e-9) / 0.1e-9))}]
-                }
-            }
-            lappend row [format %.9e $drive]
-        }
-        foreach node $nodes {
-            set value 1.0
-            foreach pulse $pulses {
-                lassign $pulse pulseNode at height
-                set offset [expr {abs($time - $at)}]
-                if {$pulseNode eq $node && $offset < 0.25e-9} {
-                    set value [expr {$value + $height * min(1.0, (0.25e-9 - $offset) / 0.1e-9)}]
-                }
-            }
-            lappend row [format %.9e $value]
-        }
-        puts $channel " [join $row { }]"
-        if {$time == $stop} {
-            break
-        }
-        set time [expr {min($stop, $time + (5.0 + 6.0 * (($step * 7) % 11) / 10.0) * 1e-12)}]
-        incr step
-    }
-    close $channel
-}
 
 proc lo_start_figures {path} {
     set columns [measure::read_columns $path]
