@@ -35,9 +35,10 @@ p1db: layout
 pd wake lp: layout
 	$(SIGNOFF) sim $(CONFIG) mixer_$@ --corner $(CORNER) --samples 0
 
-# the model's fit and its comparison with the transistors at one corner
+# the model's fit and its comparison with the transistors at one corner, in
+# each mode
 model-cg: layout
-	$(SIGNOFF) sim $(CONFIG) model_cg --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) model_cg model_cg_lp --corner $(CORNER) --samples 0
 
 # the model's transconductor offset alone
 model-offset: layout
@@ -45,13 +46,13 @@ model-offset: layout
 
 # compression and leakage records of the model at every corner, outside CI
 CORNERS := tt ss_hot ss_cold ff_cold
-FITS := build/signoff/mixer.sim.model_cg/spec/model_cg
+FITS := build/signoff/model_fits/spec
 
 # sim ends non-zero when a model_cg row misses, and the records still come
 # from its fits; records.tcl fails on any corner or mode whose fit is missing
 records: model layout
-	-$(SIGNOFF) sim $(CONFIG) model_cg --samples 0
-	tclsh scripts/records.tcl $(FITS) build/records $(CORNERS)
+	-$(SIGNOFF) sim $(CONFIG) model_cg model_cg_lp --samples 0 --out build/signoff/model_fits
+	tclsh scripts/records.tcl $(FITS)/model_cg $(FITS)/model_cg_lp build/records $(CORNERS)
 
 # LO duty, LO edge and IF common mode, one at a time about the nominal point,
 # on the whole mixer at two corners, outside CI (make -j3 conditions)

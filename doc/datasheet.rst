@@ -185,7 +185,7 @@ Results
 
 The figures below with a limit come from ``signoff sim signoff/mixer.toml
 BENCH --corner CORNER --samples 0`` for mixer_tran at the four corners,
-mixer_p1db at ss_hot and model_cg and model_offset at the four corners, and
+mixer_p1db at ss_hot and model_cg, model_cg_lp and model_offset at the four corners, and
 from ``signoff sim signoff/mixer.toml mixer_tran --corner tt`` for the 30
 fixed-seed mismatch samples at tt, all in the normal mode. The model's
 compression comes from ``make records`` and the noise estimate from
@@ -262,17 +262,17 @@ LO buffer, bias and tanks as schematics), or from the model.
      - extracted
    * - Model gain against the transistors
      - at most 0.5 dB
-     - 0.09 dB
+     - 0.10 dB
      - 0.12 dB
      - 0.05 dB
-     - 0.21 dB
+     - 0.22 dB
      - model
    * - Model gain against the transistors, low-current mode
      - at most 0.5 dB
-     - 0.20 dB
-     - 0.08 dB
+     - 0.21 dB
+     - 0.09 dB
      - 0.15 dB
-     - 0.23 dB
+     - 0.24 dB
      - model
    * - Transconductor offset fitted into the model
      - at most 1.6 mV
@@ -718,9 +718,9 @@ the LO fundamental, because the charge moves from the edges toward the
 middle of each half period. A static law needs an efficiency above 1 to
 match that, and the law above gets it from the capacitance.
 
-model_cg fits every parameter at each corner and in each mode from block
-runs through the sign-off netlist (benches/model/), taken with lp low and
-high, then runs the model and its own transistor run of the whole mixer at
+model_cg fits every parameter at each corner from block runs through the
+sign-off netlist (benches/model/) with lp low, and model_cg_lp does the same
+with lp high. Each then runs the model and its own transistor run of the whole mixer at
 the mixer_tran drive in that mode and compares the gain. The block runs at
 the LO rate drive the core's gates with the LO buffer's own gate period,
 recorded by gate_drive and repeated as 24 harmonics. The switching
@@ -736,9 +736,8 @@ The fitted values read as device figures. The knee is 2 n kT/q and the
 degeneration n times the 80 ohm leg with n = 1.45 at tt, the tail current
 is the limit, and the switches' threshold and slope factor barely move
 between the modes, while the tail current halves. model_cg runs the model
-and the transistors through the same 110 ns transient at 2 ps after 60 ns of
-settling, so its transistor gains differ from mixer_tran's, whose window
-runs at 5 ps after 40 ns, by up to 0.03 dB.
+and the transistors through mixer_tran's window, 5 ps after 40 ns of
+settling, so its transistor gains are mixer_tran's and mixer_lp's.
 
 .. list-table:: Fitted parameters, normal mode (``signoff sim signoff/mixer.toml model_cg --corner CORNER --samples 0``)
    :header-rows: 1
@@ -882,25 +881,25 @@ runs at 5 ps after 40 ns, by up to 0.03 dB.
      - 282 uS
      - tank_operating
    * - Model gain
-     - 10.94 dB
-     - 7.38 dB
-     - 8.89 dB
-     - 11.29 dB
+     - 10.93 dB
+     - 7.35 dB
+     - 8.87 dB
+     - 11.30 dB
      - model run
    * - Transistor gain
      - 11.03 dB
-     - 7.26 dB
-     - 8.94 dB
-     - 11.50 dB
+     - 7.23 dB
+     - 8.91 dB
+     - 11.53 dB
      - mixer run
    * - Difference
-     - 0.09 dB
+     - 0.10 dB
      - 0.12 dB
      - 0.05 dB
-     - 0.21 dB
+     - 0.22 dB
      - 
 
-.. list-table:: Fitted parameters, low-current mode (the same runs)
+.. list-table:: Fitted parameters, low-current mode (``signoff sim signoff/mixer.toml model_cg_lp --corner CORNER --samples 0``)
    :header-rows: 1
 
    * - Parameter
@@ -1042,22 +1041,22 @@ runs at 5 ps after 40 ns, by up to 0.03 dB.
      - 232 uS
      - tank_operating
    * - Model gain
-     - 9.84 dB
-     - 6.29 dB
-     - 7.95 dB
-     - 10.01 dB
+     - 9.83 dB
+     - 6.26 dB
+     - 7.92 dB
+     - 10.02 dB
      - model run
    * - Transistor gain
      - 10.04 dB
-     - 6.37 dB
-     - 8.10 dB
-     - 10.24 dB
+     - 6.35 dB
+     - 8.07 dB
+     - 10.26 dB
      - mixer run
    * - Difference
-     - 0.20 dB
-     - 0.08 dB
+     - 0.21 dB
+     - 0.09 dB
      - 0.15 dB
-     - 0.23 dB
+     - 0.24 dB
      - 
 
 

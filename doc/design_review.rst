@@ -593,9 +593,42 @@ needs about 0.35 to 0.41 of the CPU. 30 ns would save little more and uses
 0.82 of a tenth in the low-current mode, which leaves nothing for the drawn
 blocks to come, so the comparison is run again when they change the
 settling. mixer_wake already ran at 5 ps (the same wake-up and switch
-voltages as at 2 ps) and mixer_p1db at 5 ps after 20 ns. model_cg keeps its
-own mixer runs at 2 ps and 60 ns, because its row compares the model with
-the transistors on the same run and was not part of this comparison.
+voltages as at 2 ps) and mixer_p1db at 5 ps after 20 ns.
+
+The first clean-clone CI with that window took 36 min 20 s (224 CPU-minutes
+on 8 cores). model_cg ran both modes in one command of about 22 minutes a
+corner, which started only once the 34 mixer_tran runs were under way. Each
+mode is now its own bench (model_cg and model_cg_lp), and the model's mixer
+runs take mixer_tran's window. Against 2 ps after 60 ns, that moves the model
+rows by at most half a tenth of their margin, and each mode's run takes about
+8.5 minutes at a corner with the machine loaded. The project's rows in
+signoff/mixer.toml now lead with the longest benches, since a whole run
+started its benches in the order of the rows.
+
+.. list-table:: Model against transistors, 2 ps after 60 ns / 5 ps after 40 ns (``signoff sim signoff/mixer.toml model_cg model_cg_lp --corner CORNER --samples 0``)
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - model_agreement (dB)
+     - 0.089 / 0.098
+     - 0.119 / 0.117
+     - 0.050 / 0.049
+     - 0.208 / 0.222
+   * - lp_model_agreement (dB)
+     - 0.203 / 0.210
+     - 0.084 / 0.087
+     - 0.149 / 0.152
+     - 0.231 / 0.244
+
+The block runs compliance and tank_operating were also tried at 5 ps. They
+cut each mode's run to about 6 minutes, but moved the model rows by up to
+0.97 of a tenth of their margin (model_agreement at ss_hot, 0.117 to
+0.080 dB), because the fitted output compliance and tank loading moved, so
+they stay at 2 ps.
 
 Changes found while designing
 -----------------------------
@@ -651,9 +684,9 @@ the supply at ss_hot, the quad passes 0.66 of its current at the LO rate,
 and without that law the model compressed at 550 mV against the
 transistors' 335 mV at ss_hot. The block runs at the LO rate drive the gates
 with the buffer's own recorded waveform, and the model is fitted in both
-modes. Its gain stays within 0.21 dB of the transistors in the normal mode
-and 0.23 dB in the low-current mode at every corner (``signoff sim
-signoff/mixer.toml model_cg --corner CORNER --samples 0``).
+modes. Its gain stays within 0.22 dB of the transistors in the normal mode
+and 0.24 dB in the low-current mode at every corner (``signoff sim
+signoff/mixer.toml model_cg model_cg_lp --corner CORNER --samples 0``).
 
 Crossings of the ranges
 -----------------------

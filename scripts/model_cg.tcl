@@ -1,4 +1,4 @@
-# model_cg, the model against the transistors at one corner in both modes (run by signoff from the project root)
+# model_cg, the model against the transistors at one corner in both modes, or in those named (run by signoff from the project root)
 
 set root [pwd]
 source [file join $root scripts model_fit.tcl]
@@ -311,8 +311,13 @@ proc model_cg::compare {parameters} {
     return [list $model $transistors]
 }
 
-proc model_cg::main {} {
+proc model_cg::main {{only {}}} {
     variable modes
+    foreach mode $only {
+        if {![dict exists $modes $mode]} {
+            error "no mode '$mode'; the modes are [dict keys $modes]"
+        }
+    }
 
     # compile the model beside the runs
     set osdi [file join [environment SIGNOFF_DIR] mixer.osdi]
@@ -324,6 +329,9 @@ proc model_cg::main {} {
     }
 
     foreach {mode lp} $modes {
+        if {[llength $only] && $mode ni $only} {
+            continue
+        }
         prepare $mode $lp $osdi
         lassign [fit_mode] parameters figures
         lassign [compare $parameters] model transistors
@@ -341,7 +349,7 @@ proc model_cg::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {model_cg::main} message]} {
+    if {[catch {model_cg::main $argv} message]} {
         puts stderr "model_cg: $message"
         exit 1
     }

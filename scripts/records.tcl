@@ -1,8 +1,8 @@
 # Compression and leakage records of the fitted model at each corner, in both modes
-#   tclsh scripts/records.tcl FIT_DIR OUT_DIR CORNER...
-# FIT_DIR holds one model_cg run a corner (header.spice, mixer.osdi, and
-# model_parameters.spice in a folder for each mode); OUT_DIR gets the runs and
-# records.csv.
+#   tclsh scripts/records.tcl NORMAL_FIT_DIR LP_FIT_DIR OUT_DIR CORNER...
+# Each FIT_DIR holds one model_cg run a corner in that mode (header.spice,
+# mixer.osdi, and model_parameters.spice in the mode's folder); OUT_DIR gets
+# the runs and records.csv.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_fit.tcl]
@@ -119,17 +119,17 @@ proc records::run {fit mode corner out} {
 
 proc records::main {arguments} {
     variable modes
-    set corners [lassign $arguments fitRoot outRoot]
+    set corners [lassign $arguments normalRoot lpRoot outRoot]
     if {![llength $corners]} {
-        error "usage: records.tcl FIT_DIR OUT_DIR CORNER..."
+        error "usage: records.tcl NORMAL_FIT_DIR LP_FIT_DIR OUT_DIR CORNER..."
     }
-    set fitRoot [file normalize $fitRoot]
+    set fitRoots [dict create normal [file normalize $normalRoot] lp [file normalize $lpRoot]]
     set outRoot [file normalize $outRoot]
     set lines [list "corner,mode,sweep,point,figure,value"]
     set failures 0
     foreach corner $corners {
         foreach mode $modes {
-            if {[catch {run [file join $fitRoot $corner] $mode $corner [file join $outRoot $corner $mode]} rows]} {
+            if {[catch {run [file join [dict get $fitRoots $mode] $corner] $mode $corner [file join $outRoot $corner $mode]} rows]} {
                 puts stderr "records: $rows"
                 lappend lines "$corner,$mode,run,,failed,\"$rows\""
                 incr failures

@@ -480,6 +480,19 @@ check model_cg_failed_simulation {
         error "model_cg failed without saying why: $output"
     }
 }
+check model_cg_unknown_mode {
+    set directory [file join $work mode_run]
+    file mkdir $directory
+    set script [file join $here .. scripts model_cg.tcl]
+    set status [catch {
+        exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=[file join $work absent.spice] \
+            SIGNOFF_NETLIST=[file join $work absent_cells.spice] SIGNOFF_CORNER=tt \
+            tclsh $script lp fast 2>@1
+    } output]
+    if {!$status || ![string match "*no mode 'fast'*" $output]} {
+        error "model_cg took an unknown mode: $output"
+    }
+}
 check model_cg_outside_signoff {
     set script [file join $here .. scripts model_cg.tcl]
     set status [catch { exec env -u SIGNOFF_DIR tclsh $script 2>@1 } output]

@@ -4,7 +4,8 @@ vlp lp 0 {lp_mode * vdd}
 .save v(out_p) v(out_n) v(if_p) v(if_n) v(lo_p) v(lo_n) i(vdd)
 .control
 set num_threads=1
-tran 2p 110n 60n 2p
+* the window of mixer_tran, 5 ps after 40 ns, saved from 0.1 ns earlier
+tran 5p 90n 39.9n 5p
 let out_d = v(out_p) - v(out_n)
 let if_d = v(if_p) - v(if_n)
 let if_p = v(if_p)

@@ -84,7 +84,7 @@ zero to rounding because the extraction holds no resistance.
 | Supply current, iref included | at most 8 mA | 4.33 mA | | | | 4.38 mA | mixer_tran |
 | Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.63 V | mixer_tran |
 | LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.9 dB | | | | | mixer_tran |
-| Model against transistors, conversion gain | at most 0.5 dB | 0.09 dB | 0.12 dB | 0.05 dB | 0.21 dB | | model_cg |
+| Model against transistors, conversion gain | at most 0.5 dB | 0.10 dB | 0.12 dB | 0.05 dB | 0.22 dB | | model_cg |
 | Transconductor offset fitted into the model | at most 1.6 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.000 mV | | model_offset |
 
 The extracted corners are symmetric except for the drawn wiring, so their LO
@@ -138,14 +138,14 @@ the datasheet records with the other orders.
 | Supply current in the low-current mode, iref included | at most 3.0 mA | 2.92 mA | | | | mixer_lp |
 | Conversion gain in the low-current mode | at least 0 dB | 10.04 dB | 6.35 dB | 8.07 dB | 10.26 dB | mixer_lp |
 | LO leakage in the low-current mode | at least 30 dB | 67.4 dB | 67.4 dB | 67.2 dB | 66.4 dB | mixer_lp |
-| Model against transistors in the low-current mode | at most 0.5 dB | 0.20 dB | 0.08 dB | 0.15 dB | 0.23 dB | model_cg |
+| Model against transistors in the low-current mode | at most 0.5 dB | 0.21 dB | 0.09 dB | 0.15 dB | 0.24 dB | model_cg_lp |
 
 The power-down current is the leakage of the whole mixer, a few nA except at
 125 C. The running LO and IF leave an integration error of about the same
 size, so the cold corners print a few nA below zero. The compression in the
 low-current mode is `make p1db CORNER=ss_hot MODE=lp`. The model is fitted
-in each mode from block runs in that mode, and model_cg compares each fit
-with its own transistor run.
+in each mode from block runs in that mode, and model_cg (model_cg_lp in the
+low-current mode) compares each fit with its own transistor run.
 
 ## The drawn core
 
