@@ -482,9 +482,10 @@ bench reads the same operating point to 0.1 mV (``make block-bias``).
        model's row.
      - Every README figure is filled from its named run, and no document
        holds a placeholder.
-     - A search of README.md and doc/ for the template's @NAME@ form finds
-       none, and the README's rows were read against the four-corner runs
-       named in it.
+     - A search of README.md and doc/ for a capitalised name between two
+       at signs, the template's form, finds none. The README's rows were
+       read against the four-corner runs named in it and against the
+       report.json of a clean-clone CI run.
    * - H2
      - An LO that starts while en is high passes its first edges whole
        through the coupling capacitors and overstresses the quad.
@@ -596,7 +597,8 @@ settling. mixer_wake already ran at 5 ps (the same wake-up and switch
 voltages as at 2 ps) and mixer_p1db at 5 ps after 20 ns.
 
 The first clean-clone CI with that window took 36 min 20 s (224 CPU-minutes
-on 8 cores). model_cg ran both modes in one command of about 22 minutes a
+on 8 cores), and the one after the changes below 25 min 26 s (171
+CPU-minutes). model_cg ran both modes in one command of about 22 minutes a
 corner, which started only once the 34 mixer_tran runs were under way. Each
 mode is now its own bench (model_cg and model_cg_lp), and the model's mixer
 runs take mixer_tran's window. Against 2 ps after 60 ns, that moves the model

@@ -463,16 +463,23 @@ check gain_error_orders {
     near [fit::gain_error 10.97 10.8] 0.17 1e-9 cg_error_db
 }
 
-# model_cg must fail when a simulation fails, here on a missing header
-check model_cg_failed_simulation {
-    set directory [file join $work run]
+# model_cg in a run folder of its own, with no header or netlist behind it, as {status output}
+proc run_model_cg {folder args} {
+    global work here
+    set directory [file join $work $folder]
     file mkdir $directory
     set script [file join $here .. scripts model_cg.tcl]
     set status [catch {
         exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=[file join $work absent.spice] \
             SIGNOFF_NETLIST=[file join $work absent_cells.spice] SIGNOFF_CORNER=tt \
-            tclsh $script 2>@1
+            tclsh $script {*}$args 2>@1
     } output]
+    return [list $status $output]
+}
+
+# model_cg must fail when a simulation fails, here on a missing header
+check model_cg_failed_simulation {
+    lassign [run_model_cg run] status output
     if {!$status} {
         error "model_cg exited 0: $output"
     }
@@ -481,14 +488,7 @@ check model_cg_failed_simulation {
     }
 }
 check model_cg_unknown_mode {
-    set directory [file join $work mode_run]
-    file mkdir $directory
-    set script [file join $here .. scripts model_cg.tcl]
-    set status [catch {
-        exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=[file join $work absent.spice] \
-            SIGNOFF_NETLIST=[file join $work absent_cells.spice] SIGNOFF_CORNER=tt \
-            tclsh $script lp fast 2>@1
-    } output]
+    lassign [run_model_cg mode_run lp fast] status output
     if {!$status || ![string match "*no mode 'fast'*" $output]} {
         error "model_cg took an unknown mode: $output"
     }
