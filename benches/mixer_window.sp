@@ -11,9 +11,9 @@
 .csparam tran_settle={tran_settle}
 .csparam tran_stop={tran_settle + 1/20e6}
 
-* Saving starts 0.1 ns early. ngspice keeps no point exactly at the start, and
-* a first point 0.5 ps late left the window one point short at ss_hot with
-* 52 % LO duty.
+* Saving starts 0.1 ns early. ngspice need not keep a point exactly at the
+* start, and a first point 0.5 ps late left the window one point short at
+* 46 % and 52 % LO duty (make -j3 conditions, tt and ss_hot).
 .csparam tran_save={tran_settle - 0.1n}
 
 * pins, quad gates and supply, and the quad source nodes for the switch voltages
