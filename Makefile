@@ -5,6 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+# every drawn block, from its script in layout/ (draw.tcl holds their primitives)
+LAYOUT_CELLS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # crossings of the supply and temperature ranges, and passives against transistors
 CROSSINGS := ss_cold+vdd=1.98 ff_cold+vdd=1.62+temp=125 ss_hot+res=low+cap=low ff_cold+res=high+cap=high
@@ -131,7 +134,7 @@ $(STEP_DIR)/shim/ngspice: scripts/ngspice_timed.sh
 # beside each deck. The log is moved into place only when signoff has finished,
 # so an interrupted run is run again. A row that misses ends signoff non-zero,
 # and the collection judges the run from its own files.
-$(STEP_DIR)/%.log: build/layout/mixer_core.gds $(STEP_DIR)/shim/ngspice benches/mixer_window.sp
+$(STEP_DIR)/%.log: $(LAYOUTS) $(STEP_DIR)/shim/ngspice benches/mixer_window.sp
 	@set -- $(subst /, ,$*); bench=$$1; corner=$$2; samples=0; \
 	[ $$corner = samples ] && { corner=tt; samples=$(STEP_SAMPLES); }; \
 	set -- $(subst -, ,$(notdir $*)); \
@@ -181,15 +184,18 @@ $(addprefix block-,$(BLOCKS)): block-%: $(if $(filter extracted,$(CORE)),$(EXTRA
 	@! grep -E '^[a-z_0-9]+ = *$$' $(RUN)/run.log || { echo "$*: a figure has no value (failed measure)"; exit 1; }
 	@! grep -E '^measure\.tcl: ' $(RUN)/run.log || { echo "$*: the spectral measurement failed"; exit 1; }
 
-# drawn core, from the kit's device generators
+# drawn blocks, from the kit's device generators
+# A script that stops on an error leaves Magic reading its empty input, which
+# exits 0, so the build judges itself by the GDS it finds, the old one removed.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/mixer_core.gds
+layout: $(LAYOUTS)
 
-build/layout/mixer_core.gds: layout/mixer_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	cd build/layout && $(MAGIC) $(CURDIR)/layout/mixer_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	@rm -f $@
+	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # pictures for doc/, outside CI
 # The curves read the last whole sign-off (build/signoff/mixer), or SPEC, a

@@ -6,92 +6,7 @@ drc off
 snap internal
 cellname rename (UNNAMED) mixer_core
 
-# drawing primitives on the 5 nm grid
-
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc setbox {x1 y1 x2 y2} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    set bottom [expr {min($y1, $y2)}]
-    set top [expr {max($y1, $y2)}]
-    box [grid $left]um [grid $bottom]um [grid $right]um [grid $top]um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# A via centred on (x, y), at least its minimum size, with the kit's metal
-# enclosures. Each metal grows {along across} the direction dir (h is east-west).
-proc via {kind x y {width 0} {height 0} {dir h}} {
-    array set minimum {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
-    array set metals {
-        mcon {locali {0 0} metal1 {0.06 0.03}}
-        via1 {metal1 {0.05 0} metal2 {0 0.05}}
-        via2 {metal2 {0 0.05} metal3 {0.05 0.025}}
-        via3 {metal3 {0.05 0} metal4 {0.005 0.005}}
-    }
-    set width [expr {max($width, $minimum($kind))}]
-    set height [expr {max($height, $minimum($kind))}]
-    set x1 [expr {$x - $width / 2.0}]
-    set x2 [expr {$x + $width / 2.0}]
-    set y1 [expr {$y - $height / 2.0}]
-    set y2 [expr {$y + $height / 2.0}]
-    rect $kind $x1 $y1 $x2 $y2
-    foreach {layer grow} $metals($kind) {
-        lassign $grow along across
-        if {$dir eq "h"} {
-            set gx $along
-            set gy $across
-        } else {
-            set gx $across
-            set gy $along
-        }
-        rect $layer [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
-    }
-}
-
-# via stack from metal1 up to the named metal
-proc stack {top x y {width 0} {height 0}} {
-    foreach kind {via1 via2 via3} layer {metal2 metal3 metal4} {
-        via $kind $x $y $width $height
-        if {$layer eq $top} {
-            return
-        }
-    }
-}
-
-# One generator device, centred on (x, y); upsidedown mirrors it in y.
-proc device {name type parameters x y {flip {}}} {
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}[dict merge [sky130::${type}_defaults] $parameters]
-    select cell $name
-    if {$flip ne {}} {
-        upsidedown
-    }
-    lassign [box values] x1 y1 x2 y2
-    set scale [expr {[cif scale out] * 1.0}]
-    set dx [expr {$x - ($x1 + $x2) / 2.0 * $scale}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0 * $scale}]
-    move [grid $dx]um [grid $dy]um
-    select clear
-}
-
-proc label_port {name layer x1 y1 x2 y2 {port 1}} {
-    setbox $x1 $y1 $x2 $y2
-    label $name FreeSans 0.4 0 0 0 c $layer
-    if {$port} {
-        port make
-    }
-}
-
-proc sign {value} {
-    return [expr {$value < 0 ? -1 : 1}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # floorplan, IF edge to LO edge
 
@@ -112,9 +27,12 @@ set unit_x {-46.2 -15.4 15.4 46.2}
 set dummy_x 66.3
 
 # tail, one array of 32 fingers with a dummy finger at each end
-# Flipped so that the gate contacts face the IF edge.
+# Flipped so that the gate contacts face the IF edge. The array spans more
+# than 30 um both ways, so the generator warns that its guard ring might sit
+# too far from the middle for the tap distance rule. Both DRC decks pass it.
 
-device xmt sky130_fd_pr__nfet_01v8 {w 30 l 0.5 nf 32 botc 0 viagl 100 viagr 100} 0 $y_tail flip
+device xmt sky130_fd_pr__nfet_01v8 {w 30 l 0.5 nf 32 botc 0 viagl 100 viagr 100} 0 $y_tail flip \
+    {"Warning: Fingers may need to be reduced to prevent tap distance violation"}
 set tail_vss_y [expr {$y_tail - 8.0}]
 set tail_drain_y [expr {$y_tail + 8.0}]
 for {set k 0} {$k <= 32} {incr k} {
@@ -405,11 +323,4 @@ foreach leg {p n} side {-1 1} target [list $lo_gp_y [expr {($low + $high) / 2.0}
     label_port lo_g$leg metal4 [expr {$x - 0.4}] [expr {$y_top - 1.0}] [expr {$x + 0.4}] $y_top
 }
 
-# write the layout
-set build [file normalize [file join [file dirname [info script]] .. build layout]]
-file mkdir $build
-select top cell
-gds write [file join $build mixer_core.gds]
-if {![info exists keep_open]} {
-    quit -noprompt
-}
+write_layout mixer_core
