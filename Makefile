@@ -167,17 +167,18 @@ signoff: layout model
 # block benches, plain ngspice on one thread
 blocks: $(addprefix block-,$(BLOCKS))
 
-# CORE=extracted runs a block bench on the drawn core's extraction
+# DRAWN names the blocks whose extractions a block bench runs on, in place of
+# their schematics (DRAWN=lo_buffer); CORE=extracted is DRAWN=mixer_core
 CORE ?= schematic
-EXTRACTED := build/extracted/mixer_core.spice
-RUN = build/blocks/$*/$(CORNER)$(if $(filter extracted,$(CORE)),-extracted)
-BENCH_INCLUDES = $(if $(filter extracted,$(CORE)),-e 's|\.\./\.\./netlist/mixer_core\.sp|$(CURDIR)/$(EXTRACTED)|') -e '/^\.include/s|\.\./\.\./|$(CURDIR)/|'
+DRAWN ?= $(if $(filter extracted,$(CORE)),mixer_core)
+RUN = build/blocks/$*/$(CORNER)$(foreach cell,$(DRAWN),-$(cell))
+BENCH_INCLUDES = $(foreach cell,$(DRAWN),-e 's|\.\./\.\./netlist/$(cell)\.sp|$(CURDIR)/build/extracted/$(cell).spice|') -e '/^\.include/s|\.\./\.\./|$(CURDIR)/|'
 
-$(addprefix block-,$(BLOCKS)): block-%: $(if $(filter extracted,$(CORE)),$(EXTRACTED))
+$(addprefix block-,$(BLOCKS)): block-%: $(DRAWN:%=build/extracted/%.spice)
 	@mkdir -p $(RUN)
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(RUN)/.spiceinit
 	sed $(BENCH_INCLUDES) benches/blocks/$*.sp > $(RUN)/bench.sp
-	{ echo "* $* at $(CORNER), $(CORE) core"; tclsh scripts/corner.tcl $(CORNER); \
+	{ echo "* $* at $(CORNER), drawn: $(or $(DRAWN),none)"; tclsh scripts/corner.tcl $(CORNER); \
 	  echo ".include bench.sp"; echo ".end"; } > $(RUN)/run.sp
 	cd $(RUN) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	@grep -E '^[a-z_0-9]+ = ' $(RUN)/run.log
@@ -210,19 +211,21 @@ figures: build/layout/mixer_core.gds
 	python3 scripts/datasheet_plots.py $(SPEC) build/records/records.csv doc
 	python3 scripts/conditions_plot.py build/records/conditions.csv doc
 
-$(EXTRACTED): build/layout/mixer_core.gds netlist/mixer_core.sp netlist/gm_stage.sp netlist/quad.sp
-	$(SIGNOFF) extract signoff/core.toml mixer_core
+# each drawn block's extraction, from its own configuration (the core's is core.toml)
+build/extracted/%.spice: build/layout/%.gds $(wildcard netlist/*.sp)
+	$(SIGNOFF) extract signoff/$(patsubst mixer_%,%,$*).toml $*
 
 # each block's shortest bench at every crossing, outside CI (make -j3 crossings)
 crossings: $(CROSSING_RUNS)
 
 # A target name cannot hold '=', so a run is named by its crossing's place in the list.
-# The tank runs on the extracted core, whose drains set its node capacitance.
+# The LO buffer runs on its own extraction, and the tank on the core's, whose
+# drains set its node capacitance.
 # Each run prints its figures in one piece to keep parallel output readable.
-$(CROSSING_RUNS): crossing-%: $(EXTRACTED)
+$(CROSSING_RUNS): crossing-%: build/extracted/mixer_core.spice build/extracted/lo_buffer.spice
 	@bench=$(firstword $(subst -, ,$*)); corner='$(word $(lastword $(subst -, ,$*)),$(CROSSINGS))'; \
-	core=schematic; [ $$bench = tank ] && core=extracted; \
-	output=$$($(MAKE) -s --no-print-directory block-$$bench CORNER=$$corner CORE=$$core 2>&1); status=$$?; \
+	drawn=; [ $$bench = tank ] && drawn=mixer_core; [ $$bench = lo_buffer ] && drawn=lo_buffer; \
+	output=$$($(MAKE) -s --no-print-directory block-$$bench CORNER=$$corner DRAWN=$$drawn 2>&1); status=$$?; \
 	printf '== %s at %s\n%s\n' $$bench $$corner "$$output"; exit $$status
 
 clean:
