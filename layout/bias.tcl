@@ -1,0 +1,448 @@
+# Drawn bias of the mixer, from the kit's Magic device generators. Units are um,
+# x = 0 on the edge that faces the core, y = 0 on the IF edge.
+
+drc off
+snap internal
+cellname rename (UNNAMED) bias
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# floorplan: sensing resistors and the reference resistor along the core's
+# side, replica, logic, NMOS array and PMOS pair in the middle, MIMs on the
+# outer edge
+set width 73.6
+set height 97.0
+set unit 4.15
+
+set sense_x 7.5
+set sense_y 34.0
+set ref_y 70.3
+set deg_x 19.5
+set deg_y 44.0
+set follower_x 29.0
+set follower_y 34.0
+set switch_x 34.0
+set switch_y 29.5
+set switch_w 1.5
+set array_x 30.5
+set array_y 66.0
+set pair_y 84.0
+set nfet_row 56.0
+set pfet_row 46.0
+
+# vertical tracks in metal3
+set track_sense 25.0
+set track_en 32.0
+set track_en_b 35.0
+set track_iref 36.0
+set track_lp 38.5
+set track_ref2 39.5
+set track_pmos_gate 42.2
+set track_tail_g 43.2
+set track_gate_cm 44.2
+set vdd_spine {45.4 46.4}
+set vss_spine {47.2 49.6}
+
+proc hline {layer x1 x2 y {thick 0.3}} {
+    rect $layer $x1 [expr {$y - $thick / 2.0}] $x2 [expr {$y + $thick / 2.0}]
+}
+
+proc vline {layer x y1 y2 {thick 0.6}} {
+    rect $layer [expr {$x - $thick / 2.0}] $y1 [expr {$x + $thick / 2.0}] $y2
+}
+
+# via1 on a 0.23 um source or drain strip
+proc strip_via {x y} {
+    via via1 $x $y 0.26 0.26 v
+}
+
+# via2 onto a metal3 track
+proc drop {x y} {
+    via via2 $x $y 0.28 0.28
+}
+
+# The unused bottom gate contact is too small alone, so it is widened.
+proc small {name type w x y} {
+    device $name sky130_fd_pr__$type [list w $w l 0.15 nf 1] $x $y
+    set inset [expr {$type eq "pfet_01v8" ? 0.205 : 0.16}]
+    set pad [expr {$y - $w / 2.0 - $inset}]
+    rect metal1 [expr {$x - 0.145}] [expr {$pad - 0.4}] [expr {$x + 0.145}] $pad
+}
+
+# ---------------------------------------------------------------------------
+# sensing resistors, 4 segments a side interleaved A B A B B A B A
+# Bars 1 to 8 run between two dummies. Both chains start and end on the
+# bottom heads, so the IF pins and sense leave on one side.
+
+device xrs sky130_fd_pr__res_high_po_0p69 {w 0.69 l 51.95 nx 10 viagl 100 viagr 100} $sense_x $sense_y
+
+proc bar_x {j} {
+    return [expr {$::sense_x - 5.265 + 1.17 * $j}]
+}
+
+set foot_y [dict create b1 6.3 b2 6.8 b3 7.3 b4 7.8]
+set head_y [dict create t1 60.5 t2 61.3]
+
+# heads: A 1-3 and 6-8, B 2-4 and 5-7
+foreach {from to track} {1 3 t1 6 8 t1 2 4 t2 5 7 t2} {
+    set y [dict get $head_y $track]
+    via via1 [bar_x $from] $y
+    via via1 [bar_x $to] $y
+    hline metal2 [expr {[bar_x $from] - 0.13}] [expr {[bar_x $to] + 0.13}] $y
+}
+
+# feet: A 3-6, B 4-5, sense on 7 and 8
+foreach {from to track} {3 6 b1 4 5 b2 7 8 b2} {
+    set y [dict get $foot_y $track]
+    via via1 [bar_x $from] $y
+    via via1 [bar_x $to] $y
+    hline metal2 [expr {[bar_x $from] - 0.13}] [expr {[bar_x $to] + 0.13}] $y
+}
+
+# IF ends to the core's edge
+foreach bar {1 2} track {b3 b4} pin {if_p if_n} {
+    set y [dict get $foot_y $track]
+    via via1 [bar_x $bar] $y
+    hline metal2 0 [expr {[bar_x $bar] + 0.13}] $y
+    label_port $pin metal2 0 [expr {$y - 0.15}] 0.8 [expr {$y + 0.15}]
+}
+
+# dummies tied to the guard ring at both heads
+foreach bar {0 9} side {-1 1} {
+    set inner [expr {$sense_x + $side * 6.09}]
+    foreach y [list [expr {$sense_y - 27.0}] [expr {$sense_y + 27.0}]] {
+        rect locali [expr {$inner + $side * 0.06}] [expr {$y - 0.5}] [expr {[bar_x $bar] - $side * 0.1}] [expr {$y + 0.5}]
+    }
+}
+
+# guard ring down to the vss rail
+set guard_x [expr {$sense_x + 6.175}]
+rect metal1 [expr {$guard_x - 0.115}] 1.2 [expr {$guard_x + 0.115}] [expr {$sense_y - 28.0}]
+via via1 $guard_x 1.5 0.26 0.26 v
+rect metal2 1.2 1.0 [lindex $vss_spine 1] 2.0
+
+# sense to the follower's gate and its MIM
+set sense_end [expr {$track_gate_cm + 0.6}]
+hline metal2 [bar_x 7] $sense_end 6.8
+drop $track_sense 6.8
+via via2 $sense_end 6.8 0.4 0.4
+via via3 $sense_end 6.8 0.4 0.4
+rect metal3 [expr {$sense_end - 0.35}] 6.45 [expr {$sense_end + 0.35}] 7.15
+label_port sense metal2 26.0 6.65 27.0 6.95 0
+
+# ---------------------------------------------------------------------------
+# reference resistor, iref at its foot and tail_g at its head
+
+device xrref sky130_fd_pr__res_high_po_2p85 {w 2.85 l 7.63 nx 1 viagl 100 viagr 100} $sense_x $ref_y
+
+# its guard ring joins the sensing resistors' ring below it
+rect locali [expr {$sense_x - 1.9}] [expr {$sense_y + 28.6}] [expr {$sense_x - 1.5}] [expr {$ref_y - 6.45}]
+
+set tail_g_pin_y 75.1
+via via1 $sense_x 64.9 0.8 0.26
+via via1 $sense_x $tail_g_pin_y 0.8 0.26
+hline metal2 0 10.4 $tail_g_pin_y 0.5
+label_port tail_g metal2 0 [expr {$tail_g_pin_y - 0.25}] 1.0 [expr {$tail_g_pin_y + 0.25}]
+
+# ---------------------------------------------------------------------------
+# replica: degeneration segment, follower and switch on replica_src
+
+set replica_src_y 29.1
+set vss_tie_y 37.0
+set vdd_tie_y 38.0
+
+device xrdeg sky130_fd_pr__res_high_po_5p73 {w 5.73 l 27 nx 1 viagl 100 viagr 100} $deg_x $deg_y
+via via1 $deg_x $replica_src_y 2.0 0.26
+stack metal3 $deg_x 58.5 0.28 0.28
+via via1 $deg_x 58.5 0.28 0.28
+
+# follower, two fingers on a shared drain
+device xmf sky130_fd_pr__nfet_01v8 {w 11.25 l 1.5 nf 2 botc 0 viagl 100 viagr 100} $follower_x $follower_y
+foreach dx {-1.79 1.79} {
+    strip_via [expr {$follower_x + $dx}] $replica_src_y
+}
+strip_via $follower_x $vdd_tie_y
+hline metal2 $follower_x [lindex $vdd_spine 1] $vdd_tie_y
+rect metal1 [expr {$follower_x - 1.625}] [expr {$follower_y + 5.63}] [expr {$follower_x + 1.625}] [expr {$follower_y + 5.86}]
+rect metal1 [expr {$follower_x - 1.2}] [expr {$follower_y + 5.63}] [expr {$follower_x - 0.8}] [expr {$follower_y + 7.2}]
+via via1 [expr {$follower_x - 1.0}] [expr {$follower_y + 7.0}]
+hline metal2 [expr {$track_sense - 0.3}] [expr {$follower_x - 0.87}] [expr {$follower_y + 7.0}]
+vline metal3 $track_sense 6.8 [expr {$follower_y + 7.15}]
+via via2 $track_sense [expr {$follower_y + 7.0}] 0.28 0.28
+
+# guard rings of the segment and the follower to vss
+foreach x [list [expr {$deg_x + 3.43}] [expr {$follower_x - 2.36}] [expr {$follower_x + 2.36}]] {
+    via via1 $x $vss_tie_y 0.26 0.26 v
+}
+hline metal2 [expr {$deg_x + 3.3}] [lindex $vss_spine 1] $vss_tie_y
+
+# replica switch: drain and gate on gate_cm, source on replica_src
+small xmrs nfet_01v8 $switch_w $switch_x $switch_y
+set switch_drain_y [expr {$switch_y + $switch_w / 2.0 - 0.2}]
+strip_via [expr {$switch_x - 0.22}] $replica_src_y
+strip_via [expr {$switch_x + 0.22}] $switch_drain_y
+hline metal2 $deg_x [expr {$switch_x - 0.22}] $replica_src_y
+rect metal1 [expr {$switch_x - 0.145}] [expr {$switch_y + $switch_w / 2.0 + 0.16}] [expr {$switch_x + 0.145}] [expr {$switch_y + 2.2}]
+via via1 $switch_x [expr {$switch_y + 2.0}]
+rect metal2 [expr {$switch_x + 0.04}] [expr {$switch_drain_y - 0.13}] [expr {$switch_x + 0.4}] [expr {$switch_y + 2.18}]
+hline metal2 $switch_x [expr {$track_gate_cm + 0.3}] [expr {$switch_y + 2.0}]
+rect locali [expr {$follower_x + 2.3}] 28.2 [expr {$switch_x - 0.8}] 28.4
+label_port replica_src metal2 23.5 [expr {$replica_src_y - 0.15}] 24.5 [expr {$replica_src_y + 0.15}] 0
+
+# ---------------------------------------------------------------------------
+# NMOS array: diode, second diode, replica tail and mirror leg in one row
+# Fingers 1 and 27 are dummies. Finger 1 sits on the mirror leg's drain, both
+# its strips on pmos_gate, so the leg's odd third finger (2) can end the row.
+# Pairs of fingers share a drain strip, in the order below (A xmd, B xmd2,
+# C xmrt, D xmn).
+
+device xn sky130_fd_pr__nfet_01v8 [list w $unit l 0.5 nf 27 botc 0 viagl 100 viagr 100] $array_x $array_y
+
+set array_bus [dict create vss 64.15 iref 64.9 ref2 65.65 replica_tail 66.4 pmos_gate 67.15]
+set pair_net [dict create A iref B ref2 C replica_tail D pmos_gate]
+set pair_order {C A B B A C B A D A B C}
+
+proc array_strip {k} {
+    return [expr {$::array_x - 10.665 + 0.79 * $k}]
+}
+
+set strip_net [list pmos_gate pmos_gate]
+foreach pair $pair_order {
+    lappend strip_net vss [dict get $pair_net $pair]
+}
+lappend strip_net vss vss
+for {set k 0} {$k <= 27} {incr k} {
+    strip_via [array_strip $k] [dict get $array_bus [lindex $strip_net $k]]
+}
+
+hline metal2 19.0 [lindex $vss_spine 1] [dict get $array_bus vss]
+hline metal2 $sense_x [expr {$track_iref + 0.3}] [dict get $array_bus iref]
+hline metal2 [array_strip 7] [expr {$track_ref2 + 0.3}] [dict get $array_bus ref2]
+hline metal2 [expr {$deg_x - 0.3}] [array_strip 25] [dict get $array_bus replica_tail]
+hline metal2 18.0 [expr {$track_pmos_gate + 0.3}] [dict get $array_bus pmos_gate]
+foreach side {-1 1} {
+    via via1 [expr {$array_x + $side * 11.235}] [dict get $array_bus vss] 0.26 0.26 v
+}
+vline metal3 $deg_x 58.2 [expr {[dict get $array_bus replica_tail] + 0.3}]
+drop $deg_x [dict get $array_bus replica_tail]
+drop $track_iref [dict get $array_bus iref]
+drop $track_ref2 [dict get $array_bus ref2]
+drop $track_pmos_gate [dict get $array_bus pmos_gate]
+drop 18.3 [dict get $array_bus pmos_gate]
+drop [lindex $vss_spine 0] [dict get $array_bus vss]
+label_port replica_tail metal3 [expr {$deg_x - 0.3}] 61.5 [expr {$deg_x + 0.3}] 62.5 0
+
+# gates: one bar over fingers 2 to 26, the dummies' gates to the guard ring
+set pad_low [expr {$array_y + 2.08}]
+set pad_high [expr {$array_y + 2.31}]
+proc array_finger {f} {
+    return [expr {$::array_x - 10.665 + 0.79 * ($f - 0.5)}]
+}
+rect metal1 [expr {[array_finger 2] - 0.23}] $pad_low [expr {[array_finger 26] + 0.23}] $pad_high
+foreach f {1 27} {
+    rect locali [expr {[array_finger $f] - 0.25}] [expr {$array_y + 2.1}] [expr {[array_finger $f] + 0.25}] [expr {$array_y + 2.7}]
+}
+
+# tail_g leaves at both ends: to the reference resistor and the core's edge,
+# and to the tail MIM
+set tail_g_y 69.5
+foreach x {21.5 39.5} {
+    rect metal1 [expr {$x - 0.2}] $pad_low [expr {$x + 0.2}] [expr {$tail_g_y + 0.2}]
+    via via1 $x $tail_g_y
+}
+hline metal2 10.2 21.63 $tail_g_y
+vline metal2 10.2 [expr {$tail_g_y - 0.15}] [expr {$tail_g_pin_y + 0.25}] 0.4
+hline metal2 39.37 [expr {$track_tail_g + 0.3}] $tail_g_y
+vline metal3 $track_tail_g 30.9 [expr {$tail_g_y + 0.15}]
+drop $track_tail_g $tail_g_y
+
+# ---------------------------------------------------------------------------
+# PMOS pair, xmpd (A) and xmps (B) in pairs of fingers, A B B A four times
+
+device xp sky130_fd_pr__pfet_01v8 {w 20 l 0.5 nf 34 botc 0 viagl 100 viagr 100} $array_x $pair_y
+
+set pair_bus [dict create vdd 75.0 pmos_gate 76.5 gate_cm 78.0]
+set pair_drain [dict create A pmos_gate B gate_cm]
+
+proc pair_strip {k} {
+    return [expr {$::array_x - 13.43 + 0.79 * $k}]
+}
+proc pair_finger {f} {
+    return [expr {$::array_x - 13.43 + 0.79 * ($f - 0.5)}]
+}
+
+set strip_net [list vdd]
+foreach pair {A B B A A B B A A B B A A B B A} {
+    lappend strip_net vdd [dict get $pair_drain $pair]
+}
+lappend strip_net vdd vdd
+for {set k 0} {$k <= 34} {incr k} {
+    strip_via [pair_strip $k] [dict get $pair_bus [lindex $strip_net $k]]
+}
+hline metal2 16.3 [lindex $vdd_spine 1] [dict get $pair_bus vdd] 0.4
+hline metal2 18.0 [expr {[pair_strip 32] + 0.2}] [dict get $pair_bus pmos_gate] 0.4
+hline metal2 [expr {[pair_strip 4] - 0.2}] [expr {$track_gate_cm + 0.3}] [dict get $pair_bus gate_cm] 0.4
+foreach side {-1 1} {
+    via via1 [expr {$array_x + $side * 14.0}] [dict get $pair_bus vdd] 0.26 0.26 v
+}
+drop [lindex $vdd_spine 0] [dict get $pair_bus vdd]
+drop 18.3 [dict get $pair_bus pmos_gate]
+drop $track_gate_cm [dict get $pair_bus gate_cm]
+
+# gates on pmos_gate, dummies to the ring
+set pad_low [expr {$pair_y + 10.025}]
+set pad_high [expr {$pair_y + 10.255}]
+rect metal1 [expr {[pair_finger 2] - 0.23}] $pad_low [expr {[pair_finger 33] + 0.23}] $pad_high
+foreach f {1 34} {
+    rect locali [expr {[pair_finger $f] - 0.25}] [expr {$pair_y + 10.05}] [expr {[pair_finger $f] + 0.25}] [expr {$pair_y + 10.65}]
+}
+rect metal1 18.1 $pad_low 18.5 95.5
+stack metal3 18.3 95.3
+vline metal3 18.3 [expr {[dict get $pair_bus pmos_gate] - 9.5}] 95.45
+label_port pmos_gate metal3 18.0 70.5 18.6 71.5 0
+
+# gate_cm leaves the mirror's drains straight up
+set gate_cm_x 31.0
+vline metal3 $gate_cm_x [dict get $pair_bus gate_cm] $height
+drop $gate_cm_x [dict get $pair_bus gate_cm]
+label_port gate_cm metal3 [expr {$gate_cm_x - 0.3}] [expr {$height - 1.0}] [expr {$gate_cm_x + 0.3}] $height
+vline metal3 $track_gate_cm 31.35 80.3
+drop $track_gate_cm [expr {$switch_y + 2.0}]
+
+# ---------------------------------------------------------------------------
+# enable logic and mode switch
+# Every source that sits on a rail is tied to its own guard ring in local
+# interconnect, and the rings of each row are joined the same way.
+
+proc tie_source {x y} {
+    rect locali [expr {$x - 0.8}] [expr {$y - 0.085}] [expr {$x - 0.2}] [expr {$y + 0.085}]
+}
+
+# gate contact up through the ring to a via1 at height top
+proc gate_up {x y w top} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y + $w / 2.0 + 0.16}] [expr {$x + 0.145}] [expr {$top + 0.18}]
+    via via1 $x $top
+}
+
+# nfets: inverter, mode switch, tail pull-down
+small xinv_n nfet_01v8 0.42 33.5 $nfet_row
+small xlp nfet_01v8 4 37.0 $nfet_row
+small xoff_tail nfet_01v8 2 40.5 $nfet_row
+tie_source 33.5 $nfet_row
+tie_source 40.5 $nfet_row
+foreach x1 {34.3 37.8} x2 {36.2 39.7} {
+    rect locali $x1 [expr {$nfet_row - 0.1}] $x2 [expr {$nfet_row + 0.1}]
+}
+
+# pfets: inverter, mirror and gate-level pulls
+small xinv_p pfet_01v8 0.84 33.5 $pfet_row
+small xoff_mirror pfet_01v8 1 37.0 $pfet_row
+small xoff_gate pfet_01v8 1 40.5 $pfet_row
+foreach x {33.5 37.0 40.5} {
+    tie_source $x $pfet_row
+}
+foreach x1 {34.3 37.8} x2 {36.2 39.7} {
+    rect locali $x1 [expr {$pfet_row - 0.1}] $x2 [expr {$pfet_row + 0.1}]
+}
+
+# en to every gate but the pull-down's
+set en_pfet_y 47.95
+set en_nfet_y 57.5
+gate_up 33.5 $pfet_row 0.84 $en_pfet_y
+gate_up 37.0 $pfet_row 1 $en_pfet_y
+gate_up 40.5 $pfet_row 1 $en_pfet_y
+hline metal2 $track_en 40.63 $en_pfet_y
+gate_up 33.5 $nfet_row 0.42 $en_nfet_y
+hline metal2 $track_en 33.63 $en_nfet_y
+vline metal3 $track_en 0 [expr {$en_nfet_y + 0.15}]
+drop $track_en $en_pfet_y
+drop $track_en $en_nfet_y
+label_port en metal3 [expr {$track_en - 0.3}] 0 [expr {$track_en + 0.3}] 1.0
+
+# en_b from both inverter drains to the pull-down's gate
+set en_b_y 58.3
+strip_via 33.72 $pfet_row
+strip_via 33.72 $nfet_row
+hline metal2 33.72 [expr {$track_en_b + 0.3}] $pfet_row
+hline metal2 33.72 [expr {$track_en_b + 0.3}] $nfet_row
+vline metal3 $track_en_b [expr {$pfet_row - 0.15}] [expr {$en_b_y + 0.15}]
+drop $track_en_b $pfet_row
+drop $track_en_b $nfet_row
+drop $track_en_b $en_b_y
+gate_up 40.5 $nfet_row 2 $en_b_y
+hline metal2 $track_en_b 40.63 $en_b_y
+
+# mode switch: lp at its gate, iref at its drain, ref2 at its source
+set lp_y 59.3
+gate_up 37.0 $nfet_row 4 $lp_y
+vline metal3 $track_lp 0 [expr {$lp_y + 0.15}]
+drop $track_lp $lp_y
+hline metal2 36.87 [expr {$track_lp + 0.3}] $lp_y
+label_port lp metal3 [expr {$track_lp - 0.3}] 0 [expr {$track_lp + 0.3}] 1.0
+
+strip_via 37.22 57.0
+hline metal2 [expr {$track_iref - 0.3}] 37.22 57.0
+vline metal3 $track_iref 0 [expr {[dict get $array_bus iref] + 0.15}]
+drop $track_iref 57.0
+label_port iref metal3 [expr {$track_iref - 0.3}] 0 [expr {$track_iref + 0.3}] 1.0
+
+strip_via 36.78 55.0
+hline metal2 36.78 [expr {$track_ref2 + 0.3}] 55.0
+vline metal3 $track_ref2 54.85 [expr {[dict get $array_bus ref2] + 0.15}]
+drop $track_ref2 55.0
+
+# pull-down: tail_g at its drain, vss at its source
+strip_via 40.72 55.5
+hline metal2 40.72 [expr {$track_tail_g + 0.3}] 55.5
+drop $track_tail_g 55.5
+strip_via 40.28 56.5
+hline metal2 40.28 [lindex $vss_spine 1] 56.5
+
+# pulls: pmos_gate and gate_cm at the drains, vdd at the sources
+strip_via 37.22 45.7
+rect metal2 37.04 44.15 37.4 45.83
+hline metal2 37.04 [expr {$track_pmos_gate + 0.3}] 44.3
+vline metal3 $track_pmos_gate 44.15 [expr {[dict get $array_bus pmos_gate] + 0.15}]
+drop $track_pmos_gate 44.3
+strip_via 40.72 45.7
+hline metal2 40.72 [expr {$track_gate_cm + 0.3}] 45.7
+drop $track_gate_cm 45.7
+strip_via 36.78 46.3
+hline metal2 36.78 [lindex $vdd_spine 1] 46.3
+
+# ---------------------------------------------------------------------------
+# rails, with vdd and vss pins at the ends of their spines
+
+rect metal3 [lindex $vdd_spine 0] [expr {$vdd_tie_y - 0.3}] [lindex $vdd_spine 1] $height
+foreach y [list $vdd_tie_y 46.3] {
+    drop [expr {([lindex $vdd_spine 0] + [lindex $vdd_spine 1]) / 2.0}] $y
+}
+label_port vdd metal3 [lindex $vdd_spine 0] [expr {$height - 1.0}] [lindex $vdd_spine 1] $height
+
+rect metal3 [lindex $vss_spine 0] 0 [lindex $vss_spine 1] [expr {$height - 1.0}]
+foreach y [list 1.5 $vss_tie_y 56.5] {
+    drop [expr {([lindex $vss_spine 0] + [lindex $vss_spine 1]) / 2.0}] $y
+}
+label_port vss metal3 [lindex $vss_spine 0] 0 [lindex $vss_spine 1] 1.0
+
+# ---------------------------------------------------------------------------
+# MIMs on the outer edge, bottom plates on the vss spine
+
+set mim_left 49.5
+proc mim {name side y} {
+    device $name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side] [expr {$::mim_left + $side / 2.0 + 0.93}] $y
+}
+mim xc_sense 15.7 10.05
+mim xc_tail 22.2 31.3
+mim xc_gate1 22.2 55.8
+mim xc_gate2 22.2 80.3
+
+# top plates in metal4 from their nets' tracks
+foreach y {6.8 31.3 80.3} x [list $sense_end $track_tail_g $track_gate_cm] {
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.4}] 56.0 [expr {$y + 0.4}]
+}
+via via3 $track_tail_g 31.3 0.4 0.4
+via via3 $track_gate_cm 80.3 0.4 0.4
+rect metal4 54.0 66.0 58.0 70.0
+
+write_layout bias
