@@ -179,7 +179,7 @@ hline metal2 [expr {$deg_x + 3.3}] [lindex $vss_spine 1] $vss_tie_y
 # replica switch: drain and gate on gate_cm, source on replica_src
 small xmrs nfet_01v8 $switch_w $switch_x $switch_y
 set switch_drain_y [expr {$switch_y + $switch_w / 2.0 - 0.2}]
-strip_via [expr {$switch_x - 0.22}] $replica_src_y
+strip_via [expr {$switch_x - 0.22}] [expr {$switch_y - $switch_w / 2.0 + 0.2}]
 strip_via [expr {$switch_x + 0.22}] $switch_drain_y
 hline metal2 $deg_x [expr {$switch_x - 0.22}] $replica_src_y
 rect metal1 [expr {$switch_x - 0.145}] [expr {$switch_y + $switch_w / 2.0 + 0.16}] [expr {$switch_x + 0.145}] [expr {$switch_y + 2.2}]
