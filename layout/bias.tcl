@@ -10,7 +10,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # floorplan: sensing resistors and the reference resistor along the core's
 # side, replica, logic, NMOS array and PMOS pair in the middle, MIMs on the
 # outer edge
-set width 73.6
 set height 97.0
 set unit 4.15
 
@@ -69,7 +68,6 @@ proc small {name type w x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$pad - 0.4}] [expr {$x + 0.145}] $pad
 }
 
-# ---------------------------------------------------------------------------
 # sensing resistors, 4 segments a side interleaved A B A B B A B A
 # Bars 1 to 8 run between two dummies. Both chains start and end on the
 # bottom heads, so the IF pins and sense leave on one side.
@@ -130,7 +128,6 @@ via via3 $sense_end 6.8 0.4 0.4
 rect metal3 [expr {$sense_end - 0.35}] 6.45 [expr {$sense_end + 0.35}] 7.15
 label_port sense metal2 26.0 6.65 27.0 6.95 0
 
-# ---------------------------------------------------------------------------
 # reference resistor, iref at its foot and tail_g at its head
 
 device xrref sky130_fd_pr__res_high_po_2p85 {w 2.85 l 7.63 nx 1 viagl 100 viagr 100} $sense_x $ref_y
@@ -144,7 +141,6 @@ via via1 $sense_x $tail_g_pin_y 0.8 0.26
 hline metal2 0 10.4 $tail_g_pin_y 0.5
 label_port tail_g metal2 0 [expr {$tail_g_pin_y - 0.25}] 1.0 [expr {$tail_g_pin_y + 0.25}]
 
-# ---------------------------------------------------------------------------
 # replica: degeneration segment, follower and switch on replica_src
 
 set replica_src_y 29.1
@@ -189,7 +185,6 @@ hline metal2 $switch_x [expr {$track_gate_cm + 0.3}] [expr {$switch_y + 2.0}]
 rect locali [expr {$follower_x + 2.3}] 28.2 [expr {$switch_x - 0.8}] 28.4
 label_port replica_src metal2 23.5 [expr {$replica_src_y - 0.15}] 24.5 [expr {$replica_src_y + 0.15}] 0
 
-# ---------------------------------------------------------------------------
 # NMOS array: diode, second diode, replica tail and mirror leg in one row
 # Fingers 1 and 27 are dummies. Finger 1 sits on the mirror leg's drain, both
 # its strips on pmos_gate, so the leg's odd third finger (2) can end the row.
@@ -256,7 +251,6 @@ hline metal2 39.37 [expr {$track_tail_g + 0.3}] $tail_g_y
 vline metal3 $track_tail_g 30.9 [expr {$tail_g_y + 0.15}]
 drop $track_tail_g $tail_g_y
 
-# ---------------------------------------------------------------------------
 # PMOS pair, xmpd (A) and xmps (B) in pairs of fingers, A B B A four times
 
 device xp sky130_fd_pr__pfet_01v8 {w 20 l 0.5 nf 34 botc 0 viagl 100 viagr 100} $array_x $pair_y
@@ -309,7 +303,6 @@ label_port gate_cm metal3 [expr {$gate_cm_x - 0.3}] [expr {$height - 1.0}] [expr
 vline metal3 $track_gate_cm 31.35 80.3
 drop $track_gate_cm [expr {$switch_y + 2.0}]
 
-# ---------------------------------------------------------------------------
 # enable logic and mode switch
 # Every source that sits on a rail is tied to its own guard ring in local
 # interconnect, and the rings of each row are joined the same way.
@@ -410,7 +403,6 @@ drop $track_gate_cm 45.7
 strip_via 36.78 46.3
 hline metal2 36.78 [lindex $vdd_spine 1] 46.3
 
-# ---------------------------------------------------------------------------
 # rails, with vdd and vss pins at the ends of their spines
 
 rect metal3 [lindex $vdd_spine 0] [expr {$vdd_tie_y - 0.3}] [lindex $vdd_spine 1] $height
@@ -425,7 +417,6 @@ foreach y [list 1.5 $vss_tie_y 56.5] {
 }
 label_port vss metal3 [lindex $vss_spine 0] 0 [lindex $vss_spine 1] 1.0
 
-# ---------------------------------------------------------------------------
 # MIMs on the outer edge, bottom plates on the vss spine
 
 set mim_left 49.5
