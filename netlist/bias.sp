@@ -7,24 +7,24 @@ xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 
 * reference diode, one tail unit
 * The diode, the second diode, the replica tail and the mirror leg are drawn
-* in one interdigitated array of 4.15 um fingers (8, 8, 6 and 3), so their
-* ratios hold. A 3.75 um finger (30 um in 8) would lift the diode's Vgs at
-* 100 uA by 8.6 mV at tt against the core's 30 um tail fingers, through the
-* narrow-width shift, and the tail current by 12 %. At 4.15 um the Vgs
-* matches the 30 um diode at tt. The shift still differs with temperature,
-* which moves the tail current by -1.9 % at ss_hot, +8 % at ss_cold
-* and +1.9 % at ff_cold.
+* in one interdigitated array of 7.62 um fingers (4, 4, 3 and 1), so their
+* ratios hold. The kit's nfet_01v8 bins by finger width, and the unit must sit
+* in the 7 to 100 um bin of the core's 30 um tail fingers. A unit in another
+* bin shifts differently at the corners and moves the tail current with them
+* (4.15 um, in the 3 to 5 um bin, gave +8.3 % at ss_cold). We take 7.62 um
+* rather than 7.5 because it puts the tt tail current on that of one 30 um
+* diode.
 * Each finger is its own device in the extraction, so m (with mult for the
 * mismatch) simulates it here as drawn.
 * the gate closes the diode through 1 kohm, which carries no DC and filters the tail line with its MIM
-xmd iref tail_g vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.5 m=8 mult=8 ad=0.602 as=0.602 pd=4.44 ps=4.44
+xmd iref tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=4 mult=4 ad=1.105 as=1.105 pd=7.91 ps=7.91
 xrref iref tail_g vss sky130_fd_pr__res_high_po_2p85 l=7.63 ; 1 kohm
 xc_tail tail_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 
 * low current, a second diode unit switched in at its drain
 * The switch drops 24 mV at tt and 98 mV at ss_cold, which the unit's output
 * conductance turns into 0.4 % and 1.6 % less current than the first unit.
-xmd2 ref2 tail_g vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.5 m=8 mult=8 ad=0.602 as=0.602 pd=4.44 ps=4.44
+xmd2 ref2 tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=4 mult=4 ad=1.105 as=1.105 pd=7.91 ps=7.91
 xlp iref lp ref2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power down: tail and mirrors off, gate level to vdd
@@ -53,16 +53,20 @@ xc_sense sense vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF, 6 MHz corn
 * the follower is two 11.25 um fingers on a shared drain
 xmf vdd sense replica_src vss sky130_fd_pr__nfet_01v8 w=11.25 l=1.5 m=2 mult=2 ad=1.631 as=3.2625 pd=11.54 ps=23.08
 xrdeg replica_src replica_tail vss sky130_fd_pr__res_high_po_5p73 l=27 ; one gm_stage segment at its 75 uA
-xmrt replica_tail tail_g vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.5 m=6 mult=6 ad=0.602 as=0.602 pd=4.44 ps=4.44
+xmrt replica_tail tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=3 mult=3 ad=1.105 as=1.105 pd=7.91 ps=7.91
 
 * PMOS mirror for the gate level
-xmn pmos_gate tail_g vss vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.5 m=3 mult=3 ad=0.602 as=0.602 pd=4.44 ps=4.44 ; 3/8 unit, 37.5 uA
-* The leg's third finger ends the array, so the dummy beyond it has both
-* strips on pmos_gate and its gate off. It carries no current.
-xmn_dummy pmos_gate vss pmos_gate vss sky130_fd_pr__nfet_01v8 w=4.15 l=0.5 ad=1.2035 as=0.602 pd=8.88 ps=4.44
-* 16 fingers of 20 um each, common centroid in one row
-xmpd pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=16 mult=16 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xmps gate_cm pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=16 mult=16 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; deep weak inversion, |Vdsat| near 50 mV at ss_cold
+xmn pmos_gate tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=1 mult=1 ad=1.105 as=1.105 pd=7.91 ps=7.91 ; a quarter unit, 25 uA
+* The leg and the replica tail each end the array with their odd finger, so
+* the dummy beyond each has both strips on that drain and its gate off. They
+* carry no current.
+xmn_dummy pmos_gate vss pmos_gate vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 ad=2.21 as=1.105 pd=15.82 ps=7.91
+xmrt_dummy replica_tail vss replica_tail vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 ad=2.21 as=1.105 pd=15.82 ps=7.91
+* 12 and 18 fingers of 20 um, common centroid in one row
+* The 2:3 ratio turns the leg's 25 uA into the 37.5 uA of the gate level, with
+* both sides at the same density.
+xmpd pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=12 mult=12 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xmps gate_cm pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=18 mult=18 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; deep weak inversion, |Vdsat| near 50 mV at ss_cold
 
 * replica switch at the LO crossing
 * its source sits on the replica source, so gate_cm is the input source level plus one switch Vgs
