@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # side, replica, logic, NMOS array and PMOS pair in the middle, MIMs on the
 # outer edge
 set height 97.0
-set unit 4.15
+set unit 7.62
 
 set sense_x 7.5
 set sense_y 34.0
@@ -24,7 +24,7 @@ set switch_x 34.0
 set switch_y 29.5
 set switch_w 1.5
 set array_x 30.5
-set array_y 66.0
+set array_y 64.6
 set pair_y 84.0
 set nfet_row 56.0
 set pfet_row 46.0
@@ -186,37 +186,38 @@ rect locali [expr {$follower_x + 2.3}] 28.2 [expr {$switch_x - 0.8}] 28.4
 label_port replica_src metal2 23.5 [expr {$replica_src_y - 0.15}] 24.5 [expr {$replica_src_y + 0.15}] 0
 
 # NMOS array: diode, second diode, replica tail and mirror leg in one row
-# Fingers 1 and 27 are dummies. Finger 1 sits on the mirror leg's drain, both
-# its strips on pmos_gate, so the leg's odd third finger (2) can end the row.
 # Pairs of fingers share a drain strip, in the order below (A xmd, B xmd2,
-# C xmrt, D xmn).
+# C xmrt), so both diodes are centred on the array. The odd fingers end the
+# row: the mirror leg's only finger (2) and the replica tail's third (13).
+# The dummies beyond them (1 and 14) have both strips on those drains.
 
-device xn sky130_fd_pr__nfet_01v8 [list w $unit l 0.5 nf 27 botc 0 viagl 100 viagr 100] $array_x $array_y
+device xn sky130_fd_pr__nfet_01v8 [list w $unit l 0.5 nf 14 botc 0 viagl 100 viagr 100] $array_x $array_y
 
 set array_bus [dict create vss 64.15 iref 64.9 ref2 65.65 replica_tail 66.4 pmos_gate 67.15]
-set pair_net [dict create A iref B ref2 C replica_tail D pmos_gate]
-set pair_order {C A B B A C B A D A B C}
+set pair_net [dict create A iref B ref2 C replica_tail]
+set pair_order {B A C A B}
 
 proc array_strip {k} {
-    return [expr {$::array_x - 10.665 + 0.79 * $k}]
+    return [expr {$::array_x - 5.53 + 0.79 * $k}]
 }
 
 set strip_net [list pmos_gate pmos_gate]
 foreach pair $pair_order {
     lappend strip_net vss [dict get $pair_net $pair]
 }
-lappend strip_net vss vss
-for {set k 0} {$k <= 27} {incr k} {
+lappend strip_net vss replica_tail replica_tail
+for {set k 0} {$k <= 14} {incr k} {
     strip_via [array_strip $k] [dict get $array_bus [lindex $strip_net $k]]
 }
 
-hline metal2 19.0 [lindex $vss_spine 1] [dict get $array_bus vss]
+set array_ring 6.1
+hline metal2 [expr {$array_x - $array_ring - 0.2}] [lindex $vss_spine 1] [dict get $array_bus vss]
 hline metal2 $sense_x [expr {$track_iref + 0.3}] [dict get $array_bus iref]
-hline metal2 [array_strip 7] [expr {$track_ref2 + 0.3}] [dict get $array_bus ref2]
-hline metal2 [expr {$deg_x - 0.3}] [array_strip 25] [dict get $array_bus replica_tail]
+hline metal2 [expr {[array_strip [lsearch $strip_net ref2]] - 0.2}] [expr {$track_ref2 + 0.3}] [dict get $array_bus ref2]
+hline metal2 [expr {$deg_x - 0.3}] [expr {[array_strip 14] + 0.2}] [dict get $array_bus replica_tail]
 hline metal2 18.0 [expr {$track_pmos_gate + 0.3}] [dict get $array_bus pmos_gate]
 foreach side {-1 1} {
-    via via1 [expr {$array_x + $side * 11.235}] [dict get $array_bus vss] 0.26 0.26 v
+    via via1 [expr {$array_x + $side * $array_ring}] [dict get $array_bus vss] 0.26 0.26 v
 }
 vline metal3 $deg_x 58.2 [expr {[dict get $array_bus replica_tail] + 0.3}]
 drop $deg_x [dict get $array_bus replica_tail]
@@ -227,57 +228,63 @@ drop 18.3 [dict get $array_bus pmos_gate]
 drop [lindex $vss_spine 0] [dict get $array_bus vss]
 label_port replica_tail metal3 [expr {$deg_x - 0.3}] 61.5 [expr {$deg_x + 0.3}] 62.5 0
 
-# gates: one bar over fingers 2 to 26, the dummies' gates to the guard ring
-set pad_low [expr {$array_y + 2.08}]
-set pad_high [expr {$array_y + 2.31}]
+# gates: one bar over fingers 2 to 13, the dummies' gates to the guard ring
+set pad_low [expr {$array_y + $unit / 2.0 + 0.005}]
+set pad_high [expr {$pad_low + 0.23}]
 proc array_finger {f} {
-    return [expr {$::array_x - 10.665 + 0.79 * ($f - 0.5)}]
+    return [expr {$::array_x - 5.53 + 0.79 * ($f - 0.5)}]
 }
-rect metal1 [expr {[array_finger 2] - 0.23}] $pad_low [expr {[array_finger 26] + 0.23}] $pad_high
-foreach f {1 27} {
-    rect locali [expr {[array_finger $f] - 0.25}] [expr {$array_y + 2.1}] [expr {[array_finger $f] + 0.25}] [expr {$array_y + 2.7}]
+rect metal1 [expr {[array_finger 2] - 0.23}] $pad_low [expr {[array_finger 13] + 0.23}] $pad_high
+foreach f {1 14} {
+    rect locali [expr {[array_finger $f] - 0.25}] [expr {$pad_low + 0.02}] [expr {[array_finger $f] + 0.25}] [expr {$pad_low + 0.62}]
 }
 
 # tail_g leaves at both ends: to the reference resistor and the core's edge,
 # and to the tail MIM
-set tail_g_y 69.5
-foreach x {21.5 39.5} {
+set tail_g_y 69.85
+set tail_g_left [expr {[array_finger 2] + 0.48}]
+set tail_g_right [expr {[array_finger 13] - 0.48}]
+foreach x [list $tail_g_left $tail_g_right] {
     rect metal1 [expr {$x - 0.2}] $pad_low [expr {$x + 0.2}] [expr {$tail_g_y + 0.2}]
     via via1 $x $tail_g_y
 }
-hline metal2 10.2 21.63 $tail_g_y
+hline metal2 10.2 [expr {$tail_g_left + 0.13}] $tail_g_y
 vline metal2 10.2 [expr {$tail_g_y - 0.15}] [expr {$tail_g_pin_y + 0.25}] 0.4
-hline metal2 39.37 [expr {$track_tail_g + 0.3}] $tail_g_y
+hline metal2 [expr {$tail_g_right - 0.13}] [expr {$track_tail_g + 0.3}] $tail_g_y
 vline metal3 $track_tail_g 30.9 [expr {$tail_g_y + 0.15}]
 drop $track_tail_g $tail_g_y
 
-# PMOS pair, xmpd (A) and xmps (B) in pairs of fingers, A B B A four times
+# PMOS pair, xmpd (A) and xmps (B) in pairs of fingers, common centroid
+# The pair sits left of the NMOS array's centre, so its first gate contact
+# stays under the pmos_gate riser at x = 18.3.
 
-device xp sky130_fd_pr__pfet_01v8 {w 20 l 0.5 nf 34 botc 0 viagl 100 viagr 100} $array_x $pair_y
+set pair_x 29.71
+device xp sky130_fd_pr__pfet_01v8 {w 20 l 0.5 nf 32 botc 0 viagl 100 viagr 100} $pair_x $pair_y
 
 set pair_bus [dict create vdd 75.0 pmos_gate 76.5 gate_cm 78.0]
 set pair_drain [dict create A pmos_gate B gate_cm]
 
 proc pair_strip {k} {
-    return [expr {$::array_x - 13.43 + 0.79 * $k}]
+    return [expr {$::pair_x - 12.64 + 0.79 * $k}]
 }
 proc pair_finger {f} {
-    return [expr {$::array_x - 13.43 + 0.79 * ($f - 0.5)}]
+    return [expr {$::pair_x - 12.64 + 0.79 * ($f - 0.5)}]
 }
 
 set strip_net [list vdd]
-foreach pair {A B B A A B B A A B B A A B B A} {
+foreach pair {A B B A B B A B A B B A B B A} {
     lappend strip_net vdd [dict get $pair_drain $pair]
 }
 lappend strip_net vdd vdd
-for {set k 0} {$k <= 34} {incr k} {
+for {set k 0} {$k <= 32} {incr k} {
     strip_via [pair_strip $k] [dict get $pair_bus [lindex $strip_net $k]]
 }
-hline metal2 16.3 [lindex $vdd_spine 1] [dict get $pair_bus vdd] 0.4
-hline metal2 18.0 [expr {[pair_strip 32] + 0.2}] [dict get $pair_bus pmos_gate] 0.4
-hline metal2 [expr {[pair_strip 4] - 0.2}] [expr {$track_gate_cm + 0.3}] [dict get $pair_bus gate_cm] 0.4
+set pair_ring 13.21
+hline metal2 [expr {$pair_x - $pair_ring - 0.2}] [lindex $vdd_spine 1] [dict get $pair_bus vdd] 0.4
+hline metal2 18.0 [expr {[pair_strip [lindex [lsearch -all $strip_net pmos_gate] end]] + 0.2}] [dict get $pair_bus pmos_gate] 0.4
+hline metal2 [expr {[pair_strip [lsearch $strip_net gate_cm]] - 0.2}] [expr {$track_gate_cm + 0.3}] [dict get $pair_bus gate_cm] 0.4
 foreach side {-1 1} {
-    via via1 [expr {$array_x + $side * 14.0}] [dict get $pair_bus vdd] 0.26 0.26 v
+    via via1 [expr {$pair_x + $side * $pair_ring}] [dict get $pair_bus vdd] 0.26 0.26 v
 }
 drop [lindex $vdd_spine 0] [dict get $pair_bus vdd]
 drop 18.3 [dict get $pair_bus pmos_gate]
@@ -286,8 +293,8 @@ drop $track_gate_cm [dict get $pair_bus gate_cm]
 # gates on pmos_gate, dummies to the ring
 set pad_low [expr {$pair_y + 10.025}]
 set pad_high [expr {$pair_y + 10.255}]
-rect metal1 [expr {[pair_finger 2] - 0.23}] $pad_low [expr {[pair_finger 33] + 0.23}] $pad_high
-foreach f {1 34} {
+rect metal1 [expr {[pair_finger 2] - 0.23}] $pad_low [expr {[pair_finger 31] + 0.23}] $pad_high
+foreach f {1 32} {
     rect locali [expr {[pair_finger $f] - 0.25}] [expr {$pair_y + 10.05}] [expr {[pair_finger $f] + 0.25}] [expr {$pair_y + 10.65}]
 }
 rect metal1 18.1 $pad_low 18.5 95.5
