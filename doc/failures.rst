@@ -292,3 +292,24 @@ Transient window one point short at 5 ps
    failed nowhere. The window is now saved from 0.1 ns before its start, and
    mixer_tran reads the same figures at tt to the last digit (``signoff sim
    signoff/mixer.toml mixer_tran --corner tt --samples 0``).
+
+Bias diode outside the tail's width bin
+   The first drawn bias made the reference diode, the second diode, the
+   replica tail and the mirror leg from one 4.15 um finger (8, 8, 6 and 3
+   fingers). The core's tail is 30 um fingers, and the kit's nfet_01v8
+   takes its corner shift from the width bin, so the tail current moved
+   against the single 30 um diode by -1.9 % at ss_hot, +8.3 % at ss_cold
+   and +1.9 % at ff_cold (``make block-bias CORNER=CORNER``). A 3.75 um
+   unit gave +12 % at tt. The unit is now 7.62 um, in the tail's own 7 to
+   100 um bin (4, 4 and 3 fingers, and the mirror leg at one finger, 25 uA,
+   with the PMOS mirror at 12:18), and the tail current stays within
+   -0.2 %, +0.8 %, +1.3 % and -1.4 % at tt, ss_hot, ss_cold and ff_cold.
+
+End dummies on a drain
+   A device with an odd finger count in the bias's shared-source array has
+   its lone finger at the end of the row, so the dummy beside it shares that
+   finger's drain. netgen keeps such a dummy, and LVS of the drawn bias
+   failed with one nfet more in the layout than in the schematic. Each of
+   the two end dummies is now in bias.sp (xmn_dummy on pmos_gate,
+   xmrt_dummy on replica_tail, both strips on the drain and the gate on
+   vss), and LVS passes (``signoff run signoff/bias.toml``).
