@@ -10,7 +10,11 @@
 * temperature range, not only at the corners.
 * The header's drop on vddl slows every rising edge, most at ss_hot, so the sizes
 * below are trimmed with the gating in place and no longer hold on a plain supply.
-* A single 5 nm grid step of the stage 2 NMOS moves the skew by up to 0.4 ps.
+* They are also trimmed on the drawn buffer's extraction: its wiring adds 5 to 15 fF to
+* every chain node, which moved the skew by up to 53 ps at ss_cold.
+* Widths are whole multiples of 10 nm, the step in which the layout generators draw,
+* so the drawn devices are exactly these. A 10 nm step of the stage 2 NMOS moves the
+* skew by 0.6 ps at tt and 1.3 ps at ss_cold.
 
 * enable
 xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -41,18 +45,18 @@ xoff_3n gn3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 
 * lo_gp chain, fed from lo_n
 * Three inversions put gp3 in phase with lo_p, so the chains cross at the input.
-xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 nf=1 ad=0.458 as=0.458 pd=3.74 ps=3.74
-xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=2.975 l=0.15 nf=1 ad=0.863 as=0.863 pd=6.53 ps=6.53 ; P/N 1.9, trimmed with stages 2 and 3 for the least skew over the range, under the 3 um bin edge because the next bin costs 0.25 ps at ff and 125 C
-xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=1.545 l=0.15 nf=1 ad=0.448 as=0.448 pd=3.67 ps=3.67
-xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.09 as=1.09 pd=8.1 ps=8.1
+xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 nf=1 ad=0.502 as=0.502 pd=4.04 ps=4.04
+xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.09 as=1.09 pd=8.1 ps=8.1 ; P/N 2.2, trimmed with stages 2 and 3 on the drawn wiring, the strongest lever on the slow corners
+xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 nf=1 ad=0.441 as=0.441 pd=3.62 ps=3.62
+xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.65 l=0.15 nf=1 ad=1.059 as=1.059 pd=7.88 ps=7.88
 xn3p gp3 gp2 vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.15 nf=1 ad=2.074 as=2.074 pd=14.88 ps=14.88
 xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=4.089 as=4.089 pd=29.36 ps=29.36 ; P/N 3.0
 
 * lo_gn chain, fed from lo_p
-xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 nf=1 ad=0.458 as=0.458 pd=3.74 ps=3.74
-xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=2.975 l=0.15 nf=1 ad=0.863 as=0.863 pd=6.53 ps=6.53
-xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1.545 l=0.15 nf=1 ad=0.448 as=0.448 pd=3.67 ps=3.67
-xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.09 as=1.09 pd=8.1 ps=8.1
+xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 nf=1 ad=0.502 as=0.502 pd=4.04 ps=4.04
+xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.09 as=1.09 pd=8.1 ps=8.1
+xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 nf=1 ad=0.441 as=0.441 pd=3.62 ps=3.62
+xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.65 l=0.15 nf=1 ad=1.059 as=1.059 pd=7.88 ps=7.88
 xn3n gn3 gn2 vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.15 nf=1 ad=2.074 as=2.074 pd=14.88 ps=14.88
 xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=4.089 as=4.089 pd=29.36 ps=29.36
 
@@ -68,9 +72,9 @@ xpa1n gn1 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 nf=1 ad=0.22 as=0.2
 
 * phase alignment at the bottom plates
 xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5 ; a quarter of stage 3, too weak to hold the chains
-xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.385 l=0.15 nf=1 ad=0.982 as=0.982 pd=7.35 ps=7.35
+xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 nf=1 ad=0.983 as=0.983 pd=7.36 ps=7.36
 xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5
-xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.385 l=0.15 nf=1 ad=0.982 as=0.982 pd=7.35 ps=7.35
+xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 nf=1 ad=0.983 as=0.983 pd=7.36 ps=7.36
 
 * coupling capacitors, top plate on the gate
 * Upright, so that the pair spans about 11 um either side of the axis and keeps
@@ -82,20 +86,4 @@ xcn lo_gn gn3 sky130_fd_pr__cap_mim_m3_1 w=10 l=19.6
 xrgp gate_cm lo_gp vss sky130_fd_pr__res_high_po_0p69 l=20 ; 10 kohm, DC restore in about 5 ns
 xrgn gate_cm lo_gn vss sky130_fd_pr__res_high_po_0p69 l=20
 
-* wire-load estimates, removed once drawn
-cw1p gp1 vss 2f ; 10 um of met1, across to the other chain's pair
-cw1n gn1 vss 2f
-cw2p gp2 vss 2f ; 10 um of met1 to the stage 3 gates
-cw2n gn2 vss 2f
-cw3p gp3 vss 3f ; 15 um of met1 and met2 to the capacitor
-cw3n gn3 vss 3f
-cw4p gp3 vss 6f ; bottom plate, 10 x 19.6 um of met3 over field
-cw4n gn3 vss 6f
-cw5p lo_gp vss 2f ; 10 um of met4 to the port
-cw5n lo_gn vss 2f
-cw6p lo_gp vss 2f ; resistor stub at the top plate
-cw6n lo_gn vss 2f
-cw_gate_cm gate_cm vss 2f ; 10 um of met1 between the two resistors
-cw_en_b en_b vss 6f ; 30 um of met1 along the pulls on the axis
-cw_header_g header_g vss 4f ; 20 um of met1 across the header fingers
 .ends
