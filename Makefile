@@ -205,9 +205,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 SPEC ?= build/signoff/mixer/spec
 PYTHON_EXE ?= python3
 
-figures: build/layout/mixer_core.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/mixer_core_layout.png 640 720
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/quad_crossing.png 800 480 -17 153.5 17 168.5
+figures: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mixer_core.gds doc/mixer_core_layout.png 640 720
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mixer_core.gds doc/quad_crossing.png 800 480 -17 153.5 17 168.5
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/lo_buffer.gds doc/lo_buffer_layout.png 600 650
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bias.gds doc/bias_layout.png 460 600
 	python3 scripts/datasheet_plots.py $(SPEC) build/records/records.csv doc
 	python3 scripts/conditions_plot.py build/records/conditions.csv doc
 

@@ -58,16 +58,18 @@ reaches the IF pins only through the pair's drains.
 | Transconductor | netlist/gm_stage.sp | if_p if_n src_p src_n tail_g vss |
 | Switch quad | netlist/quad.sp | lo_gp lo_gn src_p src_n out_p out_n vss |
 | Core (drawn part) | netlist/mixer_core.sp, layout/mixer_core.tcl | if_p if_n lo_gp lo_gn out_p out_n tail_g vss |
-| LO buffer | netlist/lo_buffer.sp | lo_p lo_n gate_cm lo_gp lo_gn en vdd vss |
-| Bias | netlist/bias.sp | iref if_p if_n gate_cm tail_g en lp vdd vss |
+| LO buffer (drawn) | netlist/lo_buffer.sp, layout/lo_buffer.tcl | lo_p lo_n gate_cm lo_gp lo_gn en vdd vss |
+| Bias (drawn) | netlist/bias.sp, layout/bias.tcl | iref if_p if_n gate_cm tail_g en lp vdd vss |
 | Tank | netlist/tank.sp | out_p out_n vdd |
 | Top | netlist/mixer.sp | if_p if_n lo_p lo_n out_p out_n iref en lp vdd vss |
 
 ## Results
 
-The rows run on the extracted core (transconductor and quad, drawn and
-extracted with its capacitance) with the LO buffer, bias and tank as
-schematics, in the normal mode (en high, lp low). Each column was made by
+The rows run on three drawn blocks, the core (transconductor and quad), the
+LO buffer and the bias, each extracted with its capacitance, and on the tank
+as a schematic, since its inductors are lumped parts. The wiring between the
+blocks is held by wire-load estimates in netlist/mixer.sp. The rows are in
+the normal mode (en high, lp low). Each column was made by
 `signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0`, and the
 mismatch column by `signoff sim signoff/mixer.toml mixer_tran --corner tt`
 with its 30 samples. The last two rows come from the model, whose offset is
@@ -183,6 +185,103 @@ The figures barely move between corners (0.0017 to 0.0029 fF with both
 landings), because the wiring capacitance does not depend on them and the
 switches' own capacitances cancel by symmetry.
 
+## The drawn LO buffer
+
+![LO buffer layout](doc/lo_buffer_layout.png)
+
+layout/lo_buffer.tcl draws the buffer, 103.7 um by 112.0 um, from the kit's
+generators. The two chains are mirror images about the vertical axis, stage
+1 at the top by the LO pins and stage 3 at the bottom by the coupling
+capacitors. Each stage's row holds, from the axis outward, the power-down
+pull, the cross-coupled pair's nfet, the stage's nfet, the pair's pfet and
+the stage's pfet, so the pairs and the gating sit on the axis with en_b
+running down it. The coupling capacitors stand upright side by side at the
+bottom, gate plates toward the core, which sits below the buffer in the
+macro. Their bottom plates end 12.46 um from the axis, because the
+generator puts each bottom plate's contact strip on its outer side, and
+stay clear of the core's output exits at 15 um. The gate resistors stand
+between the capacitors and the chains, joined at their tops by gate_cm. The
+high-Vt header lies across the axis above the chains, the two vddl
+capacitors on either side, and the soft-start capacitor and its resistor at
+the top corners.
+
+| Pin | Layer | Position (um, x from the axis, y from the bottom edge) |
+|---|---|---|
+| lo_gp, lo_gn | metal4 | bottom edge, x = -1.1 and 1.1, over the core's LO pins |
+| lo_n, lo_p | metal4 | top edge, x = -12 and 12 (lo_n feeds the lo_gp chain, on the left) |
+| en | metal3 | top track, y = 111.1 |
+| gate_cm | metal1 | x = 0, y = 46, between the gate resistors |
+| vss, vdd | metal4 | spines at x = 16.3 and 17.3, labelled near y = 105 |
+
+signoff/lo_buffer.toml signs the buffer off on its own: DRC, LVS, extraction
+and buffer_skew (benches/buffer_skew.sp), the larger of the rising and
+falling crossing skews of lo_gp against lo_gn, with two quad switches on each
+gate and the gates fed through the buffer's own resistors from a 1.33 V
+gate_cm source (`signoff run signoff/lo_buffer.toml`):
+
+| Corner | Rising (ps) | Falling (ps) | buffer_skew (at most 5 ps) |
+|---|---|---|---|
+| tt | -1.56 | 2.63 | 2.63 |
+| ss_hot | 1.93 | -0.63 | 1.93 |
+| ss_cold | 2.43 | -2.22 | 2.43 |
+| ff_cold | 2.95 | -1.79 | 2.95 |
+
+The drawn wiring loads the chain nodes far more than the schematic's
+estimates did (15 fF on gp1, 11 fF on gp2 and 50 fF on gp3, against 2 to
+3 fF), and on the extraction the sizes trimmed on the estimates gave up to
+56 ps of skew. Stages 1 and 2 were retrimmed on the extraction. At the
+crossings of `make crossings` the skew holds 5 ps at three of four and
+reads 7.42 ps at the fast, hot, low-supply one (ff_cold at 1.62 V and
+125 C). That miss stays open in signoff/pending, and its three attempts are
+in doc/attempts/lo_buffer_crossing.rst.
+
+## The drawn bias
+
+![Bias layout](doc/bias_layout.png)
+
+layout/bias.tcl draws the bias, 73.56 um by 97 um, with the edge that faces
+the core on the left and the IF edge at the bottom. The sensing resistors
+run up the core's side as one device of ten bars, four series segments a
+side interleaved A B A B B A B A between two dummies, with the reference
+resistor above them. The replica (degeneration segment, follower and
+switch) and the enable logic sit in the middle. The reference diode, the
+second diode, the replica tail and the mirror leg share one row of 7.62 um
+fingers, in the order dummy, mirror leg, second diode twice, diode twice,
+replica tail twice, diode twice, second diode twice, replica tail, dummy,
+so that both diodes are centred. The PMOS mirror is 12 and 18 fingers of
+20 um in common centroid with a dummy at each end. The four MIMs line the
+outer edge on a vss spine.
+
+The unit finger is 7.62 um because the kit's nfet model takes its corner
+shift from the finger's width bin. A finger in the core tail's own 7 to
+100 um bin keeps the tail current within 1.4 % of a single 30 um diode at
+every corner, where a 4.15 um finger moved it by 8 % at ss_cold
+(doc/failures.rst).
+
+| Pin | Layer | Position (um, x from the core's edge, y from the IF edge) |
+|---|---|---|
+| if_p, if_n | metal2 | core's edge, y = 7.3 and 7.8 |
+| tail_g | metal2 | core's edge, y = 75.1 |
+| gate_cm | metal3 | top edge, x = 31 |
+| vdd | metal3 | top edge, x = 45.9 |
+| en, iref, lp | metal3 | bottom edge, x = 32, 36 and 38.5 |
+| vss | metal3 | bottom edge, x = 48.4 |
+
+signoff/bias.toml signs the bias off on its own: DRC, LVS, extraction and
+bias_headroom (benches/bias_headroom.sp), vdd less gate_cm with the IF pins
+at 1.20 V, 100 uA into iref and the normal mode, read where gate_cm is
+labelled on the extraction (`signoff run signoff/bias.toml`):
+
+| Corner | bias_headroom (at least 0.20 V) |
+|---|---|
+| tt | 0.467 V |
+| ss_hot | 0.251 V |
+| ss_cold | 0.276 V |
+| ff_cold | 0.686 V |
+
+Its planted fault draws the replica switch as one 1 um finger, which lifts
+the gate level, and reads 0.178 V at ss_hot.
+
 The mixer has no feedback amplifier and no self-biased block (the bias
 mirrors the bench's reference current), so it has no stability or start-up
 row. It has no logic, so it has no logic bench, logic fault or OpenROAD flow.
@@ -197,7 +296,7 @@ every figure of the transient bench in about 2 minutes on the extracted core:
 `make tran-samples` adds the 30 mismatch samples at tt, and `make p1db
 CORNER=ss_hot` runs the compression bench (`MODE=lp` in the low-current
 mode). `make pd`, `make wake` and `make lp` run the power-down, wake-up and
-low-current benches at `CORNER`. Each target builds the drawn core's layout
+low-current benches at `CORNER`. Each target builds the three layouts
 first, so they work in any order on a fresh clone.
 
 The Verilog-A model (model/mixer.va) builds with `make model`. `make model-cg
@@ -229,8 +328,10 @@ signoff/pending, which lists every unmet row and every part not built yet.
 
 Block benches run on plain ngspice with the kit's models at any corner of the
 limits file, for example `make block-tank CORNER=ss_hot` or
-`make block-tank CORNER=tt+res=high+cap=high`. With `CORE=extracted` they run
-on the drawn core's extraction (`make block-tank CORE=extracted`).
+`make block-tank CORNER=tt+res=high+cap=high`. `DRAWN` names the blocks
+whose extractions they run on in place of the schematics
+(`make block-lo_buffer DRAWN=lo_buffer`), and `CORE=extracted` is
+`DRAWN=mixer_core` (`make block-tank CORE=extracted`).
 
 ## Tools
 
