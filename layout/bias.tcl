@@ -23,7 +23,7 @@ set follower_y 34.0
 set switch_x 34.0
 set switch_y 29.5
 set switch_w 1.5
-set array_x 30.5
+set array_x 31.3
 set array_y 64.6
 set pair_y 84.0
 set nfet_row 56.0
@@ -188,17 +188,17 @@ label_port replica_src metal2 23.5 [expr {$replica_src_y - 0.15}] 24.5 [expr {$r
 # NMOS array: diode, second diode, replica tail and mirror leg in one row
 # Pairs of fingers share a drain strip, in the order below (A xmd, B xmd2,
 # C xmrt), so both diodes are centred on the array. The odd fingers end the
-# row: the mirror leg's only finger (2) and the replica tail's third (13).
-# The dummies beyond them (1 and 14) have both strips on those drains.
+# row: the mirror leg's only finger (2) and the replica tail's third (17).
+# The dummies beyond them (1 and 18) have both strips on those drains.
 
-device xn sky130_fd_pr__nfet_01v8 [list w $unit l 0.5 nf 14 botc 0 viagl 100 viagr 100] $array_x $array_y
+device xn sky130_fd_pr__nfet_01v8 [list w $unit l 0.5 nf 18 botc 0 viagl 100 viagr 100] $array_x $array_y
 
 set array_bus [dict create vss 64.15 iref 64.9 ref2 65.65 replica_tail 66.4 pmos_gate 67.15]
 set pair_net [dict create A iref B ref2 C replica_tail]
-set pair_order {B A C A B}
+set pair_order {B A B C B A B}
 
 proc array_strip {k} {
-    return [expr {$::array_x - 5.53 + 0.79 * $k}]
+    return [expr {$::array_x - 7.11 + 0.79 * $k}]
 }
 
 set strip_net [list pmos_gate pmos_gate]
@@ -206,15 +206,15 @@ foreach pair $pair_order {
     lappend strip_net vss [dict get $pair_net $pair]
 }
 lappend strip_net vss replica_tail replica_tail
-for {set k 0} {$k <= 14} {incr k} {
+for {set k 0} {$k <= 18} {incr k} {
     strip_via [array_strip $k] [dict get $array_bus [lindex $strip_net $k]]
 }
 
-set array_ring 6.1
+set array_ring 7.68
 hline metal2 [expr {$array_x - $array_ring - 0.2}] [lindex $vss_spine 1] [dict get $array_bus vss]
 hline metal2 $sense_x [expr {$track_iref + 0.3}] [dict get $array_bus iref]
 hline metal2 [expr {[array_strip [lsearch $strip_net ref2]] - 0.2}] [expr {$track_ref2 + 0.3}] [dict get $array_bus ref2]
-hline metal2 [expr {$deg_x - 0.3}] [expr {[array_strip 14] + 0.2}] [dict get $array_bus replica_tail]
+hline metal2 [expr {$deg_x - 0.3}] [expr {[array_strip 18] + 0.2}] [dict get $array_bus replica_tail]
 hline metal2 18.0 [expr {$track_pmos_gate + 0.3}] [dict get $array_bus pmos_gate]
 foreach side {-1 1} {
     via via1 [expr {$array_x + $side * $array_ring}] [dict get $array_bus vss] 0.26 0.26 v
@@ -228,14 +228,14 @@ drop 18.3 [dict get $array_bus pmos_gate]
 drop [lindex $vss_spine 0] [dict get $array_bus vss]
 label_port replica_tail metal3 [expr {$deg_x - 0.3}] 61.5 [expr {$deg_x + 0.3}] 62.5 0
 
-# gates: one bar over fingers 2 to 13, the dummies' gates to the guard ring
+# gates: one bar over fingers 2 to 17, the dummies' gates to the guard ring
 set pad_low [expr {$array_y + $unit / 2.0 + 0.005}]
 set pad_high [expr {$pad_low + 0.23}]
 proc array_finger {f} {
-    return [expr {$::array_x - 5.53 + 0.79 * ($f - 0.5)}]
+    return [expr {$::array_x - 7.11 + 0.79 * ($f - 0.5)}]
 }
-rect metal1 [expr {[array_finger 2] - 0.23}] $pad_low [expr {[array_finger 13] + 0.23}] $pad_high
-foreach f {1 14} {
+rect metal1 [expr {[array_finger 2] - 0.23}] $pad_low [expr {[array_finger 17] + 0.23}] $pad_high
+foreach f {1 18} {
     rect locali [expr {[array_finger $f] - 0.25}] [expr {$pad_low + 0.02}] [expr {[array_finger $f] + 0.25}] [expr {$pad_low + 0.62}]
 }
 
@@ -243,7 +243,7 @@ foreach f {1 14} {
 # and to the tail MIM
 set tail_g_y 69.85
 set tail_g_left [expr {[array_finger 2] + 0.48}]
-set tail_g_right [expr {[array_finger 13] - 0.48}]
+set tail_g_right [expr {[array_finger 17] - 0.48}]
 foreach x [list $tail_g_left $tail_g_right] {
     rect metal1 [expr {$x - 0.2}] $pad_low [expr {$x + 0.2}] [expr {$tail_g_y + 0.2}]
     via via1 $x $tail_g_y

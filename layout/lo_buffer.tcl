@@ -274,7 +274,7 @@ foreach side {-1 1} name {xc_vddl2 xc_vddl} {
     rect metal4 [at $side 18.0] [expr {$y_vddl_cap - 0.5}] [at $side 20.8] [expr {$y_vddl_cap + 0.5}]
 }
 
-# soft-start capacitor at the top left, the 211 um resistor at the top right
+# soft-start capacitor at the top left, its resistor at the top right
 set y_soft_cap 99.7
 device xc_soft sky130_fd_pr__cap_mim_m3_1 {w 22.2 l 22.2} [expr {-$u_mim - 12.63}] $y_soft_cap
 select cell xc_soft
@@ -283,18 +283,20 @@ select clear
 via via3 -19.1 $ct(header_g)
 rect metal4 -21.2 [expr {$ct(header_g) - 0.4}] -18.93 [expr {$ct(header_g) + 0.4}]
 
-# eight segments of 26.375 um in series
+# eight segments in series, 70 kohm with their heads
+set soft_length 17.475
 set y_soft_res 95.0
 set x_soft_res [expr {$u_mim + 5.215}]
-device xr_soft sky130_fd_pr__res_high_po_0p69 {w 0.69 l 26.375 nx 8} $x_soft_res $y_soft_res
+device xr_soft sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $soft_length nx 8] $x_soft_res $y_soft_res
 proc segment_x {i} {
     return [expr {$::x_soft_res + ($i - 3.5) * 1.17}]
 }
+set half [expr {$soft_length / 2.0}]
 foreach i {0 1 2 3 4 5 6} {
-    set end [expr {$i % 2 ? $y_soft_res + 14.5 : $y_soft_res - 15.24}]
+    set end [expr {$i % 2 ? $y_soft_res + $half + 1.3125 : $y_soft_res - $half - 2.0525}]
     rect metal1 [expr {[segment_x $i] - 0.295}] $end [expr {[segment_x [expr {$i + 1}]] + 0.295}] [expr {$end + 0.74}]
 }
-set contact [expr {$y_soft_res + 14.19}]
+set contact [expr {$y_soft_res + $half + 1.0025}]
 foreach i {0 7} y [list $ct(header_g) $ct(soft)] {
     set x [segment_x $i]
     via via3 $x $y

@@ -7,7 +7,7 @@ xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 
 * reference diode, one tail unit
 * The diode, the second diode, the replica tail and the mirror leg are drawn
-* in one interdigitated array of 7.62 um fingers (4, 4, 3 and 1), so their
+* in one interdigitated array of 7.62 um fingers (4, 8, 3 and 1), so their
 * ratios hold. The kit's nfet_01v8 bins by finger width, and the unit must sit
 * in the 7 to 100 um bin of the core's 30 um tail fingers. A unit in another
 * bin shifts differently at the corners and moves the tail current with them
@@ -21,10 +21,11 @@ xmd iref tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=4 mult=4 ad=1.105
 xrref iref tail_g vss sky130_fd_pr__res_high_po_2p85 l=7.63 ; 1 kohm
 xc_tail tail_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 
-* low current, a second diode unit switched in at its drain
-* The switch drops 24 mV at tt and 98 mV at ss_cold, which the unit's output
-* conductance turns into 0.4 % and 1.6 % less current than the first unit.
-xmd2 ref2 tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=4 mult=4 ad=1.105 as=1.105 pd=7.91 ps=7.91
+* low current, two more diode units switched in at their drain
+* They take the tail to a third of its normal current, which keeps the mode
+* inside 3.0 mA with the drawn LO buffer's wiring. The switch's drop lowers
+* their current a little, so the tail sits slightly above a third.
+xmd2 ref2 tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=8 mult=8 ad=1.105 as=1.105 pd=7.91 ps=7.91
 xlp iref lp ref2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power down: tail and mirrors off, gate level to vdd
