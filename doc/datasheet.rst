@@ -10,7 +10,7 @@ sideband. A CMOS inverter chain on each LO line drives the quad gates through
 MIM coupling capacitors, and a replica bias sets the gate level from the IF
 common mode and the tail from a 100 uA reference. Nothing is trimmed. Two
 CMOS-level pins set the mode: en low powers the mixer down to leakage, and lp
-high halves the tail current.
+high cuts the tail current to a third.
 
 The mixer keeps its LO leakage 30 dB or more below the upper sideband with no
 trim. The quad crosses its drains, and the crossing would couple each LO line
@@ -71,7 +71,7 @@ Pins
      - enable, 0 V or vdd. Low powers the mixer down.
    * - lp
      - input
-     - low-current mode, 0 V or vdd. High halves the tail current.
+     - low-current mode, 0 V or vdd. High cuts the tail current to a third.
    * - vdd, vss
      - supply
      - 1.62 V to 1.98 V, ground
@@ -352,12 +352,13 @@ The normal mode's figures are mixer_tran's and mixer_p1db's, the low-current
 mode's are mixer_lp's and ``make p1db CORNER=ss_hot MODE=lp``, and the
 power-down current is mixer_pd's.
 
-**Low current.** lp switches a second reference-diode unit beside the first,
-so the tail and the replicas run at half current. The degeneration sets most
-of the transconductance, so the gain falls by about 1 dB rather than 6 dB,
-and the compression point falls with the tail current. The replica follows
-the lower gate-source voltages, so the quad source nodes keep their
-headroom.
+**Low current.** lp switches two more reference-diode units beside the
+first, so the tail and the replicas run at a third of their current. The
+degeneration sets most of the transconductance, so the gain falls by about
+2 dB rather than 9.5 dB, and the compression point falls with the tail
+current. The replica follows the lower gate-source voltages, so the quad
+source nodes keep their headroom. A third rather than a half keeps the mode
+inside its 3.0 mA with the drawn LO buffer, whose wiring costs about 0.4 mA.
 
 .. list-table:: Low-current mode (mixer_lp)
    :header-rows: 1
@@ -735,7 +736,7 @@ ff_cold, where the edge is fastest.
 The fitted values read as device figures. The knee is 2 n kT/q and the
 degeneration n times the 80 ohm leg with n = 1.45 at tt, the tail current
 is the limit, and the switches' threshold and slope factor barely move
-between the modes, while the tail current halves. model_cg runs the model
+between the modes, while the tail current falls to a third. model_cg runs the model
 and the transistors through mixer_tran's window, 5 ps after 40 ns of
 settling, so its transistor gains are mixer_tran's and mixer_lp's.
 

@@ -313,3 +313,35 @@ End dummies on a drain
    the two end dummies is now in bias.sp (xmn_dummy on pmos_gate,
    xmrt_dummy on replica_tail, both strips on the drain and the gate on
    vss), and LVS passes (``signoff run signoff/bias.toml``).
+
+Drawn LO buffer's skew on its own wiring
+   On the drawn buffer's extraction, the sizes trimmed on the schematic's
+   wire-load estimates gave a gate skew of 11.4, 28.1, 56.0 and 12.7 ps at
+   tt, ss_hot, ss_cold and ff_cold. The wiring loads gp1 with 15 fF, gp2
+   with 11 fF and gp3 with 50 fF, against the 2 to 3 fF of the estimates.
+   Stages 1 and 2 were retrimmed on the extraction (xn1 1.73, xp1 3.76, xn2
+   1.52 and xp2 3.65 um), and buffer_skew reads 2.63, 1.93, 2.43 and
+   2.95 ps (``signoff run signoff/lo_buffer.toml``). The fast, hot,
+   low-supply crossing still reads 7.42 ps (doc/attempts/lo_buffer_crossing.rst).
+
+Low-current supply over its row on the drawn buffer
+   mixer_lp at tt drew 3.297 mA against the 3.0 mA of lp_supply_current,
+   where the schematics had drawn 2.915 mA. The drawn buffer's wiring adds
+   about 44 fF a chain that the LO charges every cycle, 0.38 mA at 1.8 V
+   and 2.4 GHz (its own bench reads 1.70 mA against 1.31 mA on the
+   estimates, ``make block-lo_buffer CORNER=tt DRAWN=lo_buffer``). The low-current
+   mode now switches in two more diode units, eight fingers beside the
+   first four, so its tail runs at a third of the normal one. mixer_lp reads
+   2.811 mA at tt, and its gain at ss_hot falls from 6.4 dB to 5.4 dB
+   (``signoff sim signoff/mixer.toml mixer_lp --corner CORNER --samples 0``).
+
+Wake-up past its window on the drawn buffer
+   mixer_wake at ss_cold gave no figure: the gate swing was still settling
+   9.6 ns before the end of the 350 ns window, where the schematics had
+   settled at 277 ns. The drawn buffer draws 0.38 mA more, so its header
+   must turn further on before the swing settles, and every corner woke
+   about a quarter later (tt 201 ns, ss_hot 303 ns). The soft-start
+   resistor is now 50 kohm instead of 100 kohm, still an order above the
+   coupling capacitors' DC restore. The wake-up reads 108, 206, 273 and
+   74 ns at tt, ss_hot, ss_cold and ff_cold (``signoff sim
+   signoff/mixer.toml mixer_wake --corner CORNER --samples 0``).

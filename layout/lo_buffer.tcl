@@ -283,9 +283,9 @@ select clear
 via via3 -19.1 $ct(header_g)
 rect metal4 -21.2 [expr {$ct(header_g) - 0.4}] -18.93 [expr {$ct(header_g) + 0.4}]
 
-# eight segments in series, 70 kohm with their heads
-set soft_length 17.475
-set y_soft_res 95.0
+# eight segments in series, 50 kohm with their heads
+set soft_length 12.145
+set y_soft_res 102.115
 set x_soft_res [expr {$u_mim + 5.215}]
 device xr_soft sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $soft_length nx 8] $x_soft_res $y_soft_res
 proc segment_x {i} {

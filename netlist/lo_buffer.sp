@@ -22,20 +22,20 @@ xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 
 * supply header, off at once and on slowly
 * Every PMOS of the chains and pairs sits on vddl. The header's gate falls through
-* 70 kohm, so the gate swing grows over about 20 ns, well behind the coupling
+* 50 kohm, so the gate swing grows over about 15 ns, well behind the coupling
 * capacitors' 5 ns DC restore, and starts after the bias has settled the gate level.
 xsoft_up header_g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsoft_dn soft en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 70 kohm in eight drawn segments, each with its two heads
-xr_soft1 header_g soft_1 vss sky130_fd_pr__res_high_po_0p69 l=17.475
-xr_soft2 soft_1 soft_2 vss sky130_fd_pr__res_high_po_0p69 l=17.475
-xr_soft3 soft_2 soft_3 vss sky130_fd_pr__res_high_po_0p69 l=17.475
-xr_soft4 soft_3 soft_4 vss sky130_fd_pr__res_high_po_0p69 l=17.475
-xr_soft5 soft_4 soft_5 vss sky130_fd_pr__res_high_po_0p69 l=17.475
-xr_soft6 soft_5 soft_6 vss sky130_fd_pr__res_high_po_0p69 l=17.475
-xr_soft7 soft_6 soft_7 vss sky130_fd_pr__res_high_po_0p69 l=17.475
-xr_soft8 soft_7 soft vss sky130_fd_pr__res_high_po_0p69 l=17.475
-xc_soft header_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, with the header's own gate about 140 ns
+* 50 kohm in eight drawn segments, each with its two heads
+xr_soft1 header_g soft_1 vss sky130_fd_pr__res_high_po_0p69 l=12.145
+xr_soft2 soft_1 soft_2 vss sky130_fd_pr__res_high_po_0p69 l=12.145
+xr_soft3 soft_2 soft_3 vss sky130_fd_pr__res_high_po_0p69 l=12.145
+xr_soft4 soft_3 soft_4 vss sky130_fd_pr__res_high_po_0p69 l=12.145
+xr_soft5 soft_4 soft_5 vss sky130_fd_pr__res_high_po_0p69 l=12.145
+xr_soft6 soft_5 soft_6 vss sky130_fd_pr__res_high_po_0p69 l=12.145
+xr_soft7 soft_6 soft_7 vss sky130_fd_pr__res_high_po_0p69 l=12.145
+xr_soft8 soft_7 soft vss sky130_fd_pr__res_high_po_0p69 l=12.145
+xc_soft header_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, with the header's own gate about 100 ns
 xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=40 ad=58 as=59.45 pd=420.6 ps=431.2 ; 1.2 ohm on at ss_hot; high Vt because a standard one leaks 0.6 uA off at 125 C
 xc_vddl vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF with the next, carries stage 3's edges
 xc_vddl2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

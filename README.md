@@ -8,7 +8,7 @@ it back into voltage at the upper sideband, 2.420 GHz. The LO is buffered by two
 CMOS inverter chains and reaches the quad gates through MIM coupling capacitors.
 A replica bias sets the quad gate level from the IF common mode, and the tail
 current from a 100 uA bench reference. Two CMOS-level pins set the mode: en
-low powers the mixer down, and lp high halves its tail current.
+low powers the mixer down, and lp high cuts its tail current to a third.
 
 The datasheet, with the pins, operating conditions, results, curves, model and
 noise estimate, is [doc/datasheet.rst](doc/datasheet.rst).
@@ -48,7 +48,7 @@ reaches the IF pins only through the pair's drains.
 | out_p, out_n | output | upper sideband at 2.420 GHz, each output on its tank to vdd |
 | iref | input | 100 uA reference current into the pin, off while en is low |
 | en | input | enable, 0 V or vdd. Low powers the mixer down. The LO must run before en rises. |
-| lp | input | low-current mode, 0 V or vdd. High halves the tail current. |
+| lp | input | low-current mode, 0 V or vdd. High cuts the tail current to a third. |
 | vdd, vss | supply | 1.62 V to 1.98 V, ground |
 
 ## Blocks
@@ -115,9 +115,11 @@ rest with every terminal pair near 0.4 V. Every PMOS of the LO buffer sits on
 a supply that a 400 um high-Vt header switches, and in power-down small
 nfets hold that supply and every chain node at vss. Nothing is then left to a
 latch, and no device pulls against another. In the low-current mode lp
-switches a second reference-diode unit beside the first, so the tail and the
-replicas run at half current and the gain falls by about 1 dB, not 6 dB,
-because the degeneration sets most of the transconductance.
+switches two more reference-diode units beside the first, so the tail and the
+replicas run at a third of their current and the gain falls by about 2 dB,
+not 9.5 dB, because the degeneration sets most of the transconductance. A
+third rather than a half keeps the mode inside its 3.0 mA with the drawn LO
+buffer, whose wiring costs about 0.4 mA.
 
 At wake-up the reference and the tail come up in about 25 ns and the gate
 level falls from vdd to its value in about 50 ns. The header's gate falls
