@@ -38,8 +38,10 @@ Block diagram
             |  |                     |
           iref +---- IF common mode -+---------- if_p, if_n
 
-The transconductor and the quad form the drawn core (layout/mixer_core.tcl).
-The LO buffer, the bias and the tanks are schematics (netlist/). The bias
+The transconductor and the quad form the drawn core (layout/mixer_core.tcl),
+and the LO buffer and the bias are drawn too (layout/lo_buffer.tcl,
+layout/bias.tcl). The tanks are schematics (netlist/tank.sp), since their
+inductors are lumped parts. The bias
 sends the quad gate level to the LO buffer as a DC net, gate_cm, and two
 10 kohm resistors beside the coupling capacitors set each gate's DC from it.
 The LO nets therefore stay between the capacitors and the quad.
@@ -114,7 +116,7 @@ Operating conditions
 
 The ranges of IF common mode, LO duty and LO edges come from ``make -j3
 conditions``. It runs ``signoff sim signoff/mixer.toml mixer_tran --corner
-CORNER --samples 0 --at NAME=VALUE`` on the extracted core at tt and ss_hot,
+CORNER --samples 0 --at NAME=VALUE`` on the drawn blocks at tt and ss_hot,
 moves one condition at a time with the others at the values that the benches
 use, and writes every run into build/records/conditions.csv. The LO legs stay
 exact complements, so lo_n is high for 100 % less the duty of lo_p. Over
@@ -190,8 +192,8 @@ from ``signoff sim signoff/mixer.toml mixer_tran --corner tt`` for the 30
 fixed-seed mismatch samples at tt, all in the normal mode. The model's
 compression comes from ``make records`` and the noise estimate from
 ``make block-noise CORE=extracted`` at tt and ss_hot. The Source column says
-whether a figure comes from the transistors with the extracted core (the
-LO buffer, bias and tanks as schematics), or from the model.
+whether a figure comes from the transistors with the three drawn blocks
+extracted (the tanks as schematics), or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +318,7 @@ goes to the LO buffer and the bias, lp to the bias alone. The bench turns its
 reference off with en, since the radio's reference generator shares the
 enable.
 
-.. list-table:: Modes, extracted core (``signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0``)
+.. list-table:: Modes, drawn blocks (``signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0``)
    :header-rows: 1
 
    * - Mode
@@ -1069,3 +1071,24 @@ Layout
 The drawn core measures 150 um by 168.5 um. From the bottom it holds the
 tail, two rows of degeneration resistors, two rows of the input pair in
 common centroid, and the switch quad with its crossing and landings at the top.
+
+.. image:: lo_buffer_layout.png
+
+The drawn LO buffer measures 103.7 um by 112.0 um. Its two chains are
+mirror images about the axis, stage 1 at the top by the LO pins, with the
+cross-coupled pairs and the power-down pulls on the axis. The coupling
+capacitors stand upright at the bottom edge, gate plates toward the core,
+and their bottom plates stay 12.46 um either side of the axis, clear of the
+core's output exits at 15 um. The gate resistors stand above them, joined
+by gate_cm. On its own it holds the gate skew to 2.95 ps at worst over the
+corners (``signoff run signoff/lo_buffer.toml``).
+
+.. image:: bias_layout.png
+
+The drawn bias measures 73.56 um by 97 um and sits beside the core. The
+sensing resistors run up the core's side, interleaved in four segments a
+side. The diodes, the replica tail and the mirror leg share one row of
+7.62 um fingers with both diodes centred, the PMOS mirror is 12 and 18
+fingers in common centroid, and the MIMs line the outer edge. On its own it
+keeps vdd less gate_cm at 0.251 V at worst against 0.20 V (``signoff run
+signoff/bias.toml``).

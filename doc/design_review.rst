@@ -7,7 +7,9 @@ the faults they could show. The table keeps each fault, its fix, and the run
 that covers it with that run's result. Each figure names the command that made
 it and says whether it comes from the schematic or from the extracted core
 (transconductor and quad drawn in layout/mixer_core.tcl, the other blocks
-schematic). Figures from mixer_tran and mixer_lp before the review of the
+schematic). From the section "The drawn LO buffer and bias" on, the LO
+buffer and the bias are drawn and extracted too, and only the tank is a
+schematic. Figures from mixer_tran and mixer_lp before the review of the
 macro plan were taken with their window at 2 ps after 60 ns of settling.
 That review's section shows how far each figure moves at today's 5 ps after
 40 ns.
@@ -510,6 +512,85 @@ bench reads the same operating point to 0.1 mV (``make block-bias``).
        1.76 V for the same reason, and the LO stopping 15 ns before en falls
        peaks at 1.82 V. Outside the sequence the figures are records, not
        rows.
+
+The drawn LO buffer and bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both blocks are now drawn from the kit's generators (layout/lo_buffer.tcl,
+layout/bias.tcl), each signed off alone in its own configuration, and every
+row of the mixer runs on their extractions with the core's. Their cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - M3
+     - The gate skew is one signed sum over the three stages and stage 1's
+       threshold, so anything that loads one stage moves it.
+     - The drawn wiring loads gp1, gp2 and gp3 with 15, 11 and 50 fF against
+       the 2 to 3 fF of the estimates, and the sizes trimmed on the
+       estimates read up to 56 ps on the extraction. Stages 1 and 2 were
+       retrimmed on the extraction with the gating in place. The pairs
+       moved the skew by under 0.2 ps and keep their sizes.
+     - buffer_skew on the drawn buffer: 2.63, 1.93, 2.43 and 2.95 ps at tt,
+       ss_hot, ss_cold and ff_cold (``signoff run signoff/lo_buffer.toml``).
+       At the crossings on its extraction (``make -j3
+       crossing-lo_buffer-N``) it reads 0.67, 7.42, 2.59 and 3.54 ps, so
+       ff_cold+vdd=1.62+temp=125 misses 5 ps. Three attempts are in
+       doc/attempts/lo_buffer_crossing.rst, and the miss is open in
+       signoff/pending.
+   * - M4
+     - The bias's row must see its risky parts, and the replica switch
+       drawn as one 1 um finger is a slip that leaves the tail current
+       where it was.
+     - bias_headroom, vdd less gate_cm with the IF pins at 1.20 V, read on
+       the drawn bias alone where gate_cm is labelled. The planted fault
+       tests/faults/bias_replica_one_finger.patch draws the slip in the
+       schematic and the layout script together.
+     - bias_headroom reads 0.467, 0.251, 0.276 and 0.686 V at tt, ss_hot,
+       ss_cold and ff_cold against 0.20 V, and the fault reads 0.178 V at
+       ss_hot, which fails the row (``signoff run signoff/bias.toml``).
+   * - M5
+     - Every device must be one that the generators draw as netlisted.
+     - layout/draw.tcl stops the build on any warning that a generator
+       prints, unless the call names it with its reason. The core's tail
+       names one, the generator's advice on tap distance for an array over
+       30 um both ways, which both DRC decks pass. The bias's diode array is
+       now one unit finger, and the LO buffer's widths are on the
+       generators' 10 nm step.
+     - ``make layout`` builds the three blocks with no other warning. LVS
+       of both blocks passes (``signoff run signoff/lo_buffer.toml``,
+       ``signoff run signoff/bias.toml``). A 31.5 um MIM placed through
+       draw.tcl stops with the generator's "Capacitor width must be <= 30.0".
+   * - P5
+     - Capacitors 14 um square put their bottom plates over the core's
+       output exits at 15 um.
+     - The coupling capacitors stand upright at 10 by 19.6 um, side by
+       side at the buffer's bottom edge, with the gate resistors above them
+       on the chain side. The generator puts each bottom plate's contact
+       strip on its outer side, so the plates end 12.46 um from the axis,
+       2.5 um short of the output exits.
+     - The drawn buffer's picture in the README. The coupling of the macro
+       comes with the macro's row.
+
+Three more changes came from running the mixer on the drawn blocks:
+
+* The bias's diode array was first drawn from a 4.15 um finger, which
+  takes its corner shift from another model bin than the core's 30 um tail
+  fingers and moved the tail current by up to 8.3 % at ss_cold. It is now
+  a 7.62 um finger in the tail's own bin, within 1.4 % of a single 30 um
+  diode at every corner (``make block-bias CORNER=CORNER``).
+* The drawn buffer draws 0.38 mA more than the schematic, and the
+  low-current mode drew 3.297 mA at tt against its 3.0 mA. Its tail is now
+  a third of the normal one rather than a half: 2.811 mA, with the gain at
+  ss_hot 5.4 dB against 0 dB.
+* The same current slowed the header's soft start, and mixer_wake at
+  ss_cold no longer settled inside its window. The soft start now runs
+  through 50 kohm instead of 100 kohm.
 
 Time step and settling of the long transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

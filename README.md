@@ -156,9 +156,10 @@ low-current mode) compares each fit with its own transistor run.
 ![Core layout](doc/mixer_core_layout.png)
 
 The core is drawn by layout/mixer_core.tcl from the kit's Magic device
-generators (`make layout` writes build/layout/mixer_core.gds). From the IF edge
-at the bottom to the LO edge at the top it holds the tail, the degeneration
-resistors in two rows, the input pair in two rows and the switch quad. The IF
+generators (`make layout` writes build/layout/mixer_core.gds, with the other
+drawn blocks beside it). From the IF edge at the bottom to the LO edge at
+the top it holds the tail, the degeneration resistors in two rows, the input
+pair in two rows and the switch quad. The IF
 lines run up the sides to the gate buses between the input rows, so the LO
 lines stay over the quad and the transconductor sits between them and the IF
 pins. signoff/core.toml signs the core off on its own: DRC in KLayout and
@@ -291,7 +292,7 @@ row. It has no logic, so it has no logic bench, logic fault or OpenROAD flow.
 ## Running it
 
 The main job is the whole mixer at one corner without mismatch, which prints
-every figure of the transient bench in about 2 minutes on the extracted core:
+every figure of the transient bench in about 2 minutes on the drawn blocks:
 
     make tran CORNER=tt
 
@@ -308,7 +309,7 @@ offset alone, and `make records` sweeps the fitted model over IF amplitude
 and input offset at every corner, in both modes, into
 build/records/records.csv.
 
-`make -j3 conditions` runs the whole mixer on the extracted core at tt and
+`make -j3 conditions` runs the whole mixer on the drawn blocks at tt and
 ss_hot with the IF common mode (1.0 V to 1.4 V), the LO edges (up to 150 ps
 10 to 90 %) and the LO duty (45 % to 55 %) moved one at a time, and writes
 every run into build/records/conditions.csv, a failed one with its reason.
