@@ -101,7 +101,7 @@ Operating conditions
      - 1.0 V to 1.4 V (1.2 V to 1.4 V at ff_cold)
      - 1.20 V
    * - LO duty (lo_p high, at half swing)
-     - 45 % to 55 % (48 % to 51 % at ff_cold)
+     - 46 % to 54 % (49 % to 50 % at ff_cold)
      - 50 %
    * - LO edges
      - up to 150 ps 10 to 90 %
@@ -134,53 +134,60 @@ ends of each range, so the mixer may work beyond them.
      - LO-to-IF isolation (at least 40 dB)
    * - None
      - nominal
-     - 11.03 dB, 7.23 dB
-     - 61.9 dB, 62.2 dB
-     - 82.4 dB, 81.8 dB
+     - 11.29 dB, 7.15 dB
+     - 61.3 dB, 65.9 dB
+     - 79.4 dB, 74.2 dB
    * - IF common mode
      - 1.0, 1.1, 1.3, 1.4 V
-     - 10.97 dB, 7.16 dB
-     - 61.4 dB, 62.3 dB
-     - 82.3 dB, 81.5 dB
+     - 11.24 dB, 6.98 dB
+     - 61.0 dB, 65.9 dB
+     - 79.2 dB, 73.7 dB
    * - LO edges, 10 to 90 %
      - 100, 150 ps
-     - 11.07 dB, 7.22 dB
-     - 61.5 dB, 62.0 dB
-     - 82.2 dB, 81.6 dB
+     - 11.33 dB, 6.89 dB
+     - 60.6 dB, 54.7 dB
+     - 79.1 dB, 63.9 dB
    * - LO duty
-     - 45 % to 55 % in 1 % steps
-     - 10.89 dB, 7.01 dB
-     - 42.8 dB, 44.3 dB
-     - 54.0 dB, 56.3 dB
+     - 46 % to 54 % in 1 % steps
+     - 11.15 dB, 3.37 dB
+     - 44.2 dB, 44.6 dB
+     - 55.1 dB, 52.6 dB
 
-Over its range the IF common mode moves the gain by at most 0.08 dB and the
-leakage by at most 0.7 dB, because the bias takes the quad gate level from
-the sensed IF common mode. The LO edges move them by at most 0.1 dB and
-0.4 dB.
+Over its range the IF common mode moves the gain by at most 0.17 dB and the
+leakage by at most 3.4 dB, because the bias takes the quad gate level from
+the sensed IF common mode. The slowest LO edges cost more at ss_hot, where
+the drawn LO buffer is slowest: 0.25 dB of gain and 11 dB of leakage, to
+54.7 dB.
 
 The LO duty is what costs margin. After the coupling capacitors a duty error
 leaves the two quad gates at different high levels, and the source node of
 each switch pair follows whichever gate is higher. The source nodes then
 carry LO in common mode, which reaches the outputs and, through the input
-pair, the IF pins. The exactly symmetric schematic keeps it common (99.0 dB
-of leakage at 45 % and tt, from the same command with ``--schematic``), but
-the drawn core's small asymmetry turns part of it into differential output.
-At 45 % the leakage falls to 42.8 dB at tt and 44.3 dB at ss_hot, against
-61.9 dB and 62.2 dB at 50 %. The duty term adds to the drawn core's own
-residual leakage with a phase, so the best leakage lies near 51 % rather
-than at 50 %.
+pair, the IF pins. The exactly symmetric schematic keeps it common, but the
+drawn blocks' small asymmetry turns part of it into differential output.
+At 46 % the leakage falls to 44.2 dB at tt and 44.6 dB at ss_hot, against
+61.3 dB and 65.9 dB at 50 %. The duty term adds to the drawn blocks' own
+residual leakage with a phase, so the best leakage lies near 51 % at tt and
+49 % at ss_hot rather than at 50 %.
+
+The drawn LO buffer also narrows the duty range. At ss_hot the gain falls
+to -0.74 dB at 45 % and -0.69 dB at 55 % (3.37 dB at 46 %), where the
+schematic buffer kept 7.01 dB, so the range is 46 % to 54 %. The drawn
+chains carry several times the schematic's wiring load, and at the slow,
+hot corner a short half period is the first thing they lose. These runs did
+not record the gate swing itself.
 
 .. image:: leakage_duty.png
 
 The same sweep at ff_cold (``make -j3 conditions CONDITION_CORNERS=ff_cold
 CONDITIONS_CSV=build/records/conditions_ff_cold.csv``) meets the gain,
-leakage and isolation rows over every range as well, at 11.43 dB, 43.2 dB
-and 51.5 dB at worst. There the quad already runs at 1.93 V, and both a duty
+leakage and isolation rows over every range as well, at 11.74 dB, 43.6 dB
+and 51.6 dB at worst. There the quad already runs at 1.97 V, and both a duty
 error and a low IF common mode lift its largest switch voltage past the
-1.98 V of its row: 2.05 V at 45 % and 2.07 V at 55 % of duty, and 2.10 V at
-1.0 V and 2.02 V at 1.1 V of IF common mode. The ranges in brackets in the table are those over which that
-row also holds at ff_cold (1.96 V at 48 % and at 51 %, 1.99 V at 47 % and at
-52 %). The LO edges leave it at 1.93 V or below.
+1.98 V of its row: 2.06 V at 45 % and 2.08 V at 55 % of duty, and 2.13 V at
+1.0 V and 2.05 V at 1.1 V of IF common mode. The ranges in brackets in the
+table are those over which that row also holds at ff_cold (1.96 V at 49 %,
+1.99 V at 48 % and at 51 %). The LO edges leave it at 1.96 V or below.
 
 Results
 -------
@@ -208,17 +215,17 @@ extracted (the tanks as schematics), or from the model.
      - Source
    * - Conversion gain to the upper sideband
      - at least 0 dB
-     - 11.03 dB
-     - 7.23 dB
-     - 8.91 dB
-     - 11.53 dB
+     - 11.29 dB
+     - 7.15 dB
+     - 8.79 dB
+     - 11.83 dB
      - extracted
    * - LO leakage below the upper sideband
      - at least 30 dB
-     - 61.9 dB
-     - 62.2 dB
-     - 61.1 dB
-     - 62.2 dB
+     - 61.3 dB
+     - 65.9 dB
+     - 61.0 dB
+     - 60.4 dB
      - extracted
    * - LO leakage, worst of 30 mismatch samples
      -
@@ -229,52 +236,52 @@ extracted (the tanks as schematics), or from the model.
      - extracted
    * - LO leakage, mean minus 3 sigma of 30 samples
      - at least 20 dB
-     - 36.3 dB
+     - 35.7 dB
      -
      -
      -
      - extracted
    * - LO-to-IF isolation
      - at least 40 dB
-     - 82.4 dB
-     - 81.8 dB
-     - 81.4 dB
      - 79.4 dB
+     - 74.2 dB
+     - 65.0 dB
+     - 77.9 dB
      - extracted
    * - IF-referred 1 dB compression, peak differential
      - at least 200 mV
      -
-     - 335 mV
+     - 280 mV
      -
      -
      - extracted
    * - Supply current, iref included
      - at most 8 mA
-     - 4.33 mA
+     - 4.70 mA
      -
      -
      -
      - extracted
    * - Largest Vgs, Vgd or Vds of a quad switch
      - at most 1.98 V
-     - 1.61 V
-     - 1.32 V
-     - 1.30 V
-     - 1.93 V
+     - 1.62 V
+     - 1.34 V
+     - 1.29 V
+     - 1.97 V
      - extracted
    * - Model gain against the transistors
      - at most 0.5 dB
+     - 0.09 dB
+     - 0.14 dB
      - 0.10 dB
-     - 0.12 dB
-     - 0.05 dB
-     - 0.22 dB
+     - 0.25 dB
      - model
    * - Model gain against the transistors, low-current mode
      - at most 0.5 dB
-     - 0.21 dB
-     - 0.09 dB
-     - 0.15 dB
-     - 0.24 dB
+     - 0.26 dB
+     - 0.13 dB
+     - 0.16 dB
+     - 0.33 dB
      - model
    * - Transconductor offset fitted into the model
      - at most 1.6 mV
@@ -285,10 +292,10 @@ extracted (the tanks as schematics), or from the model.
      - model
    * - IF-referred 1 dB compression, peak differential
      -
-     - 367 mV
-     - 355 mV
-     - 401 mV
-     - 396 mV
+     - 351 mV
+     - 348 mV
+     - 398 mV
+     - 388 mV
      - model
    * - Output noise at the upper sideband, differential (estimate)
      -
@@ -304,7 +311,7 @@ wire resistance are outside that figure, and the mismatch rows above cover
 the first.
 
 The output spectrum at tt shows both sidebands 9 dBV below 1 V peak and the
-LO 62 dB under them. The other lines are the LO's third harmonic products
+LO 61 dB under them. The other lines are the LO's third harmonic products
 near 7.2 GHz and the even-order terms near 4.8 GHz, which the tanks
 attenuate.
 
@@ -331,21 +338,21 @@ enable.
    * - Normal
      - high
      - low
-     - 4.33 mA
-     - 11.03 dB, 7.23 dB (ss_hot)
-     - 61.1 dB (ss_cold)
-     - 335 mV
+     - 4.70 mA
+     - 11.29 dB, 7.15 dB (ss_hot)
+     - 60.4 dB (ff_cold)
+     - 280 mV
    * - Low current
      - high
      - high
-     - 2.92 mA
-     - 10.04 dB, 6.35 dB (ss_hot)
-     - 66.4 dB (ff_cold)
-     - 307 mV
+     - 2.81 mA
+     - 9.27 dB, 5.40 dB (ss_hot)
+     - 60.7 dB (ss_cold)
+     - 241 mV
    * - Power-down
      - low
      - either
-     - 0.031 uA at most (ss_hot)
+     - 0.033 uA at most (ss_hot)
      -
      -
      -
@@ -373,34 +380,34 @@ inside its 3.0 mA with the drawn LO buffer, whose wiring costs about 0.4 mA.
      - ff_cold
    * - Supply current, iref included
      - at most 3.0 mA
-     - 2.92 mA
-     - 2.76 mA
-     - 2.63 mA
-     - 3.05 mA
+     - 2.81 mA
+     - 2.53 mA
+     - 2.30 mA
+     - 3.03 mA
    * - Conversion gain to the upper sideband
      - at least 0 dB
-     - 10.04 dB
-     - 6.35 dB
-     - 8.07 dB
-     - 10.26 dB
+     - 9.27 dB
+     - 5.40 dB
+     - 7.19 dB
+     - 9.40 dB
    * - LO leakage below the upper sideband
      - at least 30 dB
-     - 67.4 dB
-     - 67.4 dB
+     - 71.8 dB
+     - 74.7 dB
+     - 60.7 dB
      - 67.2 dB
-     - 66.4 dB
    * - LO-to-IF isolation
      -
-     - 83.7 dB
-     - 83.7 dB
      - 83.2 dB
-     - 80.3 dB
+     - 78.1 dB
+     - 67.5 dB
+     - 81.1 dB
    * - Largest Vgs, Vgd or Vds of a quad switch
      -
-     - 1.59 V
-     - 1.20 V
-     - 1.24 V
-     - 1.88 V
+     - 1.57 V
+     - 1.16 V
+     - 1.16 V
+     - 1.86 V
 
 The supply current is held to 3.0 mA at tt only, like the normal mode's.
 
@@ -414,7 +421,7 @@ cross-coupled pairs sits on vddl, which a 400 um high-Vt header switches. In
 power-down the header is off and small nfets hold vddl and every chain node at
 vss. Every node is then held by a device that no PMOS can oppose, nothing is
 left to a latch, and both weak pairs rest unpowered. What remains is leakage,
-a few nA at the cold corners and 0.031 uA at ss_hot.
+a few nA at the cold corners and 0.033 uA at ss_hot.
 
 .. list-table:: Power-down current, LO and IF running, reference off (mixer_pd)
    :header-rows: 1
@@ -425,10 +432,10 @@ a few nA at the cold corners and 0.031 uA at ss_hot.
      - ss_cold
      - ff_cold
    * - at most 1 uA
+     - -0.001 uA
+     - 0.033 uA
      - -0.002 uA
-     - 0.031 uA
-     - -0.008 uA
-     - -0.005 uA
+     - -0.001 uA
 
 The running LO and IF leave an integration error of a few nA in the mean
 supply current, so the cold corners print a little below zero. The bench
@@ -436,8 +443,8 @@ fails if ngspice falls back from its operating point to a transient one.
 
 **Wake-up.** When en rises, the reference charges the tail line in about
 25 ns, and the gate level falls from vdd to its value in about 50 ns. The
-header's gate falls through 100 kohm into its own gate capacitance and 1 pF,
-so vddl comes up after that and the gate swing grows over about 20 ns, well
+header's gate falls through 50 kohm into its own gate capacitance and 1 pF,
+so vddl comes up after that and the gate swing grows over about 15 ns, well
 behind the coupling capacitors' 5 ns DC restore. The buffer side of each
 coupling capacitor rests at vss, so the first edges push the gates up, away
 from the drains, and the quad never sees more than in normal operation. The
@@ -463,16 +470,16 @@ a radio's transmit ramp-up of tens of microseconds.
      - ff_cold
    * - Tail current, gate level and gate swing within 1 %
      - at most 320 ns
-     - 166 ns
-     - 233 ns
-     - 277 ns
-     - 117 ns
+     - 108 ns
+     - 206 ns
+     - 273 ns
+     - 74 ns
    * - Largest Vgs, Vgd or Vds of a quad switch over the wake-up
      - at most 1.98 V
-     - 1.60 V
+     - 1.62 V
      - 1.35 V
-     - 1.33 V
-     - 1.93 V
+     - 1.36 V
+     - 1.97 V
 
 **LO sequence.** The coupling capacitors hold the gates' DC, so the LO must
 already run when en rises, as it does in mixer_wake. An LO that stands still
@@ -539,13 +546,19 @@ of tail current, and at large swings the outputs fall toward the quad source
 nodes, which cuts the current that the switches pass. The model carries both
 (the degenerated pair's law, limited by the tail current, and the output
 compliance), and ``make records`` sweeps it from 10 mV to 800 mV of IF at
-every corner in both modes. At ss_hot the transistors compress at 335 mV and
-the model at 355 mV. The model reads 0.14 dB above the transistors at 50 mV,
-0.30 dB at 350 mV and 0.39 dB at 450 mV (the transistor points are
-mixer_p1db's, ``signoff sim signoff/mixer.toml mixer_p1db --corner ss_hot
---samples 0``). In the low-current mode the tail is half as large, so the
-pair runs out of it sooner, and the transistors compress at 307 mV at
-ss_hot (``make p1db CORNER=ss_hot MODE=lp``) against the model's 321 mV.
+every corner in both modes. At ss_hot the transistors compress at 280 mV and
+the model at 348 mV. The model reads 0.14 dB below the transistors at 50 mV,
+but 0.44 dB above them at 350 mV and 0.55 dB at 450 mV (the transistor
+points are mixer_p1db's, ``signoff sim signoff/mixer.toml mixer_p1db
+--corner ss_hot --samples 0``). With the schematic LO buffer the
+transistors compressed at 335 mV and the model stayed within 0.4 dB to
+450 mV. With the drawn buffer the model's compression is optimistic at
+ss_hot by about 70 mV. Which part of the law misses the drawn buffer's
+effect at large IF has not been found, and the model's gain at 100 mV
+stays within 0.25 dB of the transistors at every corner. In the
+low-current mode the tail is a third as large, so the pair runs out of it
+sooner, and the transistors compress at 241 mV at ss_hot (``make p1db
+CORNER=ss_hot MODE=lp``) against the model's 246 mV.
 
 .. image:: gain_compression.png
 
@@ -558,30 +571,30 @@ ss_hot (``make p1db CORNER=ss_hot MODE=lp``) against the model's 321 mV.
      - ss_cold
      - ff_cold
    * - IF-referred 1 dB point, peak differential
-     - 367 mV
-     - 355 mV
-     - 401 mV
-     - 396 mV
+     - 351 mV
+     - 348 mV
+     - 398 mV
+     - 388 mV
    * - Gain at 100 mV
-     - 10.94 dB
-     - 7.38 dB
-     - 8.89 dB
-     - 11.29 dB
+     - 11.21 dB
+     - 7.04 dB
+     - 8.71 dB
+     - 11.56 dB
    * - Gain at 450 mV
-     - 9.07 dB
-     - 5.64 dB
-     - 7.42 dB
-     - 9.76 dB
+     - 9.10 dB
+     - 5.28 dB
+     - 7.23 dB
+     - 9.93 dB
    * - 1 dB point in the low-current mode
-     - 270 mV
-     - 321 mV
-     - 275 mV
-     - 225 mV
+     - 201 mV
+     - 246 mV
+     - 205 mV
+     - 165 mV
    * - Gain at 100 mV, low-current mode
-     - 9.84 dB
-     - 6.29 dB
-     - 7.95 dB
-     - 10.01 dB
+     - 9.02 dB
+     - 5.30 dB
+     - 7.06 dB
+     - 9.06 dB
 
 LO leakage and offset
 ---------------------
@@ -613,9 +626,9 @@ sweeps the offset with everything else fitted at each corner.
      - 36.3 dB
    * - 1.6 mV
      - 29.9 dB
+     - 29.5 dB
      - 29.4 dB
-     - 29.4 dB
-     - 30.2 dB
+     - 30.3 dB
    * - 3.0 mV
      - 24.4 dB
      - 24.0 dB
@@ -729,10 +742,10 @@ the LO rate drive the core's gates with the LO buffer's own gate period,
 recorded by gate_drive and repeated as 24 harmonics. The switching
 efficiency is the transistors' LO-rate current against the model's, with
 the transistors driven by the model's own tanh edges, so it is what the law
-lacks. It reads 0.968 to 0.998 in the normal mode, the lowest at ss_hot,
+lacks. It reads 0.962 to 0.993 in the normal mode, the lowest at ss_hot,
 where the falling source node takes the input pair near its saturation
-edge, and 0.993 to 1.002 in the low-current mode. The edge factor is what
-the buffer's edge passes beyond that tanh edge, 1.007 to 1.025, the most at
+edge, and 1.002 to 1.004 in the low-current mode. The edge factor is what
+the buffer's edge passes beyond that tanh edge, 1.009 to 1.027, the most at
 ff_cold, where the edge is fastest.
 
 The fitted values read as device figures. The knee is 2 n kT/q and the
@@ -752,118 +765,118 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - ff_cold
      - Block run
    * - Tail current, the law's limit
-     - 2.79 mA
-     - 2.80 mA
-     - 2.72 mA
-     - 2.77 mA
+     - 2.78 mA
+     - 2.82 mA
+     - 2.76 mA
+     - 2.73 mA
      - gm_transfer
    * - Degeneration, effective
      - 122 ohm
-     - 138 ohm
      - 130 ohm
+     - 128 ohm
      - 102 ohm
      - gm_transfer
    * - Knee voltage
      - 75.0 mV
-     - 115.6 mV
-     - 62.7 mV
+     - 139.7 mV
+     - 68.9 mV
      - 63.0 mV
      - gm_transfer
    * - Transconductance at zero input
-     - 6.72 mS
+     - 6.71 mS
      - 5.56 mS
      - 6.55 mS
-     - 8.00 mS
+     - 7.97 mS
      - gm_transfer
    * - Gate level
-     - 1.331 V
-     - 1.366 V
-     - 1.342 V
+     - 1.333 V
+     - 1.369 V
+     - 1.344 V
      - 1.294 V
      - bias_point
    * - Gate swing, differential peak to peak
-     - 3.24 V
-     - 2.93 V
-     - 2.96 V
-     - 3.51 V
+     - 3.23 V
+     - 2.69 V
+     - 2.34 V
+     - 3.52 V
      - gate_drive
    * - Gate edge, 10 to 90 %
-     - 62.3 ps
-     - 89.0 ps
-     - 79.2 ps
-     - 45.7 ps
+     - 81.4 ps
+     - 109.7 ps
+     - 100.0 ps
+     - 60.0 ps
      - gate_drive
    * - Switch specific current
      - 40.4 uA
-     - 58.7 uA
-     - 26.7 uA
-     - 38.0 uA
+     - 58.8 uA
+     - 27.3 uA
+     - 38.1 uA
      - switch_iv
    * - Switch threshold
      - 0.590 V
-     - 0.607 V
-     - 0.685 V
-     - 0.551 V
+     - 0.606 V
+     - 0.682 V
+     - 0.552 V
      - switch_iv
    * - Switch slope factor
      - 1.150
-     - 1.159
-     - 1.151
+     - 1.160
+     - 1.156
      - 1.148
      - switch_iv
    * - Source node capacitance
-     - 688 fF
-     - 871 fF
-     - 755 fF
-     - 621 fF
+     - 705 fF
+     - 1140 fF
+     - 1076 fF
+     - 623 fF
      - source_slew
    * - Switching efficiency
-     - 0.989
-     - 0.968
-     - 0.984
-     - 0.998
+     - 0.983
+     - 0.962
+     - 0.979
+     - 0.993
      - core_model_edge against lo_rate_model
    * - Edge factor
-     - 1.007
+     - 1.009
+     - 1.011
      - 1.010
-     - 1.012
-     - 1.025
+     - 1.027
      - core_lo_rate against core_model_edge
    * - Compliance level
-     - 0.592 V
-     - 0.687 V
-     - 0.537 V
-     - 0.530 V
+     - 0.599 V
+     - 0.699 V
+     - 0.549 V
+     - 0.534 V
      - compliance
    * - Compliance width
-     - 84.0 mV
-     - 113.7 mV
-     - 73.6 mV
-     - 73.6 mV
+     - 85.4 mV
+     - 121.7 mV
+     - 77.6 mV
+     - 73.4 mV
      - compliance
    * - Compliance droop
-     - 0.008 /V
-     - -0.019 /V
      - 0.007 /V
-     - 0.021 /V
+     - 0.009 /V
+     - 0.015 /V
+     - 0.025 /V
      - compliance
    * - Coupling, lo_gp
-     - -0.0098 fF
-     - -0.0075 fF
-     - -0.0092 fF
-     - -0.0190 fF
+     - -0.0099 fF
+     - -0.0076 fF
+     - -0.0093 fF
+     - -0.0189 fF
      - coupling
    * - Coupling, lo_gn
-     - -0.0073 fF
-     - -0.0050 fF
-     - -0.0067 fF
-     - -0.0165 fF
+     - -0.0074 fF
+     - -0.0051 fF
+     - -0.0068 fF
+     - -0.0164 fF
      - coupling
    * - Inductance
-     - 6.009 nH
-     - 6.003 nH
-     - 6.007 nH
-     - 6.036 nH
+     - 6.008 nH
+     - 6.004 nH
+     - 6.006 nH
+     - 6.035 nH
      - tank_impedance
    * - Series resistance
      - 11.32 ohm
@@ -873,33 +886,33 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - tank_impedance
    * - Node capacitance, load excluded
      - 532 fF
-     - 592 fF
-     - 589 fF
-     - 485 fF
+     - 593 fF
+     - 590 fF
+     - 482 fF
      - tank_operating
    * - Node conductance
-     - 77 uS
-     - 41 uS
-     - 61 uS
-     - 282 uS
+     - 74 uS
+     - 45 uS
+     - 54 uS
+     - 273 uS
      - tank_operating
    * - Model gain
-     - 10.93 dB
-     - 7.35 dB
-     - 8.87 dB
-     - 11.30 dB
+     - 11.20 dB
+     - 7.01 dB
+     - 8.69 dB
+     - 11.57 dB
      - model run
    * - Transistor gain
-     - 11.03 dB
-     - 7.23 dB
-     - 8.91 dB
-     - 11.53 dB
+     - 11.29 dB
+     - 7.15 dB
+     - 8.79 dB
+     - 11.83 dB
      - mixer run
    * - Difference
+     - 0.09 dB
+     - 0.14 dB
      - 0.10 dB
-     - 0.12 dB
-     - 0.05 dB
-     - 0.22 dB
+     - 0.25 dB
      - 
 
 .. list-table:: Fitted parameters, low-current mode (``signoff sim signoff/mixer.toml model_cg_lp --corner CORNER --samples 0``)
@@ -912,154 +925,154 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - ff_cold
      - Block run
    * - Tail current, the law's limit
-     - 1.43 mA
-     - 1.45 mA
-     - 1.40 mA
-     - 1.41 mA
+     - 0.96 mA
+     - 0.99 mA
+     - 0.97 mA
+     - 0.94 mA
      - gm_transfer
    * - Degeneration, effective
-     - 127 ohm
-     - 150 ohm
-     - 135 ohm
-     - 108 ohm
+     - 132 ohm
+     - 155 ohm
+     - 139 ohm
+     - 113 ohm
      - gm_transfer
    * - Knee voltage
-     - 73.8 mV
-     - 94.4 mV
-     - 61.6 mV
-     - 61.9 mV
+     - 73.2 mV
+     - 93.9 mV
+     - 60.9 mV
+     - 61.0 mV
      - gm_transfer
    * - Transconductance at zero input
-     - 5.59 mS
-     - 4.64 mS
-     - 5.59 mS
-     - 6.60 mS
+     - 4.82 mS
+     - 4.01 mS
+     - 4.94 mS
+     - 5.62 mS
      - gm_transfer
    * - Gate level
-     - 1.315 V
-     - 1.347 V
-     - 1.328 V
-     - 1.280 V
+     - 1.309 V
+     - 1.341 V
+     - 1.324 V
+     - 1.275 V
      - bias_point
    * - Gate swing, differential peak to peak
-     - 3.25 V
-     - 2.94 V
-     - 2.96 V
+     - 3.24 V
+     - 2.72 V
+     - 2.38 V
      - 3.52 V
      - gate_drive
    * - Gate edge, 10 to 90 %
-     - 61.3 ps
-     - 87.3 ps
-     - 77.3 ps
-     - 45.1 ps
+     - 79.7 ps
+     - 107.6 ps
+     - 97.4 ps
+     - 59.2 ps
      - gate_drive
    * - Switch specific current
-     - 40.8 uA
-     - 57.2 uA
-     - 27.0 uA
+     - 40.4 uA
+     - 54.7 uA
+     - 27.2 uA
      - 38.7 uA
      - switch_iv
    * - Switch threshold
-     - 0.594 V
-     - 0.605 V
-     - 0.688 V
-     - 0.563 V
+     - 0.596 V
+     - 0.601 V
+     - 0.687 V
+     - 0.568 V
      - switch_iv
    * - Switch slope factor
-     - 1.147
+     - 1.145
      - 1.156
-     - 1.148
-     - 1.139
+     - 1.150
+     - 1.135
      - switch_iv
    * - Source node capacitance
-     - 658 fF
-     - 723 fF
-     - 700 fF
-     - 611 fF
+     - 653 fF
+     - 721 fF
+     - 721 fF
+     - 607 fF
      - source_slew
    * - Switching efficiency
-     - 1.001
-     - 0.993
-     - 0.998
+     - 1.004
      - 1.002
+     - 1.004
+     - 1.003
      - core_model_edge against lo_rate_model
    * - Edge factor
      - 1.010
-     - 1.010
      - 1.012
-     - 1.025
+     - 1.011
+     - 1.023
      - core_lo_rate against core_model_edge
    * - Compliance level
-     - 0.581 V
-     - 0.649 V
-     - 0.525 V
-     - 0.533 V
+     - 0.594 V
+     - 0.650 V
+     - 0.529 V
+     - 0.548 V
      - compliance
    * - Compliance width
-     - 80.8 mV
-     - 97.8 mV
-     - 75.3 mV
-     - 77.0 mV
+     - 79.0 mV
+     - 93.2 mV
+     - 72.4 mV
+     - 75.8 mV
      - compliance
    * - Compliance droop
-     - 0.024 /V
-     - 0.009 /V
-     - 0.021 /V
-     - 0.030 /V
+     - 0.025 /V
+     - 0.011 /V
+     - 0.010 /V
+     - 0.035 /V
      - compliance
    * - Coupling, lo_gp
-     - -0.0066 fF
-     - -0.0049 fF
-     - -0.0070 fF
-     - -0.0123 fF
+     - -0.0048 fF
+     - -0.0035 fF
+     - -0.0054 fF
+     - -0.0084 fF
      - coupling
    * - Coupling, lo_gn
-     - -0.0041 fF
-     - -0.0024 fF
-     - -0.0045 fF
-     - -0.0098 fF
+     - -0.0023 fF
+     - -0.0010 fF
+     - -0.0029 fF
+     - -0.0059 fF
      - coupling
    * - Inductance
-     - 6.005 nH
+     - 6.003 nH
+     - 5.990 nH
      - 5.996 nH
-     - 6.000 nH
-     - 6.030 nH
+     - 6.025 nH
      - tank_impedance
    * - Series resistance
      - 11.32 ohm
+     - 11.31 ohm
+     - 11.31 ohm
      - 11.32 ohm
-     - 11.32 ohm
-     - 11.33 ohm
      - tank_impedance
    * - Node capacitance, load excluded
-     - 532 fF
-     - 595 fF
-     - 592 fF
-     - 478 fF
+     - 533 fF
+     - 598 fF
+     - 596 fF
+     - 473 fF
      - tank_operating
    * - Node conductance
-     - 48 uS
-     - -14 uS
-     - 13 uS
-     - 232 uS
+     - 40 uS
+     - -60 uS
+     - -21 uS
+     - 197 uS
      - tank_operating
    * - Model gain
-     - 9.83 dB
-     - 6.26 dB
-     - 7.92 dB
-     - 10.02 dB
+     - 9.01 dB
+     - 5.28 dB
+     - 7.03 dB
+     - 9.07 dB
      - model run
    * - Transistor gain
-     - 10.04 dB
-     - 6.35 dB
-     - 8.07 dB
-     - 10.26 dB
+     - 9.27 dB
+     - 5.40 dB
+     - 7.19 dB
+     - 9.40 dB
      - mixer run
    * - Difference
-     - 0.21 dB
-     - 0.09 dB
-     - 0.15 dB
-     - 0.24 dB
+     - 0.26 dB
+     - 0.13 dB
+     - 0.16 dB
+     - 0.33 dB
      - 
 
 

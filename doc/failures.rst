@@ -345,3 +345,13 @@ Wake-up past its window on the drawn buffer
    coupling capacitors' DC restore. The wake-up reads 108, 206, 273 and
    74 ns at tt, ss_hot, ss_cold and ff_cold (``signoff sim
    signoff/mixer.toml mixer_wake --corner CORNER --samples 0``).
+
+LO duty range narrowed by the drawn buffer
+   ``make -j3 conditions`` on the drawn blocks gave -0.74 dB of gain at
+   45 % LO duty and -0.69 dB at 55 % at ss_hot, against the 0 dB of
+   conversion_gain, where the schematic buffer kept 7.01 dB. The drawn
+   chains carry several times the wiring load of the estimates and lose a
+   short half period at the slow, hot corner. The datasheet's duty range is
+   now 46 % to 54 % (3.37 dB at 46 %), and 49 % to 50 % at ff_cold, where
+   the quad voltage limits it. A compact drawing of the chains
+   (doc/attempts/lo_buffer_crossing.rst) is the fix.

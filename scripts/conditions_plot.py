@@ -28,7 +28,7 @@ def leakage_duty(records_path, out_dir):
     axes.axhline(40, color="grey", linewidth=0.8, linestyle=":", label="stretch goal, 40 dB")
     axes.set_xlabel("LO duty at lo_p, half-swing crossings (%)")
     axes.set_ylabel("LO leakage below the USB (dB)")
-    axes.set_title("Leakage against LO duty, extracted core (make -j3 conditions)", fontsize=10)
+    axes.set_title("Leakage against LO duty, drawn blocks (make -j3 conditions)", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, os.path.join(out_dir, "leakage_duty.png"), records_path, "scripts/conditions_plot.py")

@@ -72,7 +72,7 @@ def spectrum(spec_dir, out_dir):
         near.annotate(f"{name} {level[index]:.0f}", (where / 1e9, level[index]), textcoords="offset points",
                       xytext=(0, 5), ha="center", fontsize=7)
     wide.set_ylabel("Differential output (dBV peak)")
-    wide.set_title("Output spectrum, tt, extracted core, 100 mV IF", fontsize=10)
+    wide.set_title("Output spectrum, tt, drawn blocks, 100 mV IF", fontsize=10)
     near.set_title("Around the LO", fontsize=10)
     save(figure, os.path.join(out_dir, "output_spectrum.png"), path)
 
@@ -142,7 +142,7 @@ def mismatch(spec_dir, out_dir):
     axes.axvline(mean - 3 * sigma, color="black", linewidth=0.8, label=f"mean - 3 sigma, {mean - 3 * sigma:.1f} dB")
     axes.set_xlabel("LO leakage below the USB (dB)")
     axes.set_ylabel("Samples")
-    axes.set_title(f"Leakage over {len(values)} mismatch samples, tt, extracted core", fontsize=10)
+    axes.set_title(f"Leakage over {len(values)} mismatch samples, tt, drawn blocks", fontsize=10)
     axes.legend(fontsize=8)
     save(figure, os.path.join(out_dir, "leakage_mismatch.png"), f"{spec_dir}/mixer_tran/tt_sample_*")
 
@@ -176,7 +176,7 @@ def wake(spec_dir, out_dir):
     axes[1].set_ylabel("Quad gate level (V)")
     axes[2].set_ylabel("Gate swing, diff. p-p (V)")
     axes[2].set_xlabel("Time, en rising at 2 ns (ns)")
-    axes[0].set_title("Wake-up from power-down, per LO period, extracted core", fontsize=10)
+    axes[0].set_title("Wake-up from power-down, per LO period, drawn blocks", fontsize=10)
     axes[0].legend(fontsize=8, ncol=4)
     for each in axes:
         each.grid(alpha=0.3)

@@ -78,15 +78,15 @@ zero to rounding because the extraction holds no resistance.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst of 30 mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|---|
 | Mixes (upper sideband above -10 dB, sidebands within 3 dB, LO 10 dB down) | 1 | 1 | 1 | 1 | 1 | 1 | mixer_tran |
-| Conversion gain to the upper sideband | at least 0 dB | 11.03 dB | 7.23 dB | 8.91 dB | 11.53 dB | 10.97 dB | mixer_tran |
-| LO leakage below the upper sideband | at least 30 dB | 61.9 dB | 62.2 dB | 61.1 dB | 62.2 dB | 44.4 dB | mixer_tran |
-| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 36.3 dB | | | | | mixer_tran |
-| LO-to-IF isolation | at least 40 dB | 82.4 dB | 81.8 dB | 81.4 dB | 79.4 dB | 70.3 dB | mixer_tran |
-| IF-referred 1 dB compression, peak differential | at least 200 mV | | 335 mV | | | | mixer_p1db |
-| Supply current, iref included | at most 8 mA | 4.33 mA | | | | 4.38 mA | mixer_tran |
-| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.32 V | 1.30 V | 1.93 V | 1.63 V | mixer_tran |
-| LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.9 dB | | | | | mixer_tran |
-| Model against transistors, conversion gain | at most 0.5 dB | 0.10 dB | 0.12 dB | 0.05 dB | 0.22 dB | | model_cg |
+| Conversion gain to the upper sideband | at least 0 dB | 11.29 dB | 7.15 dB | 8.79 dB | 11.83 dB | 11.13 dB | mixer_tran |
+| LO leakage below the upper sideband | at least 30 dB | 61.3 dB | 65.9 dB | 61.0 dB | 60.4 dB | 44.4 dB | mixer_tran |
+| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 35.7 dB | | | | | mixer_tran |
+| LO-to-IF isolation | at least 40 dB | 79.4 dB | 74.2 dB | 65.0 dB | 77.9 dB | 66.5 dB | mixer_tran |
+| IF-referred 1 dB compression, peak differential | at least 200 mV | | 280 mV | | | | mixer_p1db |
+| Supply current, iref included | at most 8 mA | 4.70 mA | | | | 4.81 mA | mixer_tran |
+| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.62 V | 1.34 V | 1.29 V | 1.97 V | 1.65 V | mixer_tran |
+| LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.3 dB | | | | | mixer_tran |
+| Model against transistors, conversion gain | at most 0.5 dB | 0.09 dB | 0.14 dB | 0.10 dB | 0.25 dB | | model_cg |
 | Transconductor offset fitted into the model | at most 1.6 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.000 mV | | model_offset |
 
 The extracted corners are symmetric except for the drawn wiring, so their LO
@@ -96,7 +96,9 @@ voltage row takes the magnitude of every gate-source, gate-drain and
 drain-source voltage of the four switches over the 50 ns window and keeps the
 largest. The gates swing above the supply, to about 2.2 V, and the worst pair
 is a gate at its low point against a drain at the top of the output swing (M3,
-lo_gn against out_p) at tt and ff_cold.
+lo_gn against out_p) at tt and ff_cold. The drawn LO buffer swings the gates a little further
+than the schematic did, and at ff_cold the quad reaches 1.966 V, 14 mV under
+the row (1.931 V with the schematic buffer).
 
 ## Modes
 
@@ -105,9 +107,9 @@ buffer and the bias, lp to the bias alone.
 
 | Mode | en | lp | Tail | Supply current at tt | Gain, worst corner | LO leakage, worst corner | Compression at ss_hot |
 |---|---|---|---|---|---|---|---|
-| Normal | high | low | about 2.8 mA | 4.33 mA | 7.23 dB (ss_hot) | 61.1 dB (ss_cold) | 335 mV |
-| Low current | high | high | about 1.4 mA | 2.92 mA | 6.35 dB (ss_hot) | 66.4 dB (ff_cold) | 307 mV |
-| Power-down | low | either | off | 0.031 uA at most (ss_hot) | | | |
+| Normal | high | low | about 2.8 mA | 4.70 mA | 7.15 dB (ss_hot) | 60.4 dB (ff_cold) | 280 mV |
+| Low current | high | high | about 0.96 mA | 2.81 mA | 5.40 dB (ss_hot) | 60.7 dB (ss_cold) | 241 mV |
+| Power-down | low | either | off | 0.033 uA at most (ss_hot) | | | |
 
 In power-down the bias pulls the tail's gate to vss and the gate-level
 mirror's gate to vdd, and holds the quad gate level at vdd, so the switches
@@ -123,8 +125,8 @@ buffer, whose wiring costs about 0.4 mA.
 
 At wake-up the reference and the tail come up in about 25 ns and the gate
 level falls from vdd to its value in about 50 ns. The header's gate falls
-through 100 kohm, so the LO buffer's supply starts after that and the gate
-swing grows over about 20 ns, well behind the coupling capacitors' 5 ns DC
+through 50 kohm, so the LO buffer's supply starts after that and the gate
+swing grows over about 15 ns, well behind the coupling capacitors' 5 ns DC
 restore. The first edges push the gates up, away from the drains, so the
 switch voltages never exceed those of normal operation.
 
@@ -136,13 +138,13 @@ the datasheet records with the other orders.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Power-down current, LO and IF running, reference off | at most 1 uA | -0.002 uA | 0.031 uA | -0.008 uA | -0.005 uA | mixer_pd |
-| Wake-up, en to the tail current, gate level and gate swing within 1 % | at most 320 ns | 166 ns | 233 ns | 277 ns | 117 ns | mixer_wake |
-| Largest Vgs, Vgd or Vds of a quad switch over the wake-up | at most 1.98 V | 1.60 V | 1.35 V | 1.33 V | 1.93 V | mixer_wake |
-| Supply current in the low-current mode, iref included | at most 3.0 mA | 2.92 mA | | | | mixer_lp |
-| Conversion gain in the low-current mode | at least 0 dB | 10.04 dB | 6.35 dB | 8.07 dB | 10.26 dB | mixer_lp |
-| LO leakage in the low-current mode | at least 30 dB | 67.4 dB | 67.4 dB | 67.2 dB | 66.4 dB | mixer_lp |
-| Model against transistors in the low-current mode | at most 0.5 dB | 0.21 dB | 0.09 dB | 0.15 dB | 0.24 dB | model_cg_lp |
+| Power-down current, LO and IF running, reference off | at most 1 uA | -0.001 uA | 0.033 uA | -0.002 uA | -0.001 uA | mixer_pd |
+| Wake-up, en to the tail current, gate level and gate swing within 1 % | at most 320 ns | 108 ns | 206 ns | 273 ns | 74 ns | mixer_wake |
+| Largest Vgs, Vgd or Vds of a quad switch over the wake-up | at most 1.98 V | 1.62 V | 1.35 V | 1.36 V | 1.97 V | mixer_wake |
+| Supply current in the low-current mode, iref included | at most 3.0 mA | 2.81 mA | | | | mixer_lp |
+| Conversion gain in the low-current mode | at least 0 dB | 9.27 dB | 5.40 dB | 7.19 dB | 9.40 dB | mixer_lp |
+| LO leakage in the low-current mode | at least 30 dB | 71.8 dB | 74.7 dB | 60.7 dB | 67.2 dB | mixer_lp |
+| Model against transistors in the low-current mode | at most 0.5 dB | 0.26 dB | 0.13 dB | 0.16 dB | 0.33 dB | model_cg_lp |
 
 The power-down current is the leakage of the whole mixer, a few nA except at
 125 C. The running LO and IF leave an integration error of about the same
