@@ -486,10 +486,10 @@ already run when en rises, as it does in mixer_wake. An LO that stands still
 while en is high leaves each capacitor with a rail on its buffer side and the
 gate level on the quad side, and its first edges then reach the gates whole.
 lo_gp and lo_gn overshoot to about 3.0 V and -0.4 V, the tanks ring, and the
-quad sees up to 2.45 V for up to 9 ns, against 1.98 V in steady operation.
+quad sees up to 2.46 V for up to 9.6 ns, against 1.98 V in steady operation.
 The datasheet therefore requires the LO to run before en rises and never to
 start while en is high, and asks for en to fall before the LO stops. Stopping
-the LO first is harmless in itself (at most 1.82 V), but it leaves an enabled
+the LO first is harmless in itself (at most 1.86 V), but it leaves an enabled
 mixer whose LO must not start again until en has fallen.
 
 A radio starts its synthesizer and waits for lock, tens of microseconds,
@@ -510,29 +510,29 @@ would only move to a pause shorter than the detector's reaction.
      - ss_cold
      - ff_cold
    * - LO started with en high, worst resting state
-     - 2.45 V
-     - 2.11 V
+     - 2.44 V
+     - 2.05 V
      - 2.24 V
-     - 2.45 V
+     - 2.46 V
    * - Time above 1.98 V after the start
-     - 4.2 ns
-     - 1.4 ns
-     - 1.8 ns
-     - 9.1 ns
+     - 4.7 ns
+     - 2.3 ns
+     - 5.2 ns
+     - 9.6 ns
    * - en falling with the LO running, then the LO stopping
-     - 1.61 V
-     - 1.32 V
+     - 1.62 V
+     - 1.34 V
      - 1.30 V
-     - 1.93 V
+     - 1.96 V
    * - LO stopping, then en falling 15 ns later
-     - 1.52 V
-     - 1.33 V
-     - 1.30 V
-     - 1.82 V
+     - 1.54 V
+     - 1.34 V
+     - 1.39 V
+     - 1.86 V
 
 The runs are ``signoff sim signoff/mixer.toml mixer_lo_start --corner CORNER
---samples 0 --at lo_rest=R`` for both resting states of the LO (within 9 mV
-of each other), and mixer_lo_stop in both orders. The LO starts at 12.5 ns,
+--samples 0 --at lo_rest=R`` for both resting states of the LO (within 13 mV
+of each other), and mixer_lo_stop in both orders, all on the drawn blocks. The LO starts at 12.5 ns,
 at the IF's positive peak, where the output swing adds most to the first
 ring. A start near the IF's zero crossing reads up to 0.26 V less. The mixer
 benches themselves start the LO at t = 0 with en high, but their windows
