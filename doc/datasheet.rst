@@ -441,14 +441,19 @@ The running LO and IF leave an integration error of a few nA in the mean
 supply current, so the cold corners print a little below zero. The bench
 fails if ngspice falls back from its operating point to a transient one.
 
-**Wake-up.** When en rises, the reference charges the tail line in about
-25 ns, and the gate level falls from vdd to its value in about 50 ns. The
-header's gate falls through 50 kohm into its own gate capacitance and 1 pF,
-so vddl comes up after that and the gate swing grows over about 15 ns, well
-behind the coupling capacitors' 5 ns DC restore. The buffer side of each
-coupling capacitor rests at vss, so the first edges push the gates up, away
-from the drains, and the quad never sees more than in normal operation. The
-header's threshold sets when vddl starts, so the slow, cold corner wakes last.
+**Wake-up.** When en rises, the reference charges the tail line, which
+settles within 1 % in 54 to 125 ns over the corners, and the gate level
+falls from vdd to its value in 74 to 192 ns. The header's gate falls through
+50 kohm into its own gate capacitance and 1 pF, so the gate swing reaches
+10 % at 44 to 114 ns and grows to 90 % in a further 6 to 31 ns, behind the
+coupling capacitors' 5 ns DC restore. The swing starts before the gate
+level has quite settled. The buffer side of each coupling capacitor rests at
+vss, so the first edges push the gates up, away from the drains, and the
+quad sees at most 5 mV more than in normal operation (1.971 V against
+1.966 V at ff_cold). The header's threshold sets
+when vddl starts, so the slow, cold corner wakes last. The times are those
+of mixer_wake (tail and gate level from its own figures, the swing's 10 and
+90 % points from its waveform per LO period).
 
 The curves are the four runs of ``signoff sim signoff/mixer.toml mixer_wake
 --corner CORNER --samples 0``, averaged over each LO period by

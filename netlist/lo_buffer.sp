@@ -22,8 +22,11 @@ xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 
 * supply header, off at once and on slowly
 * Every PMOS of the chains and pairs sits on vddl. The header's gate falls through
-* 50 kohm, so the gate swing grows over about 15 ns, well behind the coupling
-* capacitors' 5 ns DC restore, and starts after the bias has settled the gate level.
+* 50 kohm, so the gate swing grows from 10 to 90 % in 6 ns at ff_cold and 31 ns at
+* ss_cold, behind the coupling capacitors' 5 ns DC restore. It starts while the
+* gate level is still settling, and mixer_wake holds the quad's voltages over it.
+* 100 kohm no longer settled the swing inside mixer_wake's window at ss_cold once
+* the drawn wiring added its current.
 xsoft_up header_g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsoft_dn soft en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 50 kohm in eight drawn segments, each with its two heads

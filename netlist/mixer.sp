@@ -12,4 +12,6 @@ xtank out_p out_n vdd tank
 
 * wire-load estimates between the blocks
 cw_gate_cm gate_cm vss 30f ; 150 um of met2 from the bias to the LO buffer
+cw_tail_g tail_g vss 30f ; 150 um of met2 from the bias to the core's tail
+cw_iref iref vss 20f ; 100 um of met2 from the reference pin to the bias
 .ends

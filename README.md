@@ -123,12 +123,13 @@ not 9.5 dB, because the degeneration sets most of the transconductance. A
 third rather than a half keeps the mode inside its 3.0 mA with the drawn LO
 buffer, whose wiring costs about 0.4 mA.
 
-At wake-up the reference and the tail come up in about 25 ns and the gate
-level falls from vdd to its value in about 50 ns. The header's gate falls
-through 50 kohm, so the LO buffer's supply starts after that and the gate
-swing grows over about 15 ns, well behind the coupling capacitors' 5 ns DC
-restore. The first edges push the gates up, away from the drains, so the
-switch voltages never exceed those of normal operation.
+At wake-up the tail settles within 1 % in 54 to 125 ns over the corners and
+the gate level, falling from vdd, in 74 to 192 ns. The header's gate falls
+through 50 kohm, so the gate swing reaches 10 % at 44 to 114 ns and grows to
+90 % in a further 6 to 31 ns, behind the coupling capacitors' 5 ns DC
+restore. The swing starts before the gate level has quite settled, and its
+first edges push the gates up, away from the drains, so the switch voltages
+stay within 5 mV of those of normal operation (mixer_wake).
 
 The LO must run before en rises and must never start while en is high, and en
 should fall before the LO stops. An LO that starts while the mixer is enabled
