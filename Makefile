@@ -160,9 +160,16 @@ measure-test:
 	@status=0; for test in tests/all.tcl tests/model_fit.tcl tests/core_coupling.tcl tests/step_compare.tcl; do \
 	  tclsh $$test || status=1; done; exit $$status
 
-# every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
+# every configuration, whole, side by side, so that the small ones finish
+# while the mixer's runs; SIGNOFF OPEN exits 0, FAIL and ERROR do not
+SIGNOFF_RUNS := $(addprefix signoff-,$(basename $(notdir $(CONFIGS))))
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: layout model
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 # block benches, plain ngspice on one thread
 blocks: $(addprefix block-,$(BLOCKS))
