@@ -516,6 +516,89 @@ proc measure::compression {amplitudes gains} {
     error "gain fell by [format %.2f $previousDrop] dB at most, so the sweep does not reach the 1 dB point"
 }
 
+# Share of the window that a waveform spends above half its swing, between
+# its highest and lowest values there. The window holds whole periods, and
+# each must cross half swing exactly once each way, so a glitch or a gate that
+# never switches is refused rather than read as some duty.
+proc measure::duty {times values period start stop} {
+    lassign [clip $times $values $start $stop] times values
+    set span [expr {$stop - $start}]
+    set periods [expr {round($span / $period)}]
+    if {$periods < 1 || abs($periods * $period - $span) > 1e-3 * $period} {
+        error [format "a %.4g ns window is not a whole number of %.4g ns periods" [expr {1e9 * $span}] [expr {1e9 * $period}]]
+    }
+    set highest [tcl::mathfunc::max {*}$values]
+    set lowest [tcl::mathfunc::min {*}$values]
+    if {$highest - $lowest <= 0} {
+        error "the waveform does not move in the window"
+    }
+    set half [expr {0.5 * ($highest + $lowest)}]
+
+    set above 0.0
+    set rises 0
+    set falls 0
+    foreach time $times value $values {
+        if {[info exists previousTime]} {
+            set wasHigh [expr {$previousValue >= $half}]
+            set isHigh [expr {$value >= $half}]
+            if {$wasHigh && $isHigh} {
+                set above [expr {$above + $time - $previousTime}]
+            } elseif {$wasHigh != $isHigh} {
+                set crossing [expr {$previousTime + ($half - $previousValue) * ($time - $previousTime) / ($value - $previousValue)}]
+                if {$isHigh} {
+                    set above [expr {$above + $time - $crossing}]
+                    incr rises
+                } else {
+                    set above [expr {$above + $crossing - $previousTime}]
+                    incr falls
+                }
+            }
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    if {$rises != $periods || $falls != $periods} {
+        error "$rises rising and $falls falling half-swing crossings in $periods periods"
+    }
+    return [expr {$above / $span}]
+}
+
+# LO buffer at lo_duty against its reference at 50 %, over the last window of
+# the file: the LO bin of the gate difference at lo_duty over the same at 50 %,
+# each gate's and input's duty, each gate's swing, and the duty error that the
+# reference's two chains share
+#   lo_p, lo_gp, lo_gn: the buffer at lo_duty; ref_p, ref_gp, ref_gn: at 50 %
+proc measure::buffer_duty {columns lo window} {
+    set period [expr {1.0 / $lo}]
+    set times [column $columns time]
+    set stop [lindex $times end]
+    set start [expr {$stop - $window}]
+    set figures [dict create]
+
+    foreach buffer {lo ref} {
+        set difference {}
+        foreach p [column $columns ${buffer}_gp] n [column $columns ${buffer}_gn] {
+            lappend difference [expr {$p - $n}]
+        }
+        set bin($buffer) [tone $times $difference $lo $start $stop]
+        foreach node {p gp gn} {
+            set share [duty $times [column $columns ${buffer}_$node] $period $start $stop]
+            dict set figures ${buffer}_${node}_duty_pct [expr {100.0 * $share}]
+        }
+        foreach node {gp gn} {
+            lassign [clip $times [column $columns ${buffer}_$node] $start $stop] - values
+            dict set figures ${buffer}_${node}_swing_v [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        }
+    }
+    if {$bin(ref) <= 0} {
+        error "the reference gates carry no LO"
+    }
+    dict set figures duty_ratio [expr {$bin(lo) / $bin(ref)}]
+    dict set figures shared_duty_error_pct [expr {0.5 * ([dict get $figures ref_gp_duty_pct]
+        + [dict get $figures ref_gn_duty_pct]) - 50.0}]
+    return $figures
+}
+
 proc measure::print {figures} {
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
@@ -530,16 +613,19 @@ proc measure::print {figures} {
 #   tclsh scripts/measure.tcl balance FILE
 #   tclsh scripts/measure.tcl lo_start FILE LOG
 #   tclsh scripts/measure.tcl en_fall FILE LOG
+#   tclsh scripts/measure.tcl duty FILE
 namespace eval measure {
     variable lo 2.4e9
     variable if 20e6
     variable window 50e-9
+    variable dutyWindow 10e-9
 }
 
 proc measure::main {arguments} {
     variable lo
     variable if
     variable window
+    variable dutyWindow
     set files [lassign $arguments mode]
     switch -- $mode {
         tran {
@@ -620,9 +706,15 @@ proc measure::main {arguments} {
             puts $what
             puts [describe_peak $peak]
         }
+        duty {
+            if {[llength $files] != 1} {
+                error "usage: measure.tcl duty FILE"
+            }
+            print [buffer_duty [read_columns [lindex $files 0]] $lo $dutyWindow]
+        }
         default {
             error "usage: measure.tcl tran FILE | p1db FILE FILE ... | wake FILE LOG | op LOG | balance FILE\
-                | lo_start FILE LOG | en_fall FILE LOG"
+                | lo_start FILE LOG | en_fall FILE LOG | duty FILE"
         }
     }
 }

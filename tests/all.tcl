@@ -656,6 +656,171 @@ check command_line_en_fall_needs_enable {
     fails_with "*no column 'en'*" { exec [info nameofexecutable] $script en_fall [file join $work lo_start.dat] [file join $here cases ngspice_converged.log] }
 }
 
+# LO buffer duty
+# Trapezoids on a 1.0 to 2.2 ps grid. Each column is {from to rise fall width
+# delay}: from the level `from` it moves to `to` once a period, and width is
+# the time spent past half swing, as in the deck's pulse sources.
+proc write_pulses {path stop columns} {
+    set period [expr {1 / 2.4e9}]
+    set channel [open $path w]
+    puts $channel " [join [concat time [dict keys $columns]] { }]"
+    set time 0.0
+    set step 0
+    while {1} {
+        set row [list [format %.9e $time]]
+        dict for {column shape} $columns {
+            lassign $shape from to rise fall width delay
+            set top [expr {$width - 0.5 * ($rise + $fall)}]
+            set phase [expr {fmod($time - $delay + 10 * $period, $period)}]
+            if {$phase < $rise} {
+                set share [expr {$phase / $rise}]
+            } elseif {$phase < $rise + $top} {
+                set share 1.0
+            } elseif {$phase < $rise + $top + $fall} {
+                set share [expr {1.0 - ($phase - $rise - $top) / $fall}]
+            } else {
+                set share 0.0
+            }
+            lappend row [format %.9e [expr {$from + $share * ($to - $from)}]]
+        }
+        puts $channel " [join $row { }]"
+        if {$time >= $stop} {
+            break
+        }
+        set time [expr {min($stop, $time + (1.0 + 1.2 * (($step * 7) % 11) / 10.0) * 1e-12)}]
+        incr step
+    }
+    close $channel
+}
+
+# a buffer at lo_duty and its 50 % reference, gates from 0.5 V to 2.1 V
+proc buffer_columns {duty {referenceP 0.5} {referenceN 0.5} {edge 125e-12}} {
+    set period [expr {1 / 2.4e9}]
+    return [dict create \
+        lo_p [list 0 1.8 $edge $edge [expr {$duty * $period}] 0] \
+        lo_gp [list 0.5 2.1 $edge $edge [expr {$duty * $period}] 30e-12] \
+        lo_gn [list 2.1 0.5 $edge $edge [expr {$duty * $period}] 30e-12] \
+        ref_p [list 0 1.8 $edge $edge [expr {0.5 * $period}] 0] \
+        ref_gp [list 0.5 2.1 $edge $edge [expr {$referenceP * $period}] 30e-12] \
+        ref_gn [list 2.1 0.5 $edge $edge [expr {(1 - $referenceN) * $period}] 30e-12]]
+}
+
+proc duty_figures {path} {
+    return [measure::buffer_duty [measure::read_columns $path] 2.4e9 10e-9]
+}
+
+# An ideal 45 % square wave's LO bin is sin(0.45 pi) of a 50 % one's, whatever
+# the edges, so long as both have the same.
+foreach {name edge} {short_edges 5e-12 slow_edges 125e-12} {
+    set path [file join $work duty_$name.dat]
+    write_pulses $path 12e-9 [buffer_columns 0.45 0.5 0.5 $edge]
+    check duty_ratio_$name {
+        set figures [duty_figures $path]
+        near [dict get $figures duty_ratio] [expr {sin(0.45 * acos(-1.0))}] 1e-3 "duty_ratio"
+    }
+    check duty_gates_$name {
+        set figures [duty_figures $path]
+        foreach {figure expected} {lo_p_duty_pct 45 lo_gp_duty_pct 45 lo_gn_duty_pct 55
+            ref_p_duty_pct 50 ref_gp_duty_pct 50 ref_gn_duty_pct 50 shared_duty_error_pct 0} {
+            near [dict get $figures $figure] $expected 0.05 $figure
+        }
+        foreach figure {lo_gp_swing_v lo_gn_swing_v ref_gp_swing_v ref_gn_swing_v} {
+            near [dict get $figures $figure] 1.6 1e-3 $figure
+        }
+    }
+}
+
+check duty_ratio_at_55 {
+    set path [file join $work duty_55.dat]
+    write_pulses $path 12e-9 [buffer_columns 0.55]
+    set figures [duty_figures $path]
+    near [dict get $figures duty_ratio] [expr {sin(0.55 * acos(-1.0))}] 1e-3 "duty_ratio"
+    near [dict get $figures lo_gp_duty_pct] 55 0.05 "lo_gp_duty_pct"
+    near [dict get $figures lo_gn_duty_pct] 45 0.05 "lo_gn_duty_pct"
+}
+
+# The reference's chains high for 53 % and 49 % in each order share +1 %; a
+# difference would read 2 % and a swapped sign -1 %.
+foreach {order referenceP referenceN} {gp_longer 0.53 0.49 gn_longer 0.49 0.53} {
+    set path [file join $work duty_shared_$order.dat]
+    write_pulses $path 12e-9 [buffer_columns 0.45 $referenceP $referenceN]
+    check duty_shared_error_$order {
+        set figures [duty_figures $path]
+        near [dict get $figures ref_gp_duty_pct] [expr {100 * $referenceP}] 0.05 "ref_gp_duty_pct"
+        near [dict get $figures ref_gn_duty_pct] [expr {100 * $referenceN}] 0.05 "ref_gn_duty_pct"
+        near [dict get $figures shared_duty_error_pct] 1.0 0.05 "shared_duty_error_pct"
+    }
+}
+
+# A fast rise and a slow fall between 0.8 V and 1.9 V: only a threshold at half
+# swing reads 45 %, one at 0.9 V would read 69 %.
+check duty_half_swing {
+    set path [file join $work duty_uneven.dat]
+    set period [expr {1 / 2.4e9}]
+    write_pulses $path 12e-9 [dict create gate [list 0.8 1.9 50e-12 200e-12 [expr {0.45 * $period}] 100e-12]]
+    set columns [measure::read_columns $path]
+    set share [measure::duty [dict get $columns time] [dict get $columns gate] $period 2e-9 12e-9]
+    near [expr {100 * $share}] 45 0.05 "duty"
+}
+
+# a gate held high before the window must not count
+check duty_reads_last_window {
+    set columns [measure::read_columns [file join $work duty_slow_edges.dat]]
+    set times [dict get $columns time]
+    set early [lsearch -bisect -real $times 1.5e-9]
+    set held [lreplace [dict get $columns lo_gp] 0 $early {*}[lrepeat [expr {$early + 1}] 2.1]]
+    dict set columns lo_gp $held
+    near [dict get [measure::buffer_duty $columns 2.4e9 10e-9] lo_gp_duty_pct] 45 0.05 "lo_gp_duty_pct"
+}
+
+check duty_glitch {
+    set columns [measure::read_columns [file join $work duty_slow_edges.dat]]
+    set times [dict get $columns time]
+    set index [lsearch -bisect -real $times 6.6e-9]
+    dict set columns ref_gn [lreplace [dict get $columns ref_gn] $index $index 0.0]
+    fails_with "*25 rising and 25 falling half-swing crossings in 24 periods*" { measure::buffer_duty $columns 2.4e9 10e-9 }
+}
+check duty_flat_gate {
+    set columns [measure::read_columns [file join $work duty_slow_edges.dat]]
+    dict set columns lo_gp [lrepeat [llength [dict get $columns lo_gp]] 1.33]
+    fails_with "*does not move*" { measure::buffer_duty $columns 2.4e9 10e-9 }
+}
+check duty_window_not_whole_periods {
+    set columns [measure::read_columns [file join $work duty_slow_edges.dat]]
+    fails_with "*not a whole number*" { measure::buffer_duty $columns 2.4e9 10.1e-9 }
+}
+check duty_missing_column {
+    set columns [measure::read_columns [file join $work duty_slow_edges.dat]]
+    dict unset columns ref_gn
+    fails_with "*no column 'ref_gn'*" { measure::buffer_duty $columns 2.4e9 10e-9 }
+}
+
+check command_line_duty {
+    set output [exec [info nameofexecutable] $script duty [file join $work duty_slow_edges.dat]]
+    foreach {name expected tolerance} {duty_ratio 0.98769 1e-3 lo_gp_duty_pct 45 0.05 lo_gn_duty_pct 55 0.05 shared_duty_error_pct 0 0.05} {
+        if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+            error "no line '$name = ...' in:\n$output"
+        }
+        near $value $expected $tolerance $name
+    }
+}
+check command_line_duty_short_run {
+    set path [file join $work duty_short.dat]
+    write_pulses $path 6e-9 [buffer_columns 0.45]
+    fails_with "*window is*" { exec [info nameofexecutable] $script duty $path }
+}
+foreach {name pattern} {
+    garbled_value "*not a number*"
+    empty "*no waveform*"
+    absent "*no waveform file*"
+} {
+    check command_line_duty_$name [list fails_with $pattern \
+        [list exec [info nameofexecutable] $script duty [file join $here cases $name.dat]]]
+}
+check command_line_duty_usage {
+    fails_with "*usage: measure.tcl duty FILE*" { exec [info nameofexecutable] $script duty }
+}
+
 # compression point
 check compression_interpolates {
     near [measure::compression {50 200 300 400} {10.0 9.8 9.2 8.6}] 333.33 0.1 "p1db_mv"
