@@ -58,13 +58,16 @@ records: model layout
 	tclsh scripts/records.tcl $(FITS)/model_cg $(FITS)/model_cg_lp build/records $(CORNERS)
 
 # LO duty, LO edge and IF common mode, one at a time about the nominal point,
-# on the whole mixer at two corners, outside CI (make -j3 conditions)
-# Other corners go in their own file, for example
+# and the duty's two ends with 125 ps edges (100 ps 10 to 90 %), on the whole
+# mixer at every corner, outside CI (make -j3 conditions)
+# Fewer corners go in their own file, for example
 # make -j3 conditions CONDITION_CORNERS=ff_cold CONDITIONS_CSV=build/records/conditions_ff_cold.csv
-CONDITION_CORNERS ?= tt ss_hot
+# A point moving two conditions names both, each with its value.
+CONDITION_CORNERS ?= $(CORNERS)
 CONDITIONS_CSV ?= build/records/conditions.csv
 CONDITION_POINTS := nominal $(addprefix if_cm-,1.0 1.1 1.3 1.4) $(addprefix lo_edge-,125p 187.5p) \
-	$(addprefix lo_duty-,0.45 0.46 0.47 0.48 0.49 0.51 0.52 0.53 0.54 0.55)
+	$(addprefix lo_duty-,0.45 0.46 0.47 0.48 0.49 0.51 0.52 0.53 0.54 0.55) \
+	$(addsuffix -lo_edge-125p,$(addprefix lo_duty-,0.45 0.55))
 CONDITION_RUNS := $(foreach corner,$(CONDITION_CORNERS),$(foreach point,$(CONDITION_POINTS),condition-$(corner)-$(point)))
 CONDITION_DIR := build/records/conditions
 CONDITION_RECORDS := $(foreach corner,$(CONDITION_CORNERS),$(foreach point,$(CONDITION_POINTS),$(CONDITION_DIR)/$(corner)/$(point).row))

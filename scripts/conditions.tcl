@@ -1,6 +1,6 @@
 # Records of the whole mixer over LO duty, LO edge and IF common mode
 #   tclsh scripts/conditions.tcl run OUT_DIR CORNER nominal
-#   tclsh scripts/conditions.tcl run OUT_DIR CORNER NAME VALUE   (NAME is if_cm, lo_edge or lo_duty)
+#   tclsh scripts/conditions.tcl run OUT_DIR CORNER NAME VALUE [NAME VALUE]...   (NAME is if_cm, lo_edge or lo_duty)
 #   tclsh scripts/conditions.tcl collect CSV ROW_FILE...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,6 +10,7 @@ namespace eval conditions {
     variable figures {cg_db lsb_db usb_mv lo_leak_db lo_if_iso_db idd_ma mixes quad_vmax_v}
     variable header {corner condition setting if_cm_v lo_edge_ps lo_edge_10_90_ps lo_duty_pct
         status cg_db lsb_db usb_mv lo_leak_db lo_if_iso_db idd_ma mixes quad_vmax_v
+        lo_gp_swing_v lo_gn_swing_v cg_from_nominal_db cg_within_1db
         rows_not_met reason command}
 }
 
@@ -34,15 +35,30 @@ proc conditions::nominal {} {
     return $values
 }
 
-proc conditions::run {outRoot corner condition {setting {}}} {
+# A point is nominal, or one or more conditions each with its value. Its
+# record names them joined by '+', as lo_duty+lo_edge and 0.45+125p, and its
+# files by every name and value joined by '-'.
+proc conditions::run {outRoot corner point} {
     set values [nominal]
-    if {$condition eq "nominal"} {
+    set moved [dict create]
+    if {$point eq "nominal"} {
+        set condition nominal
+        set setting {}
         set label nominal
-    } elseif {[dict exists $values $condition] && $setting ne {}} {
-        dict set values $condition $setting
-        set label $condition-$setting
     } else {
-        error "a condition is nominal or one of [join [dict keys $values] {, }] with a value"
+        if {![llength $point] || [llength $point] % 2} {
+            error "a point is nominal or one or more of [join [dict keys $values] {, }], each with a value"
+        }
+        foreach {name value} $point {
+            if {![dict exists $values $name] || [dict exists $moved $name]} {
+                error "a point is nominal or one or more of [join [dict keys $values] {, }], each once with a value"
+            }
+            dict set values $name $value
+            dict set moved $name $value
+        }
+        set condition [join [dict keys $moved] +]
+        set setting [join [dict values $moved] +]
+        set label [join $point -]
     }
     cd $::root
     set folder [file join $outRoot $corner $label]
@@ -52,8 +68,8 @@ proc conditions::run {outRoot corner condition {setting {}}} {
 
     set command [list [expr {[info exists ::env(SIGNOFF)] ? $::env(SIGNOFF) : "signoff"}] sim signoff/mixer.toml mixer_tran \
         --corner $corner --samples 0 -j 1]
-    if {$condition ne "nominal"} {
-        lappend command --at $condition=$setting
+    dict for {name value} $moved {
+        lappend command --at $name=$value
     }
     lappend command --out $folder
 
@@ -86,8 +102,9 @@ proc conditions::run {outRoot corner condition {setting {}}} {
     write_row $rowFile $row
 }
 
-# Figures from the run's own post.log, and the rows that signoff printed as not
-# met; an error names what is missing
+# Figures from the run's own post.log, the quad gates' swing from its waveform
+# file, and the rows that signoff printed as not met; an error names what is
+# missing
 proc conditions::simulate {command folder} {
     variable figures
     catch {exec {*}$command > $folder.log 2>@1}
@@ -111,6 +128,11 @@ proc conditions::simulate {command folder} {
         }
         dict set found $name $value
     }
+    set waveform [file join [file dirname [lindex $posts 0]] mixer_tran.dat]
+    set swings [measure::gate_swing [measure::read_columns $waveform] $measure::window]
+    dict for {name value} $swings {
+        dict set found $name [format %.6g $value]
+    }
 
     set notMet {}
     foreach {- name status} [regexp -all -inline -line {^row (\S+), ([^:]+):} $printed] {
@@ -129,7 +151,7 @@ proc conditions::write_row {path row} {
 
     dict with row {
         if {$status eq "ran"} {
-            set summary "cg_db=$cg_db lo_leak_db=$lo_leak_db lo_if_iso_db=$lo_if_iso_db $rows_not_met"
+            set summary "cg_db=$cg_db lo_leak_db=$lo_leak_db lo_if_iso_db=$lo_if_iso_db lo_gp_swing_v=$lo_gp_swing_v $rows_not_met"
         } else {
             set summary "failed: $reason"
         }
@@ -144,22 +166,63 @@ proc conditions::csv_field {value} {
     return $value
 }
 
+# A record's condition and setting from its file name, for a run that left none
+proc conditions::point_of {path} {
+    set parts [split [file rootname [file tail $path]] -]
+    if {$parts eq "nominal"} {
+        return [list nominal {}]
+    }
+    set names {}
+    set settings {}
+    foreach {name setting} $parts {
+        lappend names $name
+        lappend settings $setting
+    }
+    return [list [join $names +] [join $settings +]]
+}
+
+# Every record a line of the CSV, with each run's gain against the nominal run
+# of its corner. A failed or missing record, or a corner with no nominal gain
+# to compare with, makes the collection fail.
 proc conditions::collect {csv rowFiles} {
     variable header
-    set lines [list [join $header ,]]
+    set rows {}
+    set corners {}
     set failures 0
     foreach path $rowFiles {
         if {[file readable $path]} {
             set row [measure::read_text $path "record"]
         } else {
-            # a run that left no record at all still gets its line
-            lassign [split [file rootname [file tail $path]] -] condition setting
+            lassign [point_of $path] condition setting
             set row [dict create corner [file tail [file dirname $path]] condition $condition setting $setting \
                 status failed reason "no record, so the run did not finish"]
         }
         if {[dict get $row status] ne "ran"} {
             incr failures
         }
+        set corner [dict get $row corner]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+        if {[dict get $row condition] eq "nominal" && [dict get $row status] eq "ran"} {
+            dict set nominalGain $corner [dict get $row cg_db]
+        }
+        lappend rows $row
+    }
+
+    set compared {}
+    foreach row $rows {
+        set corner [dict get $row corner]
+        if {[dict get $row status] eq "ran" && [info exists nominalGain] && [dict exists $nominalGain $corner]} {
+            set change [expr {[dict get $row cg_db] - [dict get $nominalGain $corner]}]
+            dict set row cg_from_nominal_db [format %.4g $change]
+            dict set row cg_within_1db [expr {abs($change) <= 1.0}]
+        }
+        lappend compared $row
+    }
+
+    set lines [list [join $header ,]]
+    foreach row $compared {
         lappend lines [join [lmap name $header {
             csv_field [expr {[dict exists $row $name] ? [dict get $row $name] : ""}]
         }] ,]
@@ -168,18 +231,45 @@ proc conditions::collect {csv rowFiles} {
     set channel [open $csv w]
     puts $channel [join $lines \n]
     close $channel
+
+    set uncompared 0
+    foreach corner $corners {
+        if {![info exists nominalGain] || ![dict exists $nominalGain $corner]} {
+            puts "$corner: no nominal run, so no gain is compared with it"
+            incr uncompared
+            continue
+        }
+        set runs 0
+        set outside {}
+        foreach row $compared {
+            if {[dict get $row corner] ne $corner || ![dict exists $row cg_within_1db]} {
+                continue
+            }
+            incr runs
+            if {![dict get $row cg_within_1db]} {
+                lappend outside "[dict get $row condition] [dict get $row setting] ([dict get $row cg_from_nominal_db] dB)"
+            }
+        }
+        set summary [format "%s: gain within 1 dB of the nominal %s dB at %d of %d runs" \
+            $corner [dict get $nominalGain $corner] [expr {$runs - [llength $outside]}] $runs]
+        if {[llength $outside]} {
+            append summary ", not at [join $outside {, }]"
+        }
+        puts $summary
+    }
     puts "[llength $rowFiles] runs, $failures failed, in $csv"
-    return $failures
+    return [expr {$failures + $uncompared}]
 }
 
 proc conditions::main {arguments} {
     set rest [lassign $arguments mode]
     switch -- $mode {
         run {
-            if {[llength $rest] < 3 || [llength $rest] > 4} {
-                error "usage: conditions.tcl run OUT_DIR CORNER nominal | NAME VALUE"
+            set point [lassign $rest outRoot corner]
+            if {![llength $point]} {
+                error "usage: conditions.tcl run OUT_DIR CORNER nominal | NAME VALUE \[NAME VALUE\]..."
             }
-            run {*}$rest
+            run $outRoot $corner $point
             return 0
         }
         collect {
@@ -190,7 +280,8 @@ proc conditions::main {arguments} {
             return [collect $csv $rowFiles]
         }
         default {
-            error "usage: conditions.tcl run OUT_DIR CORNER nominal | run OUT_DIR CORNER NAME VALUE | collect CSV ROW_FILE..."
+            error "usage: conditions.tcl run OUT_DIR CORNER nominal | run OUT_DIR CORNER NAME VALUE \[NAME VALUE\]...\
+                | collect CSV ROW_FILE..."
         }
     }
 }

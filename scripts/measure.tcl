@@ -516,6 +516,24 @@ proc measure::compression {amplitudes gains} {
     error "gain fell by [format %.2f $previousDrop] dB at most, so the sweep does not reach the 1 dB point"
 }
 
+# Highest less lowest value of a waveform over the window
+proc measure::swing {times values start stop} {
+    lassign [clip $times $values $start $stop] - values
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# Peak-to-peak swing of each quad gate over the last window of the file
+proc measure::gate_swing {columns window} {
+    set times [column $columns time]
+    set stop [lindex $times end]
+    set start [expr {$stop - $window}]
+    set figures [dict create]
+    foreach gate {lo_gp lo_gn} {
+        dict set figures ${gate}_swing_v [swing $times [column $columns $gate] $start $stop]
+    }
+    return $figures
+}
+
 # Share of the window that a waveform spends above half its swing, between
 # its highest and lowest values there. The window holds whole periods, and
 # each must cross half swing exactly once each way, so a glitch or a gate that
@@ -586,8 +604,7 @@ proc measure::buffer_duty {columns lo window} {
             dict set figures ${buffer}_${node}_duty_pct [expr {100.0 * $share}]
         }
         foreach node {gp gn} {
-            lassign [clip $times [column $columns ${buffer}_$node] $start $stop] - values
-            dict set figures ${buffer}_${node}_swing_v [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+            dict set figures ${buffer}_${node}_swing_v [swing $times [column $columns ${buffer}_$node] $start $stop]
         }
     }
     if {$bin(ref) <= 0} {

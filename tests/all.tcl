@@ -821,6 +821,108 @@ check command_line_duty_usage {
     fails_with "*usage: measure.tcl duty FILE*" { exec [info nameofexecutable] $script duty }
 }
 
+# quad gate swing, on the LO paths' file above; the spike before the window
+# must not count
+check gate_swing_known_answer {
+    set figures [measure::gate_swing [measure::read_columns [file join $work balance.dat]] 50e-9]
+    near [dict get $figures lo_gp_swing_v] 1.6 1e-3 "lo_gp_swing_v"
+    near [dict get $figures lo_gn_swing_v] 1.2 1e-3 "lo_gn_swing_v"
+}
+check gate_swing_inside_window {
+    set columns [measure::read_columns [file join $work balance.dat]]
+    set index [lsearch -bisect -real [dict get $columns time] 5e-9]
+    dict set columns lo_gn [lreplace [dict get $columns lo_gn] $index $index 4.0]
+    near [dict get [measure::gate_swing $columns 50e-9] lo_gn_swing_v] 1.2 1e-3 "lo_gn_swing_v"
+}
+check gate_swing_missing_column {
+    set columns [measure::read_columns [file join $work balance.dat]]
+    dict unset columns lo_gn
+    fails_with "*no column 'lo_gn'*" { measure::gate_swing $columns 50e-9 }
+}
+
+# condition records: each gain against its own corner's nominal run
+set conditions [file join $here .. scripts conditions.tcl]
+proc write_record {folder corner label fields} {
+    file mkdir [file join $folder $corner]
+    set channel [open [file join $folder $corner $label.row] w]
+    puts $channel [dict merge [dict create corner $corner status ran] $fields]
+    close $channel
+    return [file join $folder $corner $label.row]
+}
+proc read_csv {path} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [split [lindex $lines 0] ,]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row {}
+        foreach name $names value [split $line ,] {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+set records [file join $work conditions]
+set recordFiles [list \
+    [write_record $records ss_hot nominal {condition nominal setting {} cg_db 7.0}] \
+    [write_record $records ss_hot lo_duty-0.45 {condition lo_duty setting 0.45 cg_db 6.2}] \
+    [write_record $records ss_hot lo_duty-0.55 {condition lo_duty setting 0.55 cg_db 5.9}] \
+    [write_record $records ss_hot lo_duty-0.45-lo_edge-125p {condition lo_duty+lo_edge setting 0.45+125p cg_db 8.05}] \
+    [write_record $records tt lo_duty-0.45 {condition lo_duty setting 0.45 cg_db 10.5}] \
+    [write_record $records tt nominal {condition nominal setting {} cg_db 11.0}]]
+check conditions_gain_against_nominal {
+    set csv [file join $work conditions.csv]
+    set output [exec [info nameofexecutable] $conditions collect $csv {*}$recordFiles]
+    set expected {{0 1} {-0.8 1} {-1.1 0} {1.05 0} {-0.5 1} {0 1}}
+    foreach row [read_csv $csv] answer $expected {
+        lassign $answer change within
+        near [dict get $row cg_from_nominal_db] $change 1e-6 "[dict get $row corner] [dict get $row setting] cg_from_nominal_db"
+        if {[dict get $row cg_within_1db] != $within} {
+            error "[dict get $row corner] [dict get $row setting] cg_within_1db is [dict get $row cg_within_1db]"
+        }
+    }
+    if {![string match "*ss_hot: gain within 1 dB of the nominal 7.0 dB at 2 of 4 runs, not at lo_duty 0.55 (-1.1 dB), lo_duty+lo_edge 0.45+125p (1.05 dB)*" $output]} {
+        error "no ss_hot summary in:\n$output"
+    }
+}
+check conditions_missing_joint_record {
+    set csv [file join $work conditions_missing.csv]
+    set missing [file join $records ss_hot lo_duty-0.55-lo_edge-125p.row]
+    fails_with "*6 runs, 1 failed*" { exec [info nameofexecutable] $conditions collect $csv {*}[lrange $recordFiles 0 4] $missing }
+    set row [lindex [read_csv $csv] end]
+    foreach {name value} {condition lo_duty+lo_edge setting 0.55+125p status failed} {
+        if {[dict get $row $name] ne $value} {
+            error "$name is '[dict get $row $name]', expected '$value'"
+        }
+    }
+}
+check conditions_corner_without_nominal {
+    fails_with "*tt: no nominal run*" { exec [info nameofexecutable] $conditions collect [file join $work conditions_tt.csv] {*}[lrange $recordFiles 0 4] }
+}
+
+# a joint point without a flat top is refused with both settings, before any run
+check conditions_joint_refused {
+    set label lo_duty-0.45-lo_edge-250p
+    exec [info nameofexecutable] $conditions run $records ss_cold lo_duty 0.45 lo_edge 250p
+    set row [measure::read_text [file join $records ss_cold $label.row] "record"]
+    foreach {name value} {condition lo_duty+lo_edge setting 0.45+250p lo_duty_pct 45 lo_edge_ps 250 status failed} {
+        if {[dict get $row $name] ne $value} {
+            error "$name is '[dict get $row $name]', expected '$value'"
+        }
+    }
+    if {![string match "*no flat top*" [dict get $row reason]] || ![string match "*--at lo_duty=0.45 --at lo_edge=250p *" [dict get $row command]]} {
+        error "record is $row"
+    }
+}
+check conditions_point_twice {
+    fails_with "*each once with a value*" { exec [info nameofexecutable] $conditions run $records ss_cold lo_duty 0.45 lo_duty 0.5 }
+}
+check conditions_point_without_value {
+    fails_with "*each with a value*" { exec [info nameofexecutable] $conditions run $records ss_cold lo_duty 0.45 lo_edge }
+}
+
 # compression point
 check compression_interpolates {
     near [measure::compression {50 200 300 400} {10.0 9.8 9.2 8.6}] 333.33 0.1 "p1db_mv"
