@@ -39,7 +39,7 @@ xr_soft6 soft_5 soft_6 vss sky130_fd_pr__res_high_po_0p69 l=12.145
 xr_soft7 soft_6 soft_7 vss sky130_fd_pr__res_high_po_0p69 l=12.145
 xr_soft8 soft_7 soft vss sky130_fd_pr__res_high_po_0p69 l=12.145
 xc_soft header_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, with the header's own gate about 100 ns
-xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=40 ad=58 as=59.45 pd=420.6 ps=431.2 ; 1.2 ohm on at ss_hot; high Vt because a standard one leaks 0.6 uA off at 125 C
+xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=8 ad=66 as=80.5 pd=402.64 ps=503.22 ; 1.2 ohm on at ss_hot; high Vt because a standard one leaks 0.6 uA off at 125 C
 xc_vddl vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF with the next, carries stage 3's edges
 xc_vddl2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -56,20 +56,20 @@ xoff_3n gn3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 
 * lo_gp chain, fed from lo_n
 * Three inversions put gp3 in phase with lo_p, so the chains cross at the input.
-xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 nf=1 ad=0.502 as=0.502 pd=4.04 ps=4.04
-xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.09 as=1.09 pd=8.1 ps=8.1 ; P/N 2.2, trimmed with stages 2 and 3 on the drawn wiring, the strongest lever on the slow corners
-xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 nf=1 ad=0.441 as=0.441 pd=3.62 ps=3.62
-xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.65 l=0.15 nf=1 ad=1.059 as=1.059 pd=7.88 ps=7.88
+xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
+xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=2.98 l=0.15 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54 ; P/N 2.2, trimmed with stages 2 and 3 on the drawn wiring, the strongest lever on the slow corners
+xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.0904 as=1.0904 pd=8.1 ps=8.1
 xn3p gp3 gp2 vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.15 nf=1 ad=2.074 as=2.074 pd=14.88 ps=14.88
-xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=4.089 as=4.089 pd=29.36 ps=29.36 ; P/N 3.0
+xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=6.134 as=6.134 pd=44.04 ps=44.04 ; P/N 3.0
 
 * lo_gn chain, fed from lo_p
-xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=1.73 l=0.15 nf=1 ad=0.502 as=0.502 pd=4.04 ps=4.04
-xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.09 as=1.09 pd=8.1 ps=8.1
-xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 nf=1 ad=0.441 as=0.441 pd=3.62 ps=3.62
-xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.65 l=0.15 nf=1 ad=1.059 as=1.059 pd=7.88 ps=7.88
+xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
+xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=2.98 l=0.15 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54
+xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.0904 as=1.0904 pd=8.1 ps=8.1
 xn3n gn3 gn2 vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.15 nf=1 ad=2.074 as=2.074 pd=14.88 ps=14.88
-xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=4.089 as=4.089 pd=29.36 ps=29.36
+xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=6.134 as=6.134 pd=44.04 ps=44.04
 
 * Every device keeps its finger and total width in one model bin (single fingers, or
 * 7.05 um fingers in stage 3), so it simulates the same with or without wnflag. Contact
@@ -83,9 +83,9 @@ xpa1n gn1 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 nf=1 ad=0.22 as=0.2
 
 * phase alignment at the bottom plates
 xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5 ; a quarter of stage 3, too weak to hold the chains
-xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 nf=1 ad=0.983 as=0.983 pd=7.36 ps=7.36
+xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 nf=1 ad=0.9831 as=0.9831 pd=7.36 ps=7.36
 xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5
-xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 nf=1 ad=0.983 as=0.983 pd=7.36 ps=7.36
+xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 nf=1 ad=0.9831 as=0.9831 pd=7.36 ps=7.36
 
 * coupling capacitors, top plate on the gate
 * Upright, so that the pair spans about 11 um either side of the axis and keeps
