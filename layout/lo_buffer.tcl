@@ -100,10 +100,11 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 array set width {
     pull 0.42
-    n1 1.58 p1 2.98 na1 0.42 pa1 0.76
-    n2 1.54 p2 3.76
-    n3 7.15 p3 7.05 na3 1.96 pa3 3.39
+    n1 2.56 p1 4.64 na1 0.47 pa1 1.61
+    n2 2.01 p2 4.68
+    n3 7.48 p3 10.29 na3 1.84 pa3 1.82
 }
+set p3_fingers 2
 # Rows 2 and 3 have their gate contacts above the devices and their sources
 # run down to the rail below; row 1 is upside down, so that the gp1 and gn1
 # bars sit just above row 2's gates.
@@ -114,6 +115,15 @@ set rail(2) [expr {$edge(3) + 1.0}]
 set edge(2) [expr {$rail(2) + 0.8 + max($width(n2), $width(p2))}]
 set edge(1) [expr {$edge(2) + 1.5}]
 set rail(1) [expr {$edge(1) + 0.8 + max($width(n1), $width(p1), $width(na1), $width(pa1))}]
+
+# above the chains: gate_cm, the LO inputs' turn toward stage 1, and the
+# header with the enable logic over it
+set y_gcm [expr {$rail(1) + 1.2}]
+set y_lo [expr {$y_gcm + 2.5}]
+set y_header [expr {$y_lo + 28.5}]
+set header_vddl [expr {$y_header - 24}]
+set header_vdd [expr {$y_header + 24}]
+set shift [expr {$y_header - 77.0}]
 
 # The node bar crosses every drain strip of its row near the contact side,
 # and the gate contacts and their straps lie just beyond it.
@@ -149,7 +159,7 @@ proc chain_fet {name type w s u row d} {
 
 proc chain {s leg input} {
     global nfet pfet width u_pair_p u_pair_n u_pull u_stage_n u_stage_p u_gap
-    global u_link u_plate u_vddl u_vdd u_lo_in rail band_in band_out tap_out
+    global u_link u_plate u_vddl u_vdd u_lo_in rail band_in band_out tap_out p3_fingers header_vddl
 
     # row 1: stage 1, its pull and its half of the first pair
     chain_fet xpa1$leg $pfet $width(pa1) $s $u_pair_p 1 -1
@@ -163,25 +173,26 @@ proc chain {s leg input} {
     chain_fet xn2$leg $nfet $width(n2) $s $u_stage_n 2 1
     chain_fet xp2$leg $pfet $width(p2) $s $u_stage_p 2 -1
 
-    # row 3: stage 3 (the pfet as three fingers), its pull and the second pair
+    # row 3: stage 3 (the pfet in fingers of one width bin), its pull and the
+    # second pair
     chain_fet xpa$leg $pfet $width(pa3) $s $u_pair_p 3 -1
     chain_fet xna$leg $nfet $width(na3) $s $u_pair_n 3 -1
     chain_fet xoff_3$leg $nfet $width(pull) $s $u_pull 3 1
     chain_fet xn3$leg $nfet $width(n3) $s $u_stage_n 3 1
-    foreach finger {0 1 2} {
+    for {set finger 0} {$finger < $p3_fingers} {incr finger} {
         chain_fet xp3$leg$finger $pfet $width(p3) $s [expr {$u_stage_p + $finger}] 3 -1
     }
 
     # node bars
     set last [expr {$u_stage_p - 0.22}]
-    foreach row {1 2 3} far [list $last $last [expr {$last + 2}]] near [list $u_link [expr {$u_pull + 0.22}] $u_link] {
+    foreach row {1 2 3} far [list $last $last [expr {$last + $p3_fingers - 1}]] near [list $u_link [expr {$u_pull + 0.22}] $u_link] {
         hbar metal2 [bar_y $row] [at $s [expr {$near - 0.18}]] [at $s [expr {$far + 0.18}]]
     }
 
     # stage gates, each fed from the bar above
     gate_strap $s $u_stage_n [expr {$u_lo_in + 0.035}] 1
     gate_strap $s $u_stage_n $u_stage_p 2
-    gate_strap $s $u_stage_n [expr {$u_stage_p + 2}] 3
+    gate_strap $s $u_stage_n [expr {$u_stage_p + $p3_fingers - 1}] 3
     via via1 [at $s $u_lo_in] [pad_y 1]
     foreach row {2 3} {
         via via1 [at $s $u_gap] [pad_y $row]
@@ -201,7 +212,7 @@ proc chain {s leg input} {
         hbar metal1 $rail($row) [at $s [expr {$u_stage_p + 0.1}]] [at $s [expr {$u_vddl + 0.18}]] 0.15
         via via1 [at $s $u_vddl] $rail($row) 0 0 v
     }
-    vbar metal2 [at $s $u_vddl] [expr {$rail(3) - 0.18}] 53.14
+    vbar metal2 [at $s $u_vddl] [expr {$rail(3) - 0.18}] [expr {$header_vddl + 0.14}]
 }
 
 chain -1 p lo_n
@@ -258,7 +269,7 @@ foreach s {-1 1} {
 }
 
 # pull gates on en_b, one metal4 line a side up to the enable logic
-set ct_en_b 104.5
+set ct_en_b [expr {104.5 + $shift}]
 foreach s {-1 1} {
     set x [at $s $u_pull]
     foreach row {1 2 3} {
@@ -280,7 +291,7 @@ foreach s {-1 1} {
 }
 
 # vdd: the outer well taps out to the spine
-set y_vdd_ties {27.0 39.6}
+set y_vdd_ties [list [expr {($rail(3) + $edge(3)) / 2.0}] [expr {($edge(1) + $rail(1)) / 2.0}]]
 foreach s {-1 1} {
     foreach y $y_vdd_ties {
         via via1 [at $s $u_vdd] $y
@@ -290,7 +301,7 @@ foreach s {-1 1} {
 }
 
 # vddl: the outer collectors out to the vddl spines
-set y_vddl_tie 33.5
+set y_vddl_tie [expr {($rail(2) + $edge(2)) / 2.0}]
 foreach s {-1 1} {
     via via2 [at $s $u_vddl] $y_vddl_tie
     hbar metal3 $y_vddl_tie [at $s [expr {$u_vddl - 0.2}]] [at $s [expr {$u_spine(vddl) + 0.3}]] 0.2
@@ -329,12 +340,14 @@ foreach side {-1 1} cap {xcp xcn} res {xrgp xrgn} pin {lo_gp lo_gn} {
     rect metal4 [expr {$landing - 0.35}] 20.0 [expr {$landing + 0.35}] [expr {$foot + 0.35}]
 }
 set head [expr {$y_gate_res + 11.0}]
-rect metal1 -$u_gate_res [expr {$head - 0.5}] $u_gate_res [expr {$head + 0.5}]
-label_port gate_cm metal1 -0.5 [expr {$head - 0.5}] 0.5 [expr {$head + 0.5}]
+foreach side {-1 1} {
+    vbar metal1 [at $side $u_gate_res] [expr {$head - 0.5}] [expr {$y_gcm + 0.5}] 0.3
+}
+hbar metal1 $y_gcm -$u_gate_res $u_gate_res 0.5
+label_port gate_cm metal1 -0.5 [expr {$y_gcm - 0.5}] 0.5 [expr {$y_gcm + 0.5}]
 
 # LO inputs from the top edge on metal4, over the resistors to stage 1
-set y_lo 48.5
-set y_pads 115.5
+set y_pads [expr {115.5 + $shift}]
 foreach s {-1 1} pin {lo_n lo_p} {
     set x [at $s 12.0]
     rect metal4 [expr {$x - 0.4}] [expr {$y_lo - 0.4}] [expr {$x + 0.4}] $y_pads
@@ -348,7 +361,6 @@ foreach s {-1 1} pin {lo_n lo_p} {
 
 # supply header on the axis above the chains, 8 fingers of 50 um: sources on
 # the even strips, drains on the odd ones, metal2 bars across every 16 um
-set y_header 77.0
 device xheader sky130_fd_pr__pfet_01v8_hvt {w 50 l 0.15 nf 8} 0 $y_header
 set bars {-24 vddl -8 vdd 8 vddl 24 vdd}
 foreach {dy net} $bars {
@@ -359,8 +371,6 @@ foreach {dy net} $bars {
     }
     hbar metal2 $y -2.1 2.1
 }
-set header_vddl [expr {$y_header - 24}]
-set header_vdd [expr {$y_header + 24}]
 hbar metal2 $header_vddl -[expr {$u_vddl + 0.14}] [expr {$u_vddl + 0.14}]
 via via2 0 $header_vddl
 via via3 0 $header_vddl
@@ -435,9 +445,12 @@ proc unit {name type w sx x y gate drain tap {source {}}} {
     }
 }
 
-array set ct {en_b 104.5 header_g 105.4 soft 106.3 vss 107.2 vddl 108.1 vdd 109.0}
-array set ctt {en_b 113.7 en 114.6}
-set y_rowt 111.3
+foreach {net y} {en_b 104.5 header_g 105.4 soft 106.3 vss 107.2 vddl 108.1 vdd 109.0} {
+    set ct($net) [expr {$y + $shift}]
+}
+set ctt(en_b) [expr {113.7 + $shift}]
+set ctt(en) [expr {114.6 + $shift}]
+set y_rowt [expr {111.3 + $shift}]
 
 unit xinv_n $nfet 0.42 -1 -10.0 $y_rowt $ctt(en) $ct(en_b) $ct(vss)
 unit xinv_p $pfet 0.84 -1 -6.0 $y_rowt $ctt(en) $ct(en_b) $ct(vdd)
@@ -499,7 +512,7 @@ foreach side {-1 1} name {xc_vddl2 xc_vddl} {
 }
 
 # soft-start capacitor at the top left, its resistor at the top right
-set y_soft_cap 103.2
+set y_soft_cap [expr {103.2 + $shift}]
 device xc_soft sky130_fd_pr__cap_mim_m3_1 {w 22.2 l 22.2} [expr {-$u_mim - 12.63}] $y_soft_cap
 select cell xc_soft
 sideways
@@ -509,7 +522,7 @@ rect metal4 -21.2 [expr {$ct(header_g) - 0.4}] -18.93 [expr {$ct(header_g) + 0.4
 
 # eight segments in series, 50 kohm with their heads
 set soft_length 12.145
-set y_soft_res 105.615
+set y_soft_res [expr {105.615 + $shift}]
 set x_soft_res [expr {$u_mim + 5.215}]
 device xr_soft sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $soft_length nx 8] $x_soft_res $y_soft_res
 proc segment_x {i} {

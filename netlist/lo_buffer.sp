@@ -56,36 +56,36 @@ xoff_3n gn3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 
 * lo_gp chain, fed from lo_n
 * Three inversions put gp3 in phase with lo_p, so the chains cross at the input.
-xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
-xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=2.98 l=0.15 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54 ; P/N 2.2, trimmed with stages 2 and 3 on the drawn wiring, the strongest lever on the slow corners
-xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
-xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.0904 as=1.0904 pd=8.1 ps=8.1
-xn3p gp3 gp2 vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.15 nf=1 ad=2.074 as=2.074 pd=14.88 ps=14.88
-xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=6.134 as=6.134 pd=44.04 ps=44.04 ; P/N 3.0
+xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7
+xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=4.64 l=0.15 nf=1 ad=1.3456 as=1.3456 pd=9.86 ps=9.86 ; P/N 2.2, trimmed with stages 2 and 3 on the drawn wiring, the strongest lever on the slow corners
+xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=2.01 l=0.15 nf=1 ad=0.5829 as=0.5829 pd=4.6 ps=4.6
+xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.15 nf=1 ad=1.3572 as=1.3572 pd=9.94 ps=9.94
+xn3p gp3 gp2 vss vss sky130_fd_pr__nfet_01v8 w=7.48 l=0.15 nf=1 ad=2.1692 as=2.1692 pd=15.54 ps=15.54
+xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=20.58 l=0.15 nf=2 ad=5.968 as=5.968 pd=42.32 ps=42.32 ; P/N 3.0
 
 * lo_gn chain, fed from lo_p
-xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 nf=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
-xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=2.98 l=0.15 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54
-xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
-xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 nf=1 ad=1.0904 as=1.0904 pd=8.1 ps=8.1
-xn3n gn3 gn2 vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.15 nf=1 ad=2.074 as=2.074 pd=14.88 ps=14.88
-xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=21.15 l=0.15 nf=3 ad=6.134 as=6.134 pd=44.04 ps=44.04
+xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7
+xp1n gn1 lo_p vddl vdd sky130_fd_pr__pfet_01v8 w=4.64 l=0.15 nf=1 ad=1.3456 as=1.3456 pd=9.86 ps=9.86
+xn2n gn2 gn1 vss vss sky130_fd_pr__nfet_01v8 w=2.01 l=0.15 nf=1 ad=0.5829 as=0.5829 pd=4.6 ps=4.6
+xp2n gn2 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.15 nf=1 ad=1.3572 as=1.3572 pd=9.94 ps=9.94
+xn3n gn3 gn2 vss vss sky130_fd_pr__nfet_01v8 w=7.48 l=0.15 nf=1 ad=2.1692 as=2.1692 pd=15.54 ps=15.54
+xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=20.58 l=0.15 nf=2 ad=5.968 as=5.968 pd=42.32 ps=42.32
 
 * Every device keeps its finger and total width in one model bin (single fingers, or
 * 7.05 um fingers in stage 3), so it simulates the same with or without wnflag. Contact
 * the long gates at both ends, because the model carries no gate resistance.
 
 * phase alignment after stage 1
-xna1p gp1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about a quarter of stage 1, the NMOS at minimum width
-xpa1p gp1 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.1 ps=2.1
-xna1n gn1 gp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa1n gn1 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=0.76 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.1 ps=2.1
+xna1p gp1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 ; about a quarter of stage 1, the NMOS at minimum width
+xpa1p gp1 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=1.61 l=0.15 nf=1 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
+xna1n gn1 gp1 vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xpa1n gn1 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=1.61 l=0.15 nf=1 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
 
 * phase alignment at the bottom plates
-xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5 ; a quarter of stage 3, too weak to hold the chains
-xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 nf=1 ad=0.9831 as=0.9831 pd=7.36 ps=7.36
-xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 nf=1 ad=0.568 as=0.568 pd=4.5 ps=4.5
-xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 nf=1 ad=0.9831 as=0.9831 pd=7.36 ps=7.36
+xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=0.15 nf=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 ; a quarter of stage 3, too weak to hold the chains
+xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=1.82 l=0.15 nf=1 ad=0.5278 as=0.5278 pd=4.22 ps=4.22
+xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=0.15 nf=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=1.82 l=0.15 nf=1 ad=0.5278 as=0.5278 pd=4.22 ps=4.22
 
 * coupling capacitors, top plate on the gate
 * Upright, so that the pair spans about 11 um either side of the axis and keeps
