@@ -87,6 +87,7 @@ set u_link 0.5
 set u_plate 2.9
 set u_vddl 8.6
 set u_vdd 9.2
+array set u_tie [list vddl $u_vddl vdd $u_vdd]
 array set u_spine {vss 16.3 vdd 17.3 vddl 18.3}
 set u_mim 20.0
 set band_in 2.0
@@ -157,9 +158,9 @@ proc chain_fet {name type w s u row d} {
     source $s [expr {$u - $d * 0.22}] $row $w
 }
 
-proc chain {s leg input} {
+proc chain {s leg input supply} {
     global nfet pfet width u_pair_p u_pair_n u_pull u_stage_n u_stage_p u_gap
-    global u_link u_plate u_vddl u_vdd u_lo_in rail band_in band_out tap_out p3_fingers header_vddl
+    global u_link u_plate u_vddl u_vdd u_lo_in rail band_in band_out tap_out p3_fingers header_vddl u_tie
 
     # row 1: stage 1, its pull and its half of the first pair
     chain_fet xpa1$leg $pfet $width(pa1) $s $u_pair_p 1 -1
@@ -205,18 +206,19 @@ proc chain {s leg input} {
     gate_strap $s $u_pair_p $u_pair_n 1
     gate_strap $s $u_pair_p $u_pair_n 3
 
-    # rails: the tap strip and vss under the nfets, vddl under the outer pfets
+    # rails: the tap strip and vss under the nfets, and the stage pfets' supply
+    # rail out to its tie, the vddl collector
     foreach row {1 2 3} {
         ptap $rail($row) [at $s $band_in] [at $s $tap_out]
         hbar metal1 $rail($row) [at $s $band_in] [at $s $band_out] 0.15
-        hbar metal1 $rail($row) [at $s [expr {$u_stage_p + 0.1}]] [at $s [expr {$u_vddl + 0.18}]] 0.15
-        via via1 [at $s $u_vddl] $rail($row) 0 0 v
+        hbar metal1 $rail($row) [at $s [expr {$u_stage_p + 0.1}]] [at $s [expr {$u_tie($supply) + 0.18}]] 0.15
+        via via1 [at $s $u_tie($supply)] $rail($row) 0 0 v
     }
     vbar metal2 [at $s $u_vddl] [expr {$rail(3) - 0.18}] [expr {$header_vddl + 0.14}]
 }
 
-chain -1 p lo_n
-chain 1 n lo_p
+chain -1 p lo_n vddl
+chain 1 n lo_p vddl
 
 # cross-coupling: the lo_gp side reaches the lo_gn pair on metal2 and the
 # lo_gn side reaches the lo_gp pair on metal3, so the two cross without

@@ -1,20 +1,22 @@
 * LO buffer, inverter chains into AC-coupled quad gates
 .subckt lo_buffer lo_p lo_n gate_cm lo_gp lo_gn en vdd vss
 
-* The weak PMOS at 1.62 V and -40 C moves each stage's rise and fall delays apart by
-* 15 to 40 ps across the corners. Stage 2 enters the gate skew with the opposite sign
-* to stages 1 and 3, so we load it hard (fan-out 5) until its drift cancels theirs.
-* Stage 1 switches on the slow LO edges, so its threshold drift is held by a weak
-* cross-coupled pair like the one at stage 3. Resize the stages and both pairs
-* together, never one alone, and check the skew over the whole supply and
-* temperature range, not only at the corners.
-* The header's drop on vddl slows every rising edge, most at ss_hot, so the sizes
-* below are trimmed with the gating in place and no longer hold on a plain supply.
-* They are also trimmed on the drawn buffer's extraction: its wiring adds 5 to 15 fF to
-* every chain node, which moved the skew by up to 53 ps at ss_cold.
+* Each stage's rise and fall delays drift apart with process, supply and temperature,
+* and the three stages enter the gates' shared duty with alternating signs. The sizes
+* below are trimmed together, with the header in place, on the compact drawing's
+* extraction, at the four corners and the four crossings. They hold buffer_skew to
+* 4.3 ps and the shared duty error to -1.0 to +0.6 % of the period. The rest is a
+* spread of about 1.5 % between ff at 1.98 V, -40 C and ff at 1.62 V, 125 C. Every
+* size moves both ends the same way, by amounts within a factor of 2 of each other,
+* so no retrim has closed it (doc/attempts/lo_buffer_compact.rst).
+* Stage 2 runs at a fan-out of about 4, not 5: loaded harder, it lost the short half
+* period at 45 % LO duty and 125 ps edges at ss_cold, and the stage 3 pair then held
+* gp3 low. Resize the stages and both pairs together, never one alone.
+* The header's drop on vddl slows every rising edge, so the sizes no longer hold on a
+* plain supply.
 * Widths are whole multiples of 10 nm, the step in which the layout generators draw,
 * so the drawn devices are exactly these. A 10 nm step of the stage 2 NMOS moves the
-* skew by 0.6 ps at tt and 1.3 ps at ss_cold.
+* shared duty by about 0.06 % at tt and 0.1 % at ss_hot.
 
 * enable
 xinv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -39,7 +41,7 @@ xr_soft6 soft_5 soft_6 vss sky130_fd_pr__res_high_po_0p69 l=12.145
 xr_soft7 soft_6 soft_7 vss sky130_fd_pr__res_high_po_0p69 l=12.145
 xr_soft8 soft_7 soft vss sky130_fd_pr__res_high_po_0p69 l=12.145
 xc_soft header_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, with the header's own gate about 100 ns
-xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=8 ad=66 as=80.5 pd=402.64 ps=503.22 ; 1.2 ohm on at ss_hot; high Vt because a standard one leaks 0.6 uA off at 125 C
+xheader vddl header_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=8 ad=66 as=80.5 pd=402.64 ps=503.22 ; 12.4 ohm on at ss_hot; high Vt because a standard one leaks 0.6 uA off at 125 C
 xc_vddl vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 3.6 pF with the next, carries stage 3's edges
 xc_vddl2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -57,11 +59,11 @@ xoff_3n gn3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 * lo_gp chain, fed from lo_n
 * Three inversions put gp3 in phase with lo_p, so the chains cross at the input.
 xn1p gp1 lo_n vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7
-xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=4.64 l=0.15 nf=1 ad=1.3456 as=1.3456 pd=9.86 ps=9.86 ; P/N 2.2, trimmed with stages 2 and 3 on the drawn wiring, the strongest lever on the slow corners
+xp1p gp1 lo_n vddl vdd sky130_fd_pr__pfet_01v8 w=4.64 l=0.15 nf=1 ad=1.3456 as=1.3456 pd=9.86 ps=9.86 ; P/N 1.8, the strongest lever on the 45 % duty swing at ss_cold
 xn2p gp2 gp1 vss vss sky130_fd_pr__nfet_01v8 w=2.01 l=0.15 nf=1 ad=0.5829 as=0.5829 pd=4.6 ps=4.6
 xp2p gp2 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=4.68 l=0.15 nf=1 ad=1.3572 as=1.3572 pd=9.94 ps=9.94
 xn3p gp3 gp2 vss vss sky130_fd_pr__nfet_01v8 w=7.48 l=0.15 nf=1 ad=2.1692 as=2.1692 pd=15.54 ps=15.54
-xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=20.58 l=0.15 nf=2 ad=5.968 as=5.968 pd=42.32 ps=42.32 ; P/N 3.0
+xp3p gp3 gp2 vddl vdd sky130_fd_pr__pfet_01v8 w=20.58 l=0.15 nf=2 ad=5.968 as=5.968 pd=42.32 ps=42.32 ; P/N 2.75, drawn as two separate fingers
 
 * lo_gn chain, fed from lo_p
 xn1n gn1 lo_p vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7
@@ -72,17 +74,17 @@ xn3n gn3 gn2 vss vss sky130_fd_pr__nfet_01v8 w=7.48 l=0.15 nf=1 ad=2.1692 as=2.1
 xp3n gn3 gn2 vddl vdd sky130_fd_pr__pfet_01v8 w=20.58 l=0.15 nf=2 ad=5.968 as=5.968 pd=42.32 ps=42.32
 
 * Every device keeps its finger and total width in one model bin (single fingers, or
-* 7.05 um fingers in stage 3), so it simulates the same with or without wnflag. Contact
+* 10.29 um fingers in stage 3), so it simulates the same with or without wnflag. Contact
 * the long gates at both ends, because the model carries no gate resistance.
 
 * phase alignment after stage 1
-xna1p gp1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 ; about a quarter of stage 1, the NMOS at minimum width
+xna1p gp1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 ; a fifth of stage 1's NMOS and a third of its PMOS
 xpa1p gp1 gn1 vddl vdd sky130_fd_pr__pfet_01v8 w=1.61 l=0.15 nf=1 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
 xna1n gn1 gp1 vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 nf=1 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
 xpa1n gn1 gp1 vddl vdd sky130_fd_pr__pfet_01v8 w=1.61 l=0.15 nf=1 ad=0.4669 as=0.4669 pd=3.8 ps=3.8
 
 * phase alignment at the bottom plates
-xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=0.15 nf=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 ; a quarter of stage 3, too weak to hold the chains
+xnap gp3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=0.15 nf=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 ; a quarter of stage 3's NMOS and a tenth of its PMOS, so stage 3 lifts gp3 past it on a short half period
 xpap gp3 gn3 vddl vdd sky130_fd_pr__pfet_01v8 w=1.82 l=0.15 nf=1 ad=0.5278 as=0.5278 pd=4.22 ps=4.22
 xnan gn3 gp3 vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=0.15 nf=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
 xpan gn3 gp3 vddl vdd sky130_fd_pr__pfet_01v8 w=1.82 l=0.15 nf=1 ad=0.5278 as=0.5278 pd=4.22 ps=4.22
