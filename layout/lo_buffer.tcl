@@ -11,10 +11,10 @@ source [file join [file dirname [info script]] draw.tcl]
 # The two chains are mirror images: u is the distance from the axis and s the
 # side (-1 for the lo_gp chain, 1 for lo_gn). Each stage is an inverter whose
 # nfet and pfet face each other across the outer well edge, with stage 3 at the
-# bottom over the coupling capacitors. Every device of a row has its diffusion
-# top on one line and its gate contact above it. Drains go up to a metal2 bar,
-# the node, and sources run down in metal1 to the row's tap strip and supply
-# rail.
+# bottom over the coupling capacitors. Every device of a row has one end of its
+# diffusion on a common line and its gate contact just beyond it. The drains
+# meet a metal2 bar, the node, beside the contacts, and the sources run in
+# metal1 to the row's tap strip and supply rail on the far side.
 
 proc at {s u} {
     return [expr {$s * $u}]
@@ -71,7 +71,6 @@ proc ntap {x y1 y2 {metal 1}} {
 set y_cap 11.0
 set y_gate_res 35.0
 set u_gate_res 11.2
-set y_top 112.0
 
 # columns, distance from the axis: the pair pfets in a well shared by both
 # chains on the axis, the nfets in a band outside it, the stage pfets in an
@@ -96,7 +95,7 @@ set tap_out 4.5
 set inner_well 1.645
 set outer_well 5.205
 
-# rows: sizes from the schematic, diffusion tops from the rails
+# rows, with the widths of netlist/lo_buffer.sp
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 array set width {
@@ -106,6 +105,7 @@ array set width {
     n3 7.48 p3 10.29 na3 1.84 pa3 1.82
 }
 set p3_fingers 2
+
 # Rows 2 and 3 have their gate contacts above the devices and their sources
 # run down to the rail below; row 1 is upside down, so that the gp1 and gn1
 # bars sit just above row 2's gates.
@@ -124,7 +124,7 @@ set y_lo [expr {$y_gcm + 2.5}]
 set y_header [expr {$y_lo + 28.5}]
 set header_vddl [expr {$y_header - 24}]
 set header_vdd [expr {$y_header + 24}]
-set shift [expr {$y_header - 77.0}]
+set y_logic [expr {$y_header + 27.5}]
 
 # The node bar crosses every drain strip of its row near the contact side,
 # and the gate contacts and their straps lie just beyond it.
@@ -190,7 +190,8 @@ proc chain {s leg input supply} {
         hbar metal2 [bar_y $row] [at $s [expr {$near - 0.18}]] [at $s [expr {$far + 0.18}]]
     }
 
-    # stage gates, each fed from the bar above
+    # stage gates: stage 1's from its LO input beside the stage, the others
+    # from the bar of the stage before
     gate_strap $s $u_stage_n [expr {$u_lo_in + 0.035}] 1
     gate_strap $s $u_stage_n $u_stage_p 2
     gate_strap $s $u_stage_n [expr {$u_stage_p + $p3_fingers - 1}] 3
@@ -271,7 +272,7 @@ foreach s {-1 1} {
 }
 
 # pull gates on en_b, one metal4 line a side up to the enable logic
-set ct_en_b [expr {104.5 + $shift}]
+set ct_en_b $y_logic
 foreach s {-1 1} {
     set x [at $s $u_pull]
     foreach row {1 2 3} {
@@ -348,8 +349,9 @@ foreach side {-1 1} {
 hbar metal1 $y_gcm -$u_gate_res $u_gate_res 0.5
 label_port gate_cm metal1 -0.5 [expr {$y_gcm - 0.5}] 0.5 [expr {$y_gcm + 0.5}]
 
-# LO inputs from the top edge on metal4, over the resistors to stage 1
-set y_pads [expr {115.5 + $shift}]
+# LO inputs from the top edge on metal4, turned in above gate_cm and dropped on
+# metal2 to stage 1
+set y_pads [expr {$y_logic + 11.0}]
 foreach s {-1 1} pin {lo_n lo_p} {
     set x [at $s 12.0]
     rect metal4 [expr {$x - 0.4}] [expr {$y_lo - 0.4}] [expr {$x + 0.4}] $y_pads
@@ -410,11 +412,10 @@ proc drop {x from y} {
     via via2 $x $y
 }
 
-# One single-finger device at (x, y), its source on the side sx (-1 or 1).
-# The guard ring carries metal1 on that side and lands on the track tap.
-# An nfet's source, or a pfet's on vdd, is strapped to its ring; any other
-# source drops to the track source.
-proc unit {name type w sx x y gate drain tap {source {}}} {
+# One single-finger device at (x, y), its source on the side sx (-1 or 1),
+# strapped to its guard ring, which carries metal1 on that side and lands on
+# the track tap.
+proc unit {name type w sx x y gate drain tap} {
     set ring [expr {$sx < 0 ? "viagl" : "viagr"}]
     device $name $type [list w $w l 0.15 nf 1 $ring 100] $x $y
     set half [expr {$w / 2.0}]
@@ -433,26 +434,17 @@ proc unit {name type w sx x y gate drain tap {source {}}} {
     via via1 $xr $ring_y 0 0 v
     drop $xr $ring_y $tap
 
-    if {$source eq {}} {
-        rect metal1 $xs [expr {$y - 0.15}] [expr {$xr + $sx * 0.115}] [expr {$y + 0.15}]
-        via via1 $xd $y
-        drop $xd $y $drain
-    } else {
-        set up [grid [expr {$y + $half - 0.13}]]
-        set down [grid [expr {$y - $half + 0.13}]]
-        via via1 $xs $up
-        drop $xs $up $source
-        via via1 $xd $down
-        drop $xd $down $drain
-    }
+    rect metal1 $xs [expr {$y - 0.15}] [expr {$xr + $sx * 0.115}] [expr {$y + 0.15}]
+    via via1 $xd $y
+    drop $xd $y $drain
 }
 
-foreach {net y} {en_b 104.5 header_g 105.4 soft 106.3 vss 107.2 vddl 108.1 vdd 109.0} {
-    set ct($net) [expr {$y + $shift}]
+foreach {net dy} {en_b 0 header_g 0.9 soft 1.8 vss 2.7 vddl 3.6 vdd 4.5} {
+    set ct($net) [expr {$y_logic + $dy}]
 }
-set ctt(en_b) [expr {113.7 + $shift}]
-set ctt(en) [expr {114.6 + $shift}]
-set y_rowt [expr {111.3 + $shift}]
+set ctt(en_b) [expr {$y_logic + 9.2}]
+set ctt(en) [expr {$y_logic + 10.1}]
+set y_rowt [expr {$y_logic + 6.8}]
 
 unit xinv_n $nfet 0.42 -1 -10.0 $y_rowt $ctt(en) $ct(en_b) $ct(vss)
 unit xinv_p $pfet 0.84 -1 -6.0 $y_rowt $ctt(en) $ct(en_b) $ct(vdd)
@@ -514,7 +506,7 @@ foreach side {-1 1} name {xc_vddl2 xc_vddl} {
 }
 
 # soft-start capacitor at the top left, its resistor at the top right
-set y_soft_cap [expr {103.2 + $shift}]
+set y_soft_cap [expr {$y_logic - 1.3}]
 device xc_soft sky130_fd_pr__cap_mim_m3_1 {w 22.2 l 22.2} [expr {-$u_mim - 12.63}] $y_soft_cap
 select cell xc_soft
 sideways
@@ -524,7 +516,7 @@ rect metal4 -21.2 [expr {$ct(header_g) - 0.4}] -18.93 [expr {$ct(header_g) + 0.4
 
 # eight segments in series, 50 kohm with their heads
 set soft_length 12.145
-set y_soft_res [expr {105.615 + $shift}]
+set y_soft_res [expr {$y_logic + 1.115}]
 set x_soft_res [expr {$u_mim + 5.215}]
 device xr_soft sky130_fd_pr__res_high_po_0p69 [list w 0.69 l $soft_length nx 8] $x_soft_res $y_soft_res
 proc segment_x {i} {
