@@ -138,8 +138,8 @@ own extraction:
      - 4.35
 
 Every chain node now swings within 10 % of its rails at ss_cold with the
-45 % LO (the closest, gp3, by 41 mV), and the LO bin keeps 0.971 of its 50 %
-value at ss_cold and 0.970 at ss_hot.
+45 % LO (the closest, gn2, peaks at 1.485 V against the 1.445 V needed), and
+the LO bin keeps 0.971 of its 50 % value at ss_cold and 0.970 at ss_hot.
 
 Where it stands
 ---------------
