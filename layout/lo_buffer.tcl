@@ -23,8 +23,8 @@ proc at {s u} {
 # One finger, gate contacted at one end only: above the diffusion when dir
 # is 1, below it (the device upside down) when dir is -1. edge is the
 # diffusion's end on the contact side.
-proc fet {name type w x edge {dir 1}} {
-    device $name $type [list w $w l 0.15 nf 1 guard 0 botc 0] $x [expr {$edge - $dir * $w / 2.0}] [expr {$dir < 0 ? "flip" : ""}]
+proc fet {name type w x edge {dir 1} {contacts {}}} {
+    device $name $type [concat [list w $w l 0.15 nf 1 guard 0 botc 0] $contacts] $x [expr {$edge - $dir * $w / 2.0}] [expr {$dir < 0 ? "flip" : ""}]
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set scale [expr {[cif scale out] * 1.0}]
@@ -150,12 +150,44 @@ proc source {s u row w} {
     rect metal1 [expr {$x - 0.115}] $::rail($row) [expr {$x + 0.115}] $far
 }
 
+# Rows 1 and 2 keep their metal1 off the node: each drain strip has one
+# contact and landing at the bar, and each source's metal1 stops 0.5 um
+# short of the bar (a short device's source is led out on li past its far
+# end). The drain current then runs along the li strip, about 110 ohm on the
+# 4.7 um stage PMOS, which the capacitance-only extraction leaves out.
+proc trimmed_source {s u row w} {
+    set x [at $s $u]
+    set e $::edge($row)
+    set d $::dir($row)
+    if {$w > 1.0} {
+        rect mcon [expr {$x - 0.085}] [expr {$e - $d * ($w - 0.12)}] [expr {$x + 0.085}] [expr {$e - $d * 0.56}]
+        rect metal1 [expr {$x - 0.115}] $::rail($row) [expr {$x + 0.115}] [expr {$e - $d * 0.5}]
+    } else {
+        rect li [expr {$x - 0.085}] [expr {$e - $d * 0.2}] [expr {$x + 0.085}] [expr {$e - $d * ($w + 0.5)}]
+        rect mcon [expr {$x - 0.085}] [expr {$e - $d * ($w + 0.25)}] [expr {$x + 0.085}] [expr {$e - $d * ($w + 0.42)}]
+        rect metal1 [expr {$x - 0.115}] $::rail($row) [expr {$x + 0.115}] [expr {$e - $d * ($w + 0.19)}]
+    }
+}
+
 # One device of a chain row at u, its drain on the strip toward side d of
-# its centre (-1 inward, 1 outward) and its source on the other.
+# its centre (-1 inward, 1 outward) and its source on the other. The
+# generator draws its drain on the left strip.
 proc chain_fet {name type w s u row d} {
-    fet $name $type $w [at $s $u] $::edge($row) $::dir($row)
+    set contacts {}
+    if {$row < 3} {
+        if {$s * $d > 0} {
+            set contacts {viasrc -1 viadrn 0}
+        } else {
+            set contacts {viadrn -1 viasrc 0}
+        }
+    }
+    fet $name $type $w [at $s $u] $::edge($row) $::dir($row) $contacts
     drain $s [expr {$u + $d * 0.22}] $row
-    source $s [expr {$u - $d * 0.22}] $row $w
+    if {$row < 3} {
+        trimmed_source $s [expr {$u - $d * 0.22}] $row $w
+    } else {
+        source $s [expr {$u - $d * 0.22}] $row $w
+    }
 }
 
 proc chain {s leg input supply} {
@@ -221,22 +253,31 @@ proc chain {s leg input supply} {
 chain -1 p lo_n vddl
 chain 1 n lo_p vddl
 
-# cross-coupling: the lo_gp side reaches the lo_gn pair on metal2 and the
-# lo_gn side reaches the lo_gp pair on metal3, so the two cross without
-# touching
+# cross-coupling at stage 3: the lo_gp side reaches the lo_gn pair on metal2
+# and the lo_gn side reaches the lo_gp pair on metal3, so the two cross
+# without touching
 set u_strap [expr {($u_pair_p + $u_pair_n) / 2.0}]
-foreach row {1 3} {
-    set low [expr {min([bar_y $row], [pad_y $row])}]
-    set high [expr {max([bar_y $row], [pad_y $row])}]
-    vbar metal2 -$u_link [expr {$low - 0.14}] [expr {$high + 0.14}]
-    hbar metal2 [pad_y $row] -[expr {$u_link + 0.14}] $u_strap
-    via via1 $u_strap [pad_y $row]
-    via via2 $u_link [bar_y $row]
-    vbar metal3 $u_link [expr {$low - 0.2}] [expr {$high + 0.2}] 0.2
-    hbar metal3 [pad_y $row] [expr {$u_link + 0.2}] -$u_strap 0.2
-    via via1 -$u_strap [pad_y $row]
-    via via2 -$u_strap [pad_y $row]
-}
+set low [expr {min([bar_y 3], [pad_y 3])}]
+set high [expr {max([bar_y 3], [pad_y 3])}]
+vbar metal2 -$u_link [expr {$low - 0.14}] [expr {$high + 0.14}]
+hbar metal2 [pad_y 3] -[expr {$u_link + 0.14}] $u_strap
+via via1 $u_strap [pad_y 3]
+via via2 $u_link [bar_y 3]
+vbar metal3 $u_link [expr {$low - 0.2}] [expr {$high + 0.2}] 0.2
+hbar metal3 [pad_y 3] [expr {$u_link + 0.2}] -$u_strap 0.2
+via via1 -$u_strap [pad_y 3]
+via via2 -$u_strap [pad_y 3]
+
+# Stage 1's pair crosses once, at right angles: gp1 runs across the axis on
+# the lo_gn pair's gate strap, and gn1 passes under it on metal2 below the row.
+set y_cross [expr {[pad_y 1] - 0.5}]
+vbar metal2 -$u_link [expr {[pad_y 1] - 0.14}] [expr {[bar_y 1] + 0.14}]
+via via1 -$u_link [pad_y 1]
+rect metal1 -[expr {$u_link + 0.145}] [expr {$edge(1) - 0.435}] $u_pair_p [expr {$edge(1) - 0.16}]
+vbar metal2 $u_link [expr {$y_cross - 0.14}] [expr {[bar_y 1] + 0.14}]
+hbar metal2 $y_cross -[expr {$u_strap + 0.14}] [expr {$u_link + 0.14}]
+vbar metal2 -$u_strap [expr {$y_cross - 0.14}] [pad_y 1]
+via via1 -$u_strap [pad_y 1]
 
 # wells and their taps; the axis well is tapped at its foot
 set well_low [expr {$rail(3) - 0.5}]
@@ -272,13 +313,17 @@ foreach s {-1 1} {
 }
 
 # pull gates on en_b, one metal4 line a side up to the enable logic
+# Rows 1 and 2 share one via stack halfway between their gates, which keeps
+# its landings away from the node bars.
 set ct_en_b $y_logic
+set y_pulls [expr {([pad_y 1] + [pad_y 2]) / 2.0}]
 foreach s {-1 1} {
     set x [at $s $u_pull]
-    foreach row {1 2 3} {
-        stack metal4 $x [pad_y $row]
-        rect metal3 [expr {$x - 0.25}] [expr {[pad_y $row] - 0.25}] [expr {$x + 0.25}] [expr {[pad_y $row] + 0.25}]
+    foreach y [list [pad_y 3] $y_pulls] {
+        stack metal4 $x $y
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     }
+    vbar metal1 $x [pad_y 2] [pad_y 1] 0.115
     vbar metal4 $x [expr {[pad_y 3] - 0.3}] [expr {$ct_en_b + 0.3}] 0.3
     via via3 $x $ct_en_b
 }
