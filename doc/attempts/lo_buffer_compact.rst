@@ -152,3 +152,108 @@ between the two fast conditions, which sizing moves as a whole and does not
 shrink. The duty-cycle correction that the plan allows as a lever for the
 quad's voltage would also remove it, since it holds both gates at 50 %
 whatever the chain does.
+
+Wiring of the stage 1 and stage 2 nodes
+---------------------------------------
+
+With the sizes of attempt 3, the wiring of gp1, gn1, gp2 and gn2 must come
+to at most 4 fF each, read as the sum of every capacitor on the net in
+signoff's extraction. The sizes were kept, and three changes were made to the
+drawing of rows 1 and 2. The figures are in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - gp1
+     - gn1
+     - gp2
+     - gn2
+   * - Attempt 3's drawing
+     - 5.43
+     - 5.63
+     - 4.50
+     - 4.50
+   * - Wiring 1: drain metal at the bar only
+     - 4.50
+     - 4.70
+     - 3.86
+     - 3.86
+   * - Wiring 2: sources clear of the bar, one pair crossing
+     - 4.14
+     - 4.22
+     - 3.73
+     - 3.73
+   * - Wiring 3: one en_b stack for rows 1 and 2
+     - 4.10
+     - 4.18
+     - 3.72
+     - 3.72
+
+In wiring 1, the generator drew metal1 over the whole length of every drain
+and source strip, so each node's drain metal ran beside a vss or vddl strip
+0.21 um away. The drain strips of rows 1 and 2 now have one contact and a
+metal1 landing under the bar. Most of the 0.9 fF came off vddl and vss. The
+drain current then runs along the li strip, about 110 ohm end to end on the
+stage PMOS, which the capacitance-only extraction does not see.
+
+In wiring 2, each source's metal1 stops 0.5 um short of the bar, and the
+short devices (the pulls and the stage 1 pair's NMOS) take their source out
+on li past the far end of the diffusion, so the bar crosses no supply metal.
+That took 0.18 fF off gp1. The stage 1 pair's crossing, where gn1 on metal3
+lay over gp1 on metal2 for about 1.3 um, was redrawn as one crossing at right
+angles. gp1 runs across the axis on metal1 along the lo_gn pair's gate strap,
+and gn1 passes under it on metal2 below the row. That only moved gp1 to gn1
+from 0.60 to 0.55 fF, so most of that coupling is in the pair devices
+themselves.
+
+In wiring 3, the en_b via stacks of rows 1 and 2 sat 0.12 um from the node
+bars. They are replaced by one stack halfway between the two pulls' gates,
+which took 0.05 fF off en_b.
+
+The budget is missed by 0.10 fF on gp1 and 0.18 fF on gn1. What is left on
+gp1 is spread thinly: 1.16 fF to vss, 0.73 to vddl, 0.71 to vdd (the wells
+under its metal), 0.56 to gn1 and 0.41 to lo_n, mostly the fringe of about
+12 um of node wiring and the gate heads of the devices it drives. A further
+cut needs shorter bars, so the rows would have to be drawn closer together.
+
+The drawing with wiring 3 still meets buffer_skew and buffer_duty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - 1
+     - 2
+     - 3
+     - 4
+   * - buffer_skew (ps)
+     - 1.13
+     - 0.69
+     - 1.10
+     - 3.63
+     - 0.67
+     - 3.01
+     - 1.63
+     - 4.01
+   * - buffer_duty
+     - 0.985
+     - 0.973
+     - 0.974
+     - 0.987
+     -
+     -
+     -
+     -
+
+Crossings 3 and 4 come from ``make crossing-lo_buffer-3 crossing-lo_buffer-4``,
+as the larger of the rising and falling skews.
+
+At ss_cold with the 45 % LO and 125 ps edges, every chain node still swings
+within 10 % of its rails over 20 to 25 ns (vddl 1.599 V at least, so 1.439 V
+is needed). The lowest high level is gn2's, at 1.500 V, and every low level
+is under 0.01 V.
