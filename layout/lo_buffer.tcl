@@ -153,8 +153,9 @@ proc source {s u row w} {
 # Rows 1 and 2 keep their metal1 off the node: each drain strip has one
 # contact and landing at the bar, and each source's metal1 stops 0.5 um
 # short of the bar (a short device's source is led out on li past its far
-# end). The drain current then runs along the li strip, about 110 ohm on the
-# 4.7 um stage PMOS, which the capacitance-only extraction leaves out.
+# end). The drain current then runs along the li strip, about 340 ohm end to
+# end on the 4.7 um stage PMOS (some 110 ohm in effect, since the current
+# enters all along it), which the capacitance-only extraction leaves out.
 proc trimmed_source {s u row w} {
     set x [at $s $u]
     set e $::edge($row)

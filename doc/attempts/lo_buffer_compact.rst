@@ -194,8 +194,9 @@ In wiring 1, the generator drew metal1 over the whole length of every drain
 and source strip, so each node's drain metal ran beside a vss or vddl strip
 0.21 um away. The drain strips of rows 1 and 2 now have one contact and a
 metal1 landing under the bar. Most of the 0.9 fF came off vddl and vss. The
-drain current then runs along the li strip, about 110 ohm end to end on the
-stage PMOS, which the capacitance-only extraction does not see.
+drain current then runs along the li strip, about 340 ohm end to end on the
+stage PMOS (some 110 ohm in effect, since the current enters all along it),
+which the capacitance-only extraction does not see.
 
 In wiring 2, each source's metal1 stops 0.5 um short of the bar, and the
 short devices (the pulls and the stage 1 pair's NMOS) take their source out
