@@ -150,12 +150,12 @@ proc source {s u row w} {
     rect metal1 [expr {$x - 0.115}] $::rail($row) [expr {$x + 0.115}] $far
 }
 
-# Rows 1 and 2 keep their metal1 off the node: each drain strip has one
-# contact and landing at the bar, and each source's metal1 stops 0.5 um
-# short of the bar (a short device's source is led out on li past its far
-# end). The drain current then runs along the li strip, about 340 ohm end to
-# end on the 4.7 um stage PMOS (some 110 ohm in effect, since the current
-# enters all along it), which the capacitance-only extraction leaves out.
+# Rows 1 and 2 keep their source metal off the node: each source's metal1
+# stops 0.5 um short of the bar (a short device's source is led out on li
+# past its far end). The drains keep metal1 over their whole strip, because a
+# drain contacted only at the bar would carry its current along the li strip,
+# about 110 ohm in effect on the 4.7 um stage PMOS, which the
+# capacitance-only extraction would not see.
 proc trimmed_source {s u row w} {
     set x [at $s $u]
     set e $::edge($row)
@@ -177,9 +177,9 @@ proc chain_fet {name type w s u row d} {
     set contacts {}
     if {$row < 3} {
         if {$s * $d > 0} {
-            set contacts {viasrc -1 viadrn 0}
+            set contacts {viasrc 100 viadrn 0}
         } else {
-            set contacts {viadrn -1 viasrc 0}
+            set contacts {viadrn 100 viasrc 0}
         }
     }
     fet $name $type $w [at $s $u] $::edge($row) $::dir($row) $contacts

@@ -192,11 +192,13 @@ drawing of rows 1 and 2. The figures are in fF.
 
 In wiring 1, the generator drew metal1 over the whole length of every drain
 and source strip, so each node's drain metal ran beside a vss or vddl strip
-0.21 um away. The drain strips of rows 1 and 2 now have one contact and a
-metal1 landing under the bar. Most of the 0.9 fF came off vddl and vss. The
-drain current then runs along the li strip, about 340 ohm end to end on the
-stage PMOS (some 110 ohm in effect, since the current enters all along it),
-which the capacitance-only extraction does not see.
+0.21 um away. With the drain strips of rows 1 and 2 contacted only at the
+bar, most of the 0.9 fF came off vddl and vss, but the drain current would
+then run along the li strip, about 340 ohm end to end on the stage PMOS
+(some 110 ohm in effect, since the current enters all along it). The
+capacitance-only extraction cannot see that resistance, and it would slow
+every rising edge of the chain, which is the shared duty error itself. So
+wiring 1 is not kept, and the drains keep metal1 over their whole strip.
 
 In wiring 2, each source's metal1 stops 0.5 um short of the bar, and the
 short devices (the pulls and the stage 1 pair's NMOS) take their source out
@@ -212,13 +214,21 @@ In wiring 3, the en_b via stacks of rows 1 and 2 sat 0.12 um from the node
 bars. They are replaced by one stack halfway between the two pulls' gates,
 which took 0.05 fF off en_b.
 
-The budget is missed by 0.10 fF on gp1 and 0.18 fF on gn1. What is left on
-gp1 is spread thinly: 1.16 fF to vss, 0.73 to vddl, 0.71 to vdd (the wells
-under its metal), 0.56 to gn1 and 0.41 to lo_n, mostly the fringe of about
-12 um of node wiring and the gate heads of the devices it drives. A further
+The drawing kept is wiring 2 and 3 with the drains' full metal1, and it
+reads 4.99, 5.08, 4.35 and 4.35 fF on gp1, gn1, gp2 and gn2, so the budget
+is missed by 0.35 to 1.08 fF. What is left is spread thinly over the
+fringe of about 12 um of node wiring, the drain metal beside the supply
+strips and the gate heads of the devices that each node drives. A further
 cut needs shorter bars, so the rows would have to be drawn closer together.
 
-The drawing with wiring 3 still meets buffer_skew and buffer_duty:
+The drawing kept still meets buffer_skew and buffer_duty (``signoff run
+signoff/lo_buffer.toml`` and ``signoff sim signoff/lo_buffer.toml
+buffer_duty buffer_skew --corner CORNER --samples 0`` with the crossing's
+``--at`` settings, crossings 3 and 4 from ``make crossing-lo_buffer-3
+crossing-lo_buffer-4``, the larger of the rising and falling skews). The
+shared duty error is at 50 % LO with the nominal 62.5 ps edges (buffer_duty's
+reference with ``--at edge=62.5p``, and the block bench at crossings 3 and
+4):
 
 .. list-table::
    :header-rows: 1
@@ -233,28 +243,35 @@ The drawing with wiring 3 still meets buffer_skew and buffer_duty:
      - 3
      - 4
    * - buffer_skew (ps)
-     - 1.13
-     - 0.69
-     - 1.10
-     - 3.63
-     - 0.67
-     - 3.01
-     - 1.63
-     - 4.01
+     - 0.74
+     - 1.26
+     - 1.71
+     - 3.98
+     - 0.26
+     - 2.69
+     - 2.21
+     - 4.35
    * - buffer_duty
      - 0.985
-     - 0.973
-     - 0.974
+     - 0.971
+     - 0.972
      - 0.987
+     - 0.986
+     - 0.984
      -
      -
-     -
-     -
-
-Crossings 3 and 4 come from ``make crossing-lo_buffer-3 crossing-lo_buffer-4``,
-as the larger of the rising and falling skews.
+   * - Shared duty error (%)
+     - +0.16
+     - -0.29
+     - -0.40
+     - -0.93
+     - +0.06
+     - +0.62
+     - -0.50
+     - -1.04
 
 At ss_cold with the 45 % LO and 125 ps edges, every chain node still swings
-within 10 % of its rails over 20 to 25 ns (vddl 1.599 V at least, so 1.439 V
-is needed). The lowest high level is gn2's, at 1.500 V, and every low level
-is under 0.01 V.
+within 10 % of its rails in each of the 24 periods from 20 to 30 ns (vddl
+1.599 V at least, so 1.439 V is needed). The lowest high level is gn2's, at
+1.489 V, and the highest low level gp2's, at 0.012 V. At ss_hot they are
+1.497 V and 0.098 V.
