@@ -553,8 +553,8 @@ proc measure::duty {times values period start stop} {
     set half [expr {0.5 * ($highest + $lowest)}]
 
     set above 0.0
-    set rises 0
-    set falls 0
+    set rises {}
+    set falls {}
     foreach time $times value $values {
         if {[info exists previousTime]} {
             set wasHigh [expr {$previousValue >= $half}]
@@ -565,18 +565,32 @@ proc measure::duty {times values period start stop} {
                 set crossing [expr {$previousTime + ($half - $previousValue) * ($time - $previousTime) / ($value - $previousValue)}]
                 if {$isHigh} {
                     set above [expr {$above + $time - $crossing}]
-                    incr rises
+                    lappend rises $crossing
                 } else {
                     set above [expr {$above + $crossing - $previousTime}]
-                    incr falls
+                    lappend falls $crossing
                 }
             }
         }
         set previousTime $time
         set previousValue $value
     }
-    if {$rises != $periods || $falls != $periods} {
-        error "$rises rising and $falls falling half-swing crossings in $periods periods"
+
+    # A crossing that falls on the window's start comes again at its end, one
+    # window later, and counts twice; any other extra crossing is a glitch.
+    set counted {}
+    foreach crossings [list $rises $falls] {
+        set count [llength $crossings]
+        if {$count == $periods + 1
+                && abs([lindex $crossings end] - [lindex $crossings 0] - $span) < 0.01 * $period
+                && [lindex $crossings 0] - $start < 0.01 * $period} {
+            incr count -1
+        }
+        lappend counted $count
+    }
+    lassign $counted risen fallen
+    if {$risen != $periods || $fallen != $periods} {
+        error "[llength $rises] rising and [llength $falls] falling half-swing crossings in $periods periods"
     }
     return [expr {$above / $span}]
 }

@@ -660,8 +660,10 @@ check command_line_en_fall_needs_enable {
 # Trapezoids on a 1.0 to 2.2 ps grid. Each column is {from to rise fall width
 # delay}: from the level `from` it moves to `to` once a period, and width is
 # the time spent past half swing, as in the deck's pulse sources.
-proc write_pulses {path stop columns} {
-    set period [expr {1 / 2.4e9}]
+proc write_pulses {path stop columns {period {}}} {
+    if {$period eq {}} {
+        set period [expr {1 / 2.4e9}]
+    }
     set channel [open $path w]
     puts $channel " [join [concat time [dict keys $columns]] { }]"
     set time 0.0
@@ -780,6 +782,32 @@ check duty_glitch {
     dict set columns ref_gn [lreplace [dict get $columns ref_gn] $index $index 0.0]
     fails_with "*25 rising and 25 falling half-swing crossings in 24 periods*" { measure::buffer_duty $columns 2.4e9 10e-9 }
 }
+# A gate whose period is 1e-4 short of the LO's drifts 1 ps over the window,
+# so an edge 0.5 ps after the window's start comes again 0.5 ps before its
+# end. That is one edge seen twice, not a glitch, and the duty reads 45 %.
+check duty_crossing_on_window_start {
+    set path [file join $work duty_on_start.dat]
+    set period [expr {1 / 2.4e9}]
+    set drifting [expr {(1 - 1e-4) * $period}]
+    write_pulses $path 12e-9 [dict create gate [list 0.5 2.1 125e-12 125e-12 [expr {0.45 * $drifting}] [expr {2e-9 + 0.5e-12 - 62.5e-12}]]] $drifting
+    set columns [measure::read_columns $path]
+    set share [measure::duty [dict get $columns time] [dict get $columns gate] $period 2e-9 12e-9]
+    near [expr {100 * $share}] 45 0.05 "duty"
+}
+
+# the same edge with a glitch elsewhere in the window is still refused
+check duty_crossing_on_window_start_with_glitch {
+    set columns [measure::read_columns [file join $work duty_on_start.dat]]
+    set times [dict get $columns time]
+    set index [lsearch -bisect -real $times 6.6e-9]
+    set values [dict get $columns gate]
+    set value [lindex $values $index]
+    dict set columns gate [lreplace $values $index $index [expr {$value > 1.3 ? 0.0 : 2.1}]]
+    fails_with "*half-swing crossings in 24 periods*" {
+        measure::duty [dict get $columns time] [dict get $columns gate] [expr {1 / 2.4e9}] 2e-9 12e-9
+    }
+}
+
 check duty_flat_gate {
     set columns [measure::read_columns [file join $work duty_slow_edges.dat]]
     dict set columns lo_gp [lrepeat [llength [dict get $columns lo_gp]] 1.33]
