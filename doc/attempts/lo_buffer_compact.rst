@@ -225,10 +225,11 @@ The drawing kept still meets buffer_skew and buffer_duty (``signoff run
 signoff/lo_buffer.toml`` and ``signoff sim signoff/lo_buffer.toml
 buffer_duty buffer_skew --corner CORNER --samples 0`` with the crossing's
 ``--at`` settings, crossings 3 and 4 from ``make crossing-lo_buffer-3
-crossing-lo_buffer-4``, the larger of the rising and falling skews). The
-shared duty error is at 50 % LO with the nominal 62.5 ps edges (buffer_duty's
-reference with ``--at edge=62.5p``, and the block bench at crossings 3 and
-4):
+crossing-lo_buffer-4``, the larger of the rising and falling skews;
+buffer_duty with its own 125 ps edges, which the block bench behind
+crossings 3 and 4 does not run). The shared duty error is at 50 % LO with
+the nominal 62.5 ps edges (buffer_duty's reference with ``--at edge=62.5p``,
+and the block bench at crossings 3 and 4):
 
 .. list-table::
    :header-rows: 1
