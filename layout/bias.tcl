@@ -25,11 +25,12 @@ set switch_y 29.5
 set switch_w 1.5
 set array_x 31.3
 set array_y 64.6
-set pair_y 84.0
+set pair_y 85.4
 set nfet_row 56.0
 set pfet_row 46.0
 
 # vertical tracks in metal3
+set track_riser 11.0
 set track_sense 25.0
 set track_en 32.0
 set track_en_b 35.0
@@ -215,7 +216,7 @@ hline metal2 [expr {$array_x - $array_ring - 0.2}] [lindex $vss_spine 1] [dict g
 hline metal2 $sense_x [expr {$track_iref + 0.3}] [dict get $array_bus iref]
 hline metal2 [expr {[array_strip [lsearch $strip_net ref2]] - 0.2}] [expr {$track_ref2 + 0.3}] [dict get $array_bus ref2]
 hline metal2 [expr {$deg_x - 0.3}] [expr {[array_strip 18] + 0.2}] [dict get $array_bus replica_tail]
-hline metal2 18.0 [expr {$track_pmos_gate + 0.3}] [dict get $array_bus pmos_gate]
+hline metal2 [expr {$track_riser - 0.3}] [expr {$track_pmos_gate + 0.3}] [dict get $array_bus pmos_gate]
 foreach side {-1 1} {
     via via1 [expr {$array_x + $side * $array_ring}] [dict get $array_bus vss] 0.26 0.26 v
 }
@@ -224,7 +225,7 @@ drop $deg_x [dict get $array_bus replica_tail]
 drop $track_iref [dict get $array_bus iref]
 drop $track_ref2 [dict get $array_bus ref2]
 drop $track_pmos_gate [dict get $array_bus pmos_gate]
-drop 18.3 [dict get $array_bus pmos_gate]
+drop $track_riser [dict get $array_bus pmos_gate]
 drop [lindex $vss_spine 0] [dict get $array_bus vss]
 label_port replica_tail metal3 [expr {$deg_x - 0.3}] 61.5 [expr {$deg_x + 0.3}] 62.5 0
 
@@ -255,59 +256,82 @@ vline metal3 $track_tail_g 30.9 [expr {$tail_g_y + 0.15}]
 drop $track_tail_g $tail_g_y
 
 # PMOS pair, xmpd (A) and xmps (B) in pairs of fingers, common centroid
-# The pair sits left of the NMOS array's centre, so its first gate contact
-# stays under the pmos_gate riser at x = 18.3.
+# The pair lies on its side, fingers running east-west, so that 30 um
+# fingers fit between the NMOS array and the top edge. Its gates face the
+# core's edge, where pmos_gate rises to them.
+# The generator's tap-distance estimate takes 1.5 um a finger and warns on
+# this row. Drawn at 0.79 um, the 22 fingers are 17.4 um across, so every
+# point of the diffusion lies within 9.3 um of the ring.
 
-set pair_x 29.71
-device xp sky130_fd_pr__pfet_01v8 {w 20 l 0.5 nf 32 botc 0 viagl 100 viagr 100} $pair_x $pair_y
+set pair_x 27.27
+set pair_w 30
+device xp sky130_fd_pr__pfet_01v8 [list w $pair_w l 0.5 nf 22 botc 0 viagl 100 viagr 100] $pair_x $pair_y {} \
+    {{*tap distance violation*}}
+select cell xp
+clockwise 270
+lassign [box values] x1 y1 x2 y2
+set scale [expr {[cif scale out] * 1.0}]
+move [grid [expr {$pair_x - ($x1 + $x2) / 2.0 * $scale}]]um [grid [expr {$pair_y - ($y1 + $y2) / 2.0 * $scale}]]um
+select clear
 
-set pair_bus [dict create vdd 75.0 pmos_gate 76.5 gate_cm 78.0]
+# buses in metal2 across the strips, and the ring's metal1 above and below
+set pair_bus [dict create pmos_gate [expr {$pair_x - 13.5}] gate_cm 31.0 vdd [expr {$pair_x + 14.3}]]
 set pair_drain [dict create A pmos_gate B gate_cm]
+set pair_ring 9.26
 
 proc pair_strip {k} {
-    return [expr {$::pair_x - 12.64 + 0.79 * $k}]
+    return [expr {$::pair_y - 8.69 + 0.79 * $k}]
 }
 proc pair_finger {f} {
-    return [expr {$::pair_x - 12.64 + 0.79 * ($f - 0.5)}]
+    return [expr {$::pair_y - 8.69 + 0.79 * ($f - 0.5)}]
 }
 
 set strip_net [list vdd]
-foreach pair {A B B A B B A B A B B A B B A} {
+foreach pair {A B B A B B A B B A} {
     lappend strip_net vdd [dict get $pair_drain $pair]
 }
 lappend strip_net vdd vdd
-for {set k 0} {$k <= 32} {incr k} {
-    strip_via [pair_strip $k] [dict get $pair_bus [lindex $strip_net $k]]
+for {set k 0} {$k <= 22} {incr k} {
+    via via1 [dict get $pair_bus [lindex $strip_net $k]] [pair_strip $k] 0.26 0.26 h
 }
-set pair_ring 13.21
-hline metal2 [expr {$pair_x - $pair_ring - 0.2}] [lindex $vdd_spine 1] [dict get $pair_bus vdd] 0.4
-hline metal2 18.0 [expr {[pair_strip [lindex [lsearch -all $strip_net pmos_gate] end]] + 0.2}] [dict get $pair_bus pmos_gate] 0.4
-hline metal2 [expr {[pair_strip [lsearch $strip_net gate_cm]] - 0.2}] [expr {$track_gate_cm + 0.3}] [dict get $pair_bus gate_cm] 0.4
+foreach net {pmos_gate gate_cm} {
+    set strips [lsearch -all $strip_net $net]
+    vline metal2 [dict get $pair_bus $net] [expr {[pair_strip [lindex $strips 0]] - 0.2}] \
+        [expr {[pair_strip [lindex $strips end]] + 0.2}] 0.4
+}
+set vdd_x [dict get $pair_bus vdd]
+vline metal2 $vdd_x [expr {$pair_y - $pair_ring - 0.2}] [expr {$pair_y + $pair_ring + 0.2}] 0.4
 foreach side {-1 1} {
-    via via1 [expr {$pair_x + $side * $pair_ring}] [dict get $pair_bus vdd] 0.26 0.26 v
+    via via1 $vdd_x [expr {$pair_y + $side * $pair_ring}] 0.26 0.26 h
 }
-drop [lindex $vdd_spine 0] [dict get $pair_bus vdd]
-drop 18.3 [dict get $pair_bus pmos_gate]
-drop $track_gate_cm [dict get $pair_bus gate_cm]
+hline metal2 $vdd_x [lindex $vdd_spine 1] $pair_y 0.4
+drop [expr {([lindex $vdd_spine 0] + [lindex $vdd_spine 1]) / 2.0}] $pair_y
 
 # gates on pmos_gate, dummies to the ring
-set pad_low [expr {$pair_y + 10.025}]
-set pad_high [expr {$pair_y + 10.255}]
-rect metal1 [expr {[pair_finger 2] - 0.23}] $pad_low [expr {[pair_finger 31] + 0.23}] $pad_high
-foreach f {1 32} {
-    rect locali [expr {[pair_finger $f] - 0.25}] [expr {$pair_y + 10.05}] [expr {[pair_finger $f] + 0.25}] [expr {$pair_y + 10.65}]
+set pad_right [expr {$pair_x - $pair_w / 2.0 - 0.025}]
+set pad_left [expr {$pair_x - $pair_w / 2.0 - 0.255}]
+rect metal1 $pad_left [expr {[pair_finger 2] - 0.23}] $pad_right [expr {[pair_finger 21] + 0.23}]
+foreach f {1 22} {
+    rect locali [expr {$pair_x - $pair_w / 2.0 - 0.65}] [expr {[pair_finger $f] - 0.25}] \
+        [expr {$pair_x - $pair_w / 2.0 - 0.05}] [expr {[pair_finger $f] + 0.25}]
 }
-rect metal1 18.1 $pad_low 18.5 95.5
-stack metal3 18.3 95.3
-vline metal3 18.3 [expr {[dict get $pair_bus pmos_gate] - 9.5}] 95.45
-label_port pmos_gate metal3 18.0 70.5 18.6 71.5 0
 
-# gate_cm leaves the mirror's drains straight up
-set gate_cm_x 31.0
-vline metal3 $gate_cm_x [dict get $pair_bus gate_cm] $height
-drop $gate_cm_x [dict get $pair_bus gate_cm]
+# pmos_gate: gates and drains to a riser beside the pair, down to the NMOS leg
+set riser_y [pair_finger 12]
+rect metal1 [expr {$track_riser - 0.2}] [expr {$riser_y - 0.15}] [expr {$pad_left + 0.05}] [expr {$riser_y + 0.15}]
+hline metal2 $track_riser [dict get $pair_bus pmos_gate] $riser_y
+stack metal3 $track_riser $riser_y
+vline metal3 $track_riser [expr {[dict get $array_bus pmos_gate] - 0.15}] [expr {$riser_y + 0.15}]
+label_port pmos_gate metal3 [expr {$track_riser - 0.3}] 70.5 [expr {$track_riser + 0.3}] 71.5 0
+
+# gate_cm leaves the mirror's drains straight up, and over to its track
+set gate_cm_x [dict get $pair_bus gate_cm]
+set gate_cm_y 80.3
+vline metal3 $gate_cm_x $gate_cm_y $height
+hline metal3 [expr {$gate_cm_x - 0.3}] [expr {$track_gate_cm + 0.3}] $gate_cm_y
+drop $gate_cm_x $gate_cm_y
 label_port gate_cm metal3 [expr {$gate_cm_x - 0.3}] [expr {$height - 1.0}] [expr {$gate_cm_x + 0.3}] $height
-vline metal3 $track_gate_cm 31.35 80.3
+vline metal3 $track_gate_cm 31.35 $gate_cm_y
 drop $track_gate_cm [expr {$switch_y + 2.0}]
 
 # enable logic and mode switch
@@ -324,15 +348,12 @@ proc gate_up {x y w top} {
     via via1 $x $top
 }
 
-# nfets: inverter, mode switch, tail pull-down
+# nfets: inverter and tail pull-down
 small xinv_n nfet_01v8 0.42 33.5 $nfet_row
-small xlp nfet_01v8 4 37.0 $nfet_row
 small xoff_tail nfet_01v8 2 40.5 $nfet_row
 tie_source 33.5 $nfet_row
 tie_source 40.5 $nfet_row
-foreach x1 {34.3 37.8} x2 {36.2 39.7} {
-    rect locali $x1 [expr {$nfet_row - 0.1}] $x2 [expr {$nfet_row + 0.1}]
-}
+rect locali 34.3 [expr {$nfet_row - 0.1}] 39.7 [expr {$nfet_row + 0.1}]
 
 # pfets: inverter, mirror and gate-level pulls
 small xinv_p pfet_01v8 0.84 33.5 $pfet_row
@@ -372,24 +393,43 @@ drop $track_en_b $en_b_y
 gate_up 40.5 $nfet_row 2 $en_b_y
 hline metal2 $track_en_b 40.63 $en_b_y
 
-# mode switch: lp at its gate, iref at its drain, ref2 at its source
-set lp_y 59.3
-gate_up 37.0 $nfet_row 4 $lp_y
-vline metal3 $track_lp 0 [expr {$lp_y + 0.15}]
-drop $track_lp $lp_y
-hline metal2 36.87 [expr {$track_lp + 0.3}] $lp_y
+# mode switch between the follower and the NMOS array: iref on the odd
+# strips, ref2 on the even ones, lp on the gates
+# The generator puts the gate contacts of alternate fingers at the top and
+# the bottom, so two bars take them to one joint beside the ring.
+set mode_x 28.0
+set mode_y 50.0
+device xlp sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8 botc 0} $mode_x $mode_y
+
+proc mode_strip {k} {
+    return [expr {$::mode_x - 1.92 + 0.48 * $k}]
+}
+
+set mode_bus [dict create ref2 [expr {$mode_y - 0.9}] iref [expr {$mode_y + 0.9}]]
+for {set k 0} {$k <= 8} {incr k} {
+    strip_via [mode_strip $k] [dict get $mode_bus [expr {$k % 2 ? "iref" : "ref2"}]]
+}
+hline metal2 [expr {[mode_strip 1] - 0.2}] [expr {$track_iref + 0.3}] [dict get $mode_bus iref]
+hline metal2 [expr {[mode_strip 0] - 0.2}] [expr {$track_ref2 + 0.3}] [dict get $mode_bus ref2]
+drop $track_iref [dict get $mode_bus iref]
+drop $track_ref2 [dict get $mode_bus ref2]
+
+set mode_joint [expr {$mode_x + 3.1}]
+rect metal1 [expr {$mode_x - 1.825}] [expr {$mode_y - 2.39}] [expr {$mode_joint + 0.2}] [expr {$mode_y - 2.16}]
+rect metal1 [expr {$mode_x - 1.345}] [expr {$mode_y + 2.16}] [expr {$mode_joint + 0.2}] [expr {$mode_y + 2.39}]
+rect metal1 [expr {$mode_joint - 0.2}] [expr {$mode_y - 2.39}] [expr {$mode_joint + 0.2}] [expr {$mode_y + 2.39}]
+via via1 $mode_joint $mode_y
+hline metal2 $mode_joint [expr {$track_lp + 0.3}] $mode_y
+drop $track_lp $mode_y
+
+# its ring to the follower's, which is tied to vss
+rect locali 29.4 40.3 29.8 [expr {$mode_y - 2.7}]
+
+vline metal3 $track_lp 0 [expr {$mode_y + 0.15}]
 label_port lp metal3 [expr {$track_lp - 0.3}] 0 [expr {$track_lp + 0.3}] 1.0
-
-strip_via 37.22 57.0
-hline metal2 [expr {$track_iref - 0.3}] 37.22 57.0
 vline metal3 $track_iref 0 [expr {[dict get $array_bus iref] + 0.15}]
-drop $track_iref 57.0
 label_port iref metal3 [expr {$track_iref - 0.3}] 0 [expr {$track_iref + 0.3}] 1.0
-
-strip_via 36.78 55.0
-hline metal2 36.78 [expr {$track_ref2 + 0.3}] 55.0
-vline metal3 $track_ref2 54.85 [expr {[dict get $array_bus ref2] + 0.15}]
-drop $track_ref2 55.0
+vline metal3 $track_ref2 [expr {[dict get $mode_bus ref2] - 0.15}] [expr {[dict get $array_bus ref2] + 0.15}]
 
 # pull-down: tail_g at its drain, vss at its source
 strip_via 40.72 55.5

@@ -23,10 +23,14 @@ xc_tail tail_g vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 
 * low current, two more diode units switched in at their drain
 * They take the tail to a third of its normal current, which keeps the mode
-* inside 3.0 mA with the drawn LO buffer's wiring. The switch's drop lowers
-* their current a little, so the tail sits slightly above a third.
+* inside 3.0 mA with the drawn LO buffer's wiring.
+* The switch has one 4 um finger for each diode finger, in the nfet's 3 to
+* 5 um bin. It drops 3.5 mV at tt and 23 mV at ss_cold, where lp barely
+* turns it on, against the diodes' 0.62 to 0.71 V, and holds the reference
+* diode within 0.3 % of a third of iref. One 4 um finger dropped 100 mV at
+* ss_cold.
 xmd2 ref2 tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=8 mult=8 ad=1.105 as=1.105 pd=7.91 ps=7.91
-xlp iref lp ref2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp iref lp ref2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * power down: tail and mirrors off, gate level to vdd
 * The tail pull-down holds a running reference's 100 uA below the diode threshold.
@@ -63,11 +67,12 @@ xmn pmos_gate tail_g vss vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 m=1 mult=1 ad=
 * carry no current.
 xmn_dummy pmos_gate vss pmos_gate vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 ad=2.21 as=1.105 pd=15.82 ps=7.91
 xmrt_dummy replica_tail vss replica_tail vss sky130_fd_pr__nfet_01v8 w=7.62 l=0.5 ad=2.21 as=1.105 pd=15.82 ps=7.91
-* 12 and 18 fingers of 20 um, common centroid in one row
+* 8 and 12 fingers of 30 um, common centroid in one row
 * The 2:3 ratio turns the leg's 25 uA into the 37.5 uA of the gate level, with
-* both sides at the same density.
-xmpd pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=12 mult=12 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xmps gate_cm pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=18 mult=18 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; deep weak inversion, |Vdsat| near 50 mV at ss_cold
+* both sides at the same density. 30 um fingers, in the pfet's 7 to 1010 um
+* bin like the 20 um ones before them, hold the same widths in fewer devices.
+xmpd pmos_gate pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=8 mult=8 ad=4.35 as=4.35 pd=30.29 ps=30.29
+xmps gate_cm pmos_gate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 m=12 mult=12 ad=4.35 as=4.35 pd=30.29 ps=30.29 ; deep weak inversion, |Vdsat| near 50 mV at ss_cold
 
 * replica switch at the LO crossing
 * its source sits on the replica source, so gate_cm is the input source level plus one switch Vgs
