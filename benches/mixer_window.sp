@@ -1,4 +1,5 @@
-* Transient of the whole mixer and its waveform file, shared by mixer_tran and mixer_lp
+* Transient of the whole mixer and its waveform file, shared by mixer_tran and mixer_lp,
+* and the window of model_cg's mixer runs (benches/model/mixer_run.sp)
 
 * Largest time step and settling before the window. The window stays one IF
 * period long, and --at tran_step=2p --at tran_settle=60n runs another pair.
@@ -27,19 +28,23 @@ set num_threads=1
 echo "tran $&tran_step $&tran_stop $&tran_save $&tran_step"
 tran $&tran_step $&tran_stop $&tran_save $&tran_step
 
-let out_d = v(out_p) - v(out_n)
-let if_d = v(if_p) - v(if_n)
-let if_p = v(if_p)
-let if_n = v(if_n)
-let lo_d = v(xdut.lo_gp) - v(xdut.lo_gn)
-let idd = -i(vdd)
-let out_p = v(out_p)
-let out_n = v(out_n)
-let lo_gp = v(xdut.lo_gp)
-let lo_gn = v(xdut.lo_gn)
-let src_p = v(xdut.xcore.src_p)
-let src_n = v(xdut.xcore.src_n)
-set wr_singlescale
-set wr_vecnames
-wrdata mixer_tran.dat out_d if_d if_p if_n lo_d idd out_p out_n lo_gp lo_gn src_p src_n
+* model_cg's runs set window_only and write their own file from the pins,
+* since the model has no quad gates
+if not $?window_only
+  let out_d = v(out_p) - v(out_n)
+  let if_d = v(if_p) - v(if_n)
+  let if_p = v(if_p)
+  let if_n = v(if_n)
+  let lo_d = v(xdut.lo_gp) - v(xdut.lo_gn)
+  let idd = -i(vdd)
+  let out_p = v(out_p)
+  let out_n = v(out_n)
+  let lo_gp = v(xdut.lo_gp)
+  let lo_gn = v(xdut.lo_gn)
+  let src_p = v(xdut.xcore.src_p)
+  let src_n = v(xdut.xcore.src_n)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata mixer_tran.dat out_d if_d if_p if_n lo_d idd out_p out_n lo_gp lo_gn src_p src_n
+end
 .endc

@@ -2,10 +2,15 @@
 ven en 0 {vdd}
 vlp lp 0 {lp_mode * vdd}
 .save v(out_p) v(out_n) v(if_p) v(if_n) v(lo_p) v(lo_n) i(vdd)
+
+* mixer_tran's own window, from its file, which leaves its waveform file to
+* mixer_tran and mixer_lp
 .control
-set num_threads=1
-* the window of mixer_tran, 5 ps after 40 ns, saved from 0.1 ns earlier
-tran 5p 90n 39.9n 5p
+set window_only
+.endc
+.include ../mixer_window.sp
+
+.control
 let out_d = v(out_p) - v(out_n)
 let if_d = v(if_p) - v(if_n)
 let if_p = v(if_p)
