@@ -7,6 +7,9 @@ Mixer IF compression, whole circuit
 ven en 0 {vdd}
 vlp lp 0 {lp_mode * vdd}
 
+* KLU for the linear solver, as in mixer_window.sp
+.options klu
+
 .save v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) i(vdd)
 
 .control

@@ -6,6 +6,9 @@ Mixer power-down current, LO and IF running
 ven en 0 0
 vlp lp 0 0
 
+* KLU for the linear solver, as in mixer_window.sp
+.options klu
+
 .save i(vdd)
 
 .control

@@ -6,6 +6,9 @@ Mixer wake-up from power-down, LO and IF running
 ven en 0 pwl(0 0 2n 0 2.1n {vdd})
 vlp lp 0 0
 
+* KLU for the linear solver, as in mixer_window.sp
+.options klu
+
 * The tank inductors carry the tail current, so their sum averaged over an
 * LO period is the tail current without its LO ripple.
 .save v(en) v(out_p) v(out_n) v(xdut.lo_gp) v(xdut.lo_gn)
