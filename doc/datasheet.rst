@@ -101,10 +101,12 @@ Operating conditions
      - 1.0 V to 1.4 V (1.2 V to 1.4 V at ff_cold)
      - 1.20 V
    * - LO duty (lo_p high, at half swing)
-     - 46 % to 54 % (49 % to 50 % at ff_cold)
+     - 45 % to 55 % with edges up to 100 ps 10 to 90 % (48 % to 51 % at
+       ff_cold)
      - 50 %
    * - LO edges
-     - up to 150 ps 10 to 90 %
+     - up to 150 ps 10 to 90 % at 50 % duty, up to 100 ps over the duty
+       range
      - 50 ps 10 to 90 % (62.5 ps 0 to 100 %)
    * - Load
      - 200 fF a side
@@ -114,17 +116,20 @@ Operating conditions
        falls before the LO stops
      - mixer_wake: en rises with the LO running
 
-The ranges of IF common mode, LO duty and LO edges come from ``make -j3
+The ranges of IF common mode, LO duty and LO edges come from ``make -j4
 conditions``. It runs ``signoff sim signoff/mixer.toml mixer_tran --corner
-CORNER --samples 0 --at NAME=VALUE`` on the drawn blocks at tt and ss_hot,
-moves one condition at a time with the others at the values that the benches
-use, and writes every run into build/records/conditions.csv. The LO legs stay
-exact complements, so lo_n is high for 100 % less the duty of lo_p. Over
-these ranges the conversion gain, the LO leakage and the LO-to-IF isolation
-meet their rows at both corners, and no run failed. The record stops at the
-ends of each range, so the mixer may work beyond them.
+CORNER --samples 0 --at NAME=VALUE`` on the drawn blocks at tt, ss_hot,
+ss_cold and ff_cold, moves one condition at a time with the others at the
+values that the benches use, adds the duty's two ends with 100 ps 10 to
+90 % edges (125 ps 0 to 100 %) as joint points, and writes every run into
+build/records/conditions.csv with each gate's swing. The LO legs stay exact
+complements, so lo_n is high for 100 % less the duty of lo_p. Over these
+ranges the conversion gain stays within 1 dB of its 50 % figure, and the
+gain, the LO leakage and the LO-to-IF isolation meet their rows at all four
+corners. None of the 76 runs failed. The record stops at the ends of each
+range, so the mixer may work beyond them.
 
-.. list-table:: Least figure over each range, tt and ss_hot (``make -j3 conditions``)
+.. list-table:: Least figure over each range, tt, ss_hot, ss_cold and ff_cold (``make -j4 conditions``)
    :header-rows: 1
 
    * - Condition moved
@@ -132,32 +137,46 @@ ends of each range, so the mixer may work beyond them.
      - Conversion gain (at least 0 dB)
      - LO leakage (at least 30 dB)
      - LO-to-IF isolation (at least 40 dB)
+     - Largest quad voltage (at most 1.98 V)
    * - None
      - nominal
-     - 11.29 dB, 7.15 dB
-     - 61.3 dB, 65.9 dB
-     - 79.4 dB, 74.2 dB
+     - 11.13, 7.24, 9.09, 11.57 dB
+     - 61.1, 61.2, 59.9, 61.7 dB
+     - 82.7, 83.0, 81.5, 79.8 dB
+     - 1.61, 1.33, 1.32, 1.93 V
    * - IF common mode
      - 1.0, 1.1, 1.3, 1.4 V
-     - 11.24 dB, 6.98 dB
-     - 61.0 dB, 65.9 dB
-     - 79.2 dB, 73.7 dB
-   * - LO edges, 10 to 90 %
+     - 11.06, 7.16, 8.97, 11.48 dB
+     - 60.8, 61.2, 59.4, 61.7 dB
+     - 82.7, 82.9, 81.5, 79.8 dB
+     - 1.78, 1.37, 1.38, 2.10 V
+   * - LO edges, 10 to 90 %, at 50 % duty
      - 100, 150 ps
-     - 11.33 dB, 6.89 dB
-     - 60.6 dB, 54.7 dB
-     - 79.1 dB, 63.9 dB
-   * - LO duty
-     - 46 % to 54 % in 1 % steps
-     - 11.15 dB, 3.37 dB
-     - 44.2 dB, 44.6 dB
-     - 55.1 dB, 52.6 dB
+     - 11.17, 7.24, 9.11, 11.63 dB
+     - 60.9, 61.1, 59.6, 61.4 dB
+     - 82.6, 82.9, 80.8, 79.7 dB
+     - 1.61, 1.33, 1.33, 1.93 V
+   * - LO duty, 50 ps edges
+     - 45 % to 55 % in 1 % steps
+     - 11.01, 7.09, 8.93, 11.49 dB
+     - 43.5, 45.2, 47.0, 43.4 dB
+     - 54.8, 57.6, 58.6, 51.8 dB
+     - 1.70, 1.40, 1.37, 2.07 V
+   * - LO duty with 100 ps edges
+     - 45 % and 55 %
+     - 11.04, 7.08, 8.97, 11.54 dB
+     - 43.6, 45.4, 47.9, 43.6 dB
+     - 54.9, 57.7, 59.9, 51.9 dB
+     - 1.70, 1.40, 1.37, 2.06 V
 
-Over its range the IF common mode moves the gain by at most 0.17 dB and the
-leakage by at most 3.4 dB, because the bias takes the quad gate level from
-the sensed IF common mode. The slowest LO edges cost more at ss_hot, where
-the drawn LO buffer is slowest: 0.25 dB of gain and 11 dB of leakage, to
-54.7 dB.
+Over its range the IF common mode moves the gain by at most 0.12 dB and the
+leakage by at most 0.7 dB, because the bias takes the quad gate level from
+the sensed IF common mode. The LO edges move nothing by more than 0.7 dB.
+The gate swing holds over the whole duty range: lo_gp swings at least
+1.62, 1.41, 1.39 and 1.76 V peak to peak at tt, ss_hot, ss_cold and
+ff_cold, against 1.63, 1.46, 1.46 and 1.76 V at 50 %, so the duty costs at
+most 0.16 dB of gain. A 45 % duty with a triangle-like 150 ps edge leaves no
+flat top and is not part of the range.
 
 The LO duty is what costs margin. After the coupling capacitors a duty error
 leaves the two quad gates at different high levels, and the source node of
@@ -165,29 +184,22 @@ each switch pair follows whichever gate is higher. The source nodes then
 carry LO in common mode, which reaches the outputs and, through the input
 pair, the IF pins. The exactly symmetric schematic keeps it common, but the
 drawn blocks' small asymmetry turns part of it into differential output.
-At 46 % the leakage falls to 44.2 dB at tt and 44.6 dB at ss_hot, against
-61.3 dB and 65.9 dB at 50 %. The duty term adds to the drawn blocks' own
-residual leakage with a phase, so the best leakage lies near 51 % at tt and
-49 % at ss_hot rather than at 50 %.
-
-The drawn LO buffer also narrows the duty range. At ss_hot the gain falls
-to -0.74 dB at 45 % and -0.69 dB at 55 % (3.37 dB at 46 %), where the
-schematic buffer kept 7.01 dB, so the range is 46 % to 54 %. The drawn
-chains carry several times the schematic's wiring load, and at the slow,
-hot corner a short half period is the first thing they lose. These runs did
-not record the gate swing itself.
+At 45 % the leakage falls to 43.4 to 47.0 dB over the corners, against
+about 61 dB at 50 %, and the isolation to 51.8 to 58.6 dB. The duty term
+adds to the drawn blocks' own residual leakage with a phase, so the best
+leakage lies near 51 % rather than at 50 %.
 
 .. image:: leakage_duty.png
 
-The same sweep at ff_cold (``make -j3 conditions CONDITION_CORNERS=ff_cold
-CONDITIONS_CSV=build/records/conditions_ff_cold.csv``) meets the gain,
-leakage and isolation rows over every range as well, at 11.74 dB, 43.6 dB
-and 51.6 dB at worst. There the quad already runs at 1.97 V, and both a duty
-error and a low IF common mode lift its largest switch voltage past the
-1.98 V of its row: 2.06 V at 45 % and 2.08 V at 55 % of duty, and 2.13 V at
-1.0 V and 2.05 V at 1.1 V of IF common mode. The ranges in brackets in the
-table are those over which that row also holds at ff_cold (1.96 V at 49 %,
-1.99 V at 48 % and at 51 %). The LO edges leave it at 1.96 V or below.
+The quad voltage is the one row that the duty range does not hold. At
+ff_cold the quad runs at 1.93 V at 50 %, and a duty error takes the lower
+gate's low point further below the output's top: 2.05 V at 45 % and
+2.07 V at 55 % of duty, 1.99 V at 47 % and at 52 %. So at ff_cold the
+range is 48 % to 51 % (1.964 V and 1.962 V), and it is the circuit's
+balance, not the buffer's drawing, that sets it. A low IF common mode lifts
+it the same way, to 2.10 V at 1.0 V and 2.02 V at 1.1 V, so the IF common
+mode range at ff_cold is 1.2 V to 1.4 V. At the other corners the quad
+stays within 1.78 V over every range.
 
 Results
 -------

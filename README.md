@@ -195,51 +195,90 @@ switches' own capacitances cancel by symmetry.
 
 ![LO buffer layout](doc/lo_buffer_layout.png)
 
-layout/lo_buffer.tcl draws the buffer, 103.7 um by 112.0 um, from the kit's
-generators. The two chains are mirror images about the vertical axis, stage
-1 at the top by the LO pins and stage 3 at the bottom by the coupling
-capacitors. Each stage's row holds, from the axis outward, the power-down
-pull, the cross-coupled pair's nfet, the stage's nfet, the pair's pfet and
-the stage's pfet, so the pairs and the gating sit on the axis with en_b
-running down it. The coupling capacitors stand upright side by side at the
-bottom, gate plates toward the core, which sits below the buffer in the
-macro. Their bottom plates end 12.46 um from the axis, because the
-generator puts each bottom plate's contact strip on its outer side, and
-stay clear of the core's output exits at 15 um. The gate resistors stand
-between the capacitors and the chains, joined at their tops by gate_cm. The
-high-Vt header lies across the axis above the chains, the two vddl
-capacitors on either side, and the soft-start capacitor and its resistor at
-the top corners.
+layout/lo_buffer.tcl draws the buffer, 103.7 um by 118.2 um, from the kit's
+generators. The two chains are mirror images about the vertical axis and sit
+just above the coupling capacitors, stage 3 at the bottom and stage 1 at the
+top. Each stage is an inverter whose nfet and pfet face each other across
+the outer well edge, their gates joined by a metal1 strap and their drains
+by a metal2 bar a few microns long, which is the chain node. The stages'
+rows follow one another along the signal direction, row 1 drawn upside
+down so that the gp1 and gn1 bars sit just above row 2's gates. The pairs'
+pfets share one well on the axis, the nfets and the power-down pulls stand
+in a band beside it, and each row shares one tap strip instead of a ring
+around each device. The coupling capacitors stand upright side by side at
+the bottom edge, gate plates toward the core, which sits below the buffer
+in the macro, and their bottom plates end 12.46 um from the axis, clear of
+the core's output exits at 15 um. The gate resistors stand outside the
+chains at 11.2 um from the axis, joined above them by gate_cm. The high-Vt
+header, eight fingers of 50 um, runs up the axis above the chains to the
+enable logic and the soft start at the top, with the two vddl capacitors
+on either side of the chains.
 
 | Pin | Layer | Position (um, x from the axis, y from the bottom edge) |
 |---|---|---|
 | lo_gp, lo_gn | metal4 | bottom edge, x = -1.1 and 1.1, over the core's LO pins |
 | lo_n, lo_p | metal4 | top edge, x = -12 and 12 (lo_n feeds the lo_gp chain, on the left) |
-| en | metal3 | top track, y = 111.1 |
-| gate_cm | metal1 | x = 0, y = 46, between the gate resistors |
-| vss, vdd | metal4 | spines at x = 16.3 and 17.3, labelled near y = 105 |
+| en | metal3 | top track, y = 117.3 |
+| gate_cm | metal1 | x = 0, y = 48.7, above the chains |
+| vss, vdd | metal4 | spines at x = 16.3 and 17.3, labelled near y = 111.5 |
+
+Each chain node's wiring is the sum of the capacitors on it in signoff's
+extraction (build/signoff/lo_buffer/netlists/lo_buffer.spice). The first
+drawing, with every device in its own guard ring and the nodes on metal3
+tracks across the block, loaded the chains several times more than the
+sizes had been trimmed on, and lost the short half period of an LO away
+from 50 % duty at the slow corners.
+
+| Node | First drawing | Compact drawing | Budget |
+|---|---|---|---|
+| gp1, gn1 | 15.0, 14.5 fF | 4.99, 5.08 fF | 4 fF |
+| gp2, gn2 | 10.8, 10.8 fF | 4.35, 4.35 fF | 4 fF |
+| gp3, gn3, less the 18.7 fF between their own capacitor's plates | 31.3, 30.7 fF | 19.4, 19.6 fF | 20 fF |
+
+The stage 1 and 2 nodes stay 0.35 to 1.08 fF over their budget after three
+attempts (doc/attempts/lo_buffer_compact.rst), and signoff/pending lists it.
+What is left is spread over the fringe of the node bars, the drain metal
+beside the supply strips and the gate heads of the devices that each node
+drives. The stages and both cross-coupled pairs were retrimmed together on
+this extraction, from the schematic's first sizes and with the header in
+place.
 
 signoff/lo_buffer.toml signs the buffer off on its own: DRC, LVS, extraction
-and buffer_skew (benches/buffer_skew.sp), the larger of the rising and
-falling crossing skews of lo_gp against lo_gn, with two quad switches on each
-gate and the gates fed through the buffer's own resistors from a 1.33 V
-gate_cm source (`signoff run signoff/lo_buffer.toml`):
+and two rows, both with two quad switches on each gate and the gates fed
+through the buffer's own resistors from a 1.33 V gate_cm source
+(`signoff run signoff/lo_buffer.toml`). buffer_skew (benches/buffer_skew.sp)
+is the larger of the rising and falling crossing skews of lo_gp against
+lo_gn. buffer_duty (benches/buffer_duty.sp) drives lo_p at 45 % duty, lo_n
+its complement, with 125 ps edges (100 ps 10 to 90 %, the slowest that the
+datasheet allows with that duty), and after 20 ns of settling reads the LO
+bin of lo_gp less lo_gn against the same at 50 %. A perfect buffer reads
+sin(0.45 pi) = 0.988. An inverter chain restores a short pulse to full
+height before it restores its width, so this row sees a chain that narrows
+the pulse, where a row on the swing alone would not. The bench also prints
+each gate's duty at half swing.
 
-| Corner | Rising (ps) | Falling (ps) | buffer_skew (at most 5 ps) |
-|---|---|---|---|
-| tt | -1.56 | 2.63 | 2.63 |
-| ss_hot | 1.93 | -0.63 | 1.93 |
-| ss_cold | 2.43 | -2.22 | 2.43 |
-| ff_cold | 2.95 | -1.79 | 2.95 |
+| Corner | Rising skew (ps) | Falling skew (ps) | buffer_skew (at most 5 ps) | buffer_duty (at least 0.89) | First drawing's buffer_duty |
+|---|---|---|---|---|---|
+| tt | -0.74 | 0.56 | 0.74 | 0.985 | 0.959 |
+| ss_hot | 1.26 | -1.21 | 1.26 | 0.971 | 0.391 |
+| ss_cold | 1.65 | -1.71 | 1.71 | 0.972 | 0.426 |
+| ff_cold | 3.78 | -3.98 | 3.98 | 0.987 | 0.984 |
 
-The drawn wiring loads the chain nodes far more than the schematic's
-estimates did (15 fF on gp1, 11 fF on gp2 and 50 fF on gp3, against 2 to
-3 fF), and on the extraction the sizes trimmed on the estimates gave up to
-56 ps of skew. Stages 1 and 2 were retrimmed on the extraction. At the
-crossings of `make crossings` the skew holds 5 ps at three of four and
-reads 7.42 ps at the fast, hot, low-supply one (ff_cold at 1.62 V and
-125 C). That miss stays open in signoff/pending, and its three attempts are
-in doc/attempts/lo_buffer_crossing.rst.
+The first drawing's column is the same bench on the commit before the
+redraw, where the lo_gp chain at ss_cold stopped switching at 45 %. At the
+crossings the skew reads 0.26, 2.69, 2.21 and 4.35 ps (ss_cold at 1.98 V,
+ff_cold at 1.62 V and 125 C, ss_hot and ff_cold with the other passive
+corner). At ss_cold with a 45 % LO and 125 ps edges every chain node swings
+within 10 % of its rails in every period, the lowest high being gn2's
+1.489 V against vddl's 1.599 V, so no cross-coupled pair holds a chain.
+
+The duty error that both chains share at 50 % LO (each gate high for more
+or less than half the period) reads +0.16, -0.29, -0.40 and -0.93 % at the
+corners and +0.06, +0.62, -0.50 and -1.04 % at the crossings, with the
+nominal 62.5 ps edges. Every size moves the two fast conditions (ff at
+1.98 V and -40 C, and at 1.62 V and 125 C) the same way, so no retrim
+brings both within 0.5 %, and signoff/pending lists it with its three
+attempts. At ff_cold each percent of it costs about 20 mV of quad voltage.
 
 ## The drawn bias
 
@@ -312,11 +351,14 @@ offset alone, and `make records` sweeps the fitted model over IF amplitude
 and input offset at every corner, in both modes, into
 build/records/records.csv.
 
-`make -j3 conditions` runs the whole mixer on the drawn blocks at tt and
-ss_hot with the IF common mode (1.0 V to 1.4 V), the LO edges (up to 150 ps
-10 to 90 %) and the LO duty (45 % to 55 %) moved one at a time, and writes
-every run into build/records/conditions.csv, a failed one with its reason.
-The 34 runs take about 20 minutes with three at once. `make -j2 lo-start`
+`make -j4 conditions` runs the whole mixer on the drawn blocks at the four
+corners with the IF common mode (1.0 V to 1.4 V), the LO edges (up to 150 ps
+10 to 90 %) and the LO duty (45 % to 55 %) moved one at a time, and the
+duty's two ends with 100 ps edges together, and writes every run into
+build/records/conditions.csv with each gate's swing and each gain against
+its corner's nominal, a failed run with its reason. The 76 runs take about
+18 minutes with four at once. 
+`make -j2 lo-start`
 records the LO starting while en is high, from both of its resting states,
 and en falling before and after the LO stops, at every corner (16 runs, about
 12 minutes), and draws doc/lo_start.png.
@@ -345,4 +387,4 @@ ngspice 45, Magic, OpenVAF, the sky130A kit under $PDK_ROOT, Tcl 8.6 and
 `signoff`. `make figures` draws the layout pictures with KLayout's Python
 module and the datasheet curves with matplotlib (`python3 -m pip install
 matplotlib`), from the last whole `signoff run signoff/mixer.toml`,
-`make records` and `make -j3 conditions`.
+`make records` and `make -j4 conditions`.
