@@ -355,3 +355,43 @@ LO duty range narrowed by the drawn buffer
    now 46 % to 54 % (3.37 dB at 46 %), and 49 % to 50 % at ff_cold, where
    the quad voltage limits it. A compact drawing of the chains
    (doc/attempts/lo_buffer_crossing.rst) is the fix.
+
+Drawn LO buffer loses the short half period
+   buffer_duty on the first drawing of the LO buffer read 0.391 at ss_hot
+   and 0.426 at ss_cold against 0.89, and 0.959 and 0.984 at tt and
+   ff_cold (``signoff sim signoff/lo_buffer.toml buffer_duty --corner
+   CORNER --samples 0`` on the commit before the redraw). At ss_cold the
+   lo_gp chain stopped switching at 45 % duty and passed 23 mV of ripple.
+   The chain nodes carried 10 to 15 fF of wiring on metal3 tracks across
+   the block. The buffer is redrawn compact, each stage an inverter across
+   the well edge with its node on a short metal2 bar, and retrimmed on the
+   new extraction. buffer_duty reads 0.985, 0.971, 0.972 and 0.987
+   (``signoff run signoff/lo_buffer.toml``).
+
+Compact LO buffer at the schematic's first sizes
+   The compact drawing with the schematic's first sizes read 6.4 ps of
+   skew at ss_hot+res=low+cap=low, and at ss_cold with a 45 % LO and
+   125 ps edges gp2 stayed above 0.19 V and gn2 below 1.37 V, so stage 2
+   at a fan-out of 5 was too slow for the short half period whatever the
+   drawing. The stages and both pairs were retrimmed together on the
+   extraction (stage 2 nfet 2.01 um, pfet 4.68 um, stage 3 pfet two
+   fingers of 10.29 um). The skew reads at most 4.35 ps over the corners
+   and crossings, and every chain node swings within 10 % of its rails
+   (doc/attempts/lo_buffer_compact.rst).
+
+Duty measurement counts an edge twice
+   buffer_duty at tt gave no figure on the compact buffer: the post script
+   found 24 rising and 25 falling half-swing crossings in 24 periods
+   (``signoff run signoff/lo_buffer.toml``). A falling edge of a gate lay
+   just after the window's start, and the waveform, not quite periodic,
+   brought it back just before the window's end. The measurement now
+   counts such a pair once, when the two lie one window apart within 1 %
+   of a period and the first within 1 % of a period of the start, and
+   still refuses any other extra crossing. buffer_duty reads 0.985 at tt.
+
+Low-current switch under eight diode fingers
+   The low-current switch xlp kept the one 4 um finger it had for one diode
+   unit when the second diode grew to eight fingers, and it dropped 100 mV
+   at ss_cold in the low-current mode, where lp barely turns it on. It is
+   now eight 4 um fingers, one for each diode finger, and drops 3.5 mV at
+   tt and 23 mV at ss_cold against the diodes' 0.62 to 0.71 V.
