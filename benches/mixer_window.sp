@@ -4,9 +4,12 @@
 * Largest time step and settling before the window. The window stays one IF
 * period long, and --at tran_step=2p --at tran_settle=60n runs another pair.
 * .csparam hands the values to the .control block as vectors.
-* 5 ps and 40 ns read every row's figure within a quarter of a tenth of its
-* margin of 2 ps and 60 ns, at the four corners, on five mismatch samples and
-* in the low-current mode, for about 0.4 of the CPU (make -j3 step-compare).
+* 5 ps and 40 ns take about a third of the processor time of 2 ps and 60 ns
+* (make -j3 step-compare). On the drawn blocks they read every row's figure
+* within a tenth of its margin of that pair, at the four corners, on five
+* mismatch samples and in the low-current mode, except the LO leakage at
+* ss_hot, which reads 65.9 dB against 82.6 dB, on the safe side. A 30 ns
+* settling takes it down to 55.1 dB.
 .param tran_step=5p tran_settle=40n
 .csparam tran_step={tran_step}
 .csparam tran_settle={tran_settle}
