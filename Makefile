@@ -59,7 +59,7 @@ records: model layout
 
 # LO duty, LO edge and IF common mode, one at a time about the nominal point,
 # and the duty's two ends with 125 ps edges (100 ps 10 to 90 %), on the whole
-# mixer at every corner, outside CI (make -j3 conditions)
+# mixer at every corner, outside CI (make -j4 conditions)
 # Fewer corners go in their own file, for example
 # make -j3 conditions CONDITION_CORNERS=ff_cold CONDITIONS_CSV=build/records/conditions_ff_cold.csv
 # A point moving two conditions names both, each with its value.
@@ -218,7 +218,7 @@ PYTHON_EXE ?= python3
 figures: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/mixer_core.gds doc/mixer_core_layout.png 640 720
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/mixer_core.gds doc/quad_crossing.png 800 480 -17 153.5 17 168.5
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/lo_buffer.gds doc/lo_buffer_layout.png 600 650
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/lo_buffer.gds doc/lo_buffer_layout.png 600 690
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bias.gds doc/bias_layout.png 460 600
 	python3 scripts/datasheet_plots.py $(SPEC) build/records/records.csv doc
 	python3 scripts/conditions_plot.py build/records/conditions.csv doc

@@ -1,4 +1,4 @@
-"""LO leakage, gain and quad voltage against LO duty for doc/datasheet.rst, from the records of `make -j3 conditions`.
+"""LO leakage, gain and quad voltage against LO duty for doc/datasheet.rst, from the records of `make -j4 conditions`.
 
     python3 scripts/conditions_plot.py CONDITIONS_CSV OUT_DIR
 """
@@ -56,7 +56,7 @@ def leakage_duty(records_path, out_dir):
     for axis in axes:
         axis.legend(fontsize=7, ncol=2)
     axes[-1].set_xlabel("LO duty at lo_p, half-swing crossings (%)")
-    axes[0].set_title("LO duty at the four corners, drawn blocks (make -j3 conditions)", fontsize=10)
+    axes[0].set_title("LO duty at the four corners, drawn blocks (make -j4 conditions)", fontsize=10)
     save(figure, os.path.join(out_dir, "leakage_duty.png"), records_path, "scripts/conditions_plot.py")
 
 
