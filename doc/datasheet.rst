@@ -204,12 +204,13 @@ stays within 1.78 V over every range.
 Results
 -------
 
-The figures below with a limit come from ``signoff sim signoff/mixer.toml
-BENCH --corner CORNER --samples 0`` for mixer_tran at the four corners,
-mixer_p1db at ss_hot and model_cg, model_cg_lp and model_offset at the four corners, and
-from ``signoff sim signoff/mixer.toml mixer_tran --corner tt`` for the 30
-fixed-seed mismatch samples at tt, all in the normal mode. The model's
-compression comes from ``make records`` and the noise estimate from
+The figures below with a limit come from one whole ``signoff run
+signoff/mixer.toml`` in a clean clone (``bash .ci/run``), which runs
+mixer_tran at the four corners and with its 30 fixed-seed mismatch samples
+at tt, mixer_p1db at ss_hot and model_cg, model_cg_lp and model_offset at
+the four corners as ``signoff sim signoff/mixer.toml BENCH --corner CORNER``
+does, all in the normal mode. The model's compression comes from
+``tclsh scripts/records.tcl`` on that run's fits (as ``make records``) and the noise estimate from
 ``make block-noise CORE=extracted`` at tt and ss_hot. The Source column says
 whether a figure comes from the transistors with the three drawn blocks
 extracted (the tanks as schematics), or from the model.
@@ -227,73 +228,73 @@ extracted (the tanks as schematics), or from the model.
      - Source
    * - Conversion gain to the upper sideband
      - at least 0 dB
-     - 11.29 dB
-     - 7.15 dB
-     - 8.79 dB
-     - 11.83 dB
+     - 11.13 dB
+     - 7.24 dB
+     - 9.09 dB
+     - 11.57 dB
      - extracted
    * - LO leakage below the upper sideband
      - at least 30 dB
-     - 61.3 dB
-     - 65.9 dB
-     - 61.0 dB
-     - 60.4 dB
+     - 61.1 dB
+     - 61.2 dB
+     - 59.9 dB
+     - 61.7 dB
      - extracted
    * - LO leakage, worst of 30 mismatch samples
      -
-     - 44.4 dB
+     - 45.2 dB
      -
      -
      -
      - extracted
    * - LO leakage, mean minus 3 sigma of 30 samples
      - at least 20 dB
-     - 35.7 dB
+     - 38.0 dB
      -
      -
      -
      - extracted
    * - LO-to-IF isolation
      - at least 40 dB
-     - 79.4 dB
-     - 74.2 dB
-     - 65.0 dB
-     - 77.9 dB
+     - 82.7 dB
+     - 83.0 dB
+     - 81.5 dB
+     - 79.8 dB
      - extracted
    * - IF-referred 1 dB compression, peak differential
      - at least 200 mV
      -
-     - 280 mV
+     - 332 mV
      -
      -
      - extracted
    * - Supply current, iref included
      - at most 8 mA
-     - 4.70 mA
+     - 4.53 mA
      -
      -
      -
      - extracted
    * - Largest Vgs, Vgd or Vds of a quad switch
      - at most 1.98 V
-     - 1.62 V
-     - 1.34 V
-     - 1.29 V
-     - 1.97 V
+     - 1.61 V
+     - 1.33 V
+     - 1.32 V
+     - 1.93 V
      - extracted
    * - Model gain against the transistors
      - at most 0.5 dB
-     - 0.09 dB
-     - 0.14 dB
      - 0.10 dB
-     - 0.25 dB
+     - 0.11 dB
+     - 0.06 dB
+     - 0.22 dB
      - model
    * - Model gain against the transistors, low-current mode
      - at most 0.5 dB
      - 0.26 dB
-     - 0.13 dB
-     - 0.16 dB
-     - 0.33 dB
+     - 0.14 dB
+     - 0.20 dB
+     - 0.32 dB
      - model
    * - Transconductor offset fitted into the model
      - at most 1.6 mV
@@ -304,10 +305,10 @@ extracted (the tanks as schematics), or from the model.
      - model
    * - IF-referred 1 dB compression, peak differential
      -
-     - 351 mV
-     - 348 mV
-     - 398 mV
-     - 388 mV
+     - 363 mV
+     - 353 mV
+     - 392 mV
+     - 391 mV
      - model
    * - Output noise at the upper sideband, differential (estimate)
      -
@@ -350,21 +351,21 @@ enable.
    * - Normal
      - high
      - low
-     - 4.70 mA
-     - 11.29 dB, 7.15 dB (ss_hot)
-     - 60.4 dB (ff_cold)
-     - 280 mV
+     - 4.53 mA
+     - 11.13 dB, 7.24 dB (ss_hot)
+     - 59.9 dB (ss_cold)
+     - 332 mV
    * - Low current
      - high
      - high
-     - 2.81 mA
-     - 9.27 dB, 5.40 dB (ss_hot)
-     - 60.7 dB (ss_cold)
-     - 241 mV
+     - 2.63 mA
+     - 8.99 dB, 5.30 dB (ss_hot)
+     - 68.4 dB (ff_cold)
+     - LP_P1DB mV
    * - Power-down
      - low
      - either
-     - 0.033 uA at most (ss_hot)
+     - 0.034 uA at most (ss_hot)
      -
      -
      -
@@ -378,8 +379,9 @@ first, so the tail and the replicas run at a third of their current. The
 degeneration sets most of the transconductance, so the gain falls by about
 2 dB rather than 9.5 dB, and the compression point falls with the tail
 current. The replica follows the lower gate-source voltages, so the quad
-source nodes keep their headroom. A third rather than a half keeps the mode
-inside its 3.0 mA with the drawn LO buffer, whose wiring costs about 0.4 mA.
+source nodes keep their headroom. A third rather than a half kept the mode
+inside its 3.0 mA with the first drawing of the LO buffer, whose wiring cost
+about 0.4 mA, and the compact drawing gives 0.18 mA of that back.
 
 .. list-table:: Low-current mode (mixer_lp)
    :header-rows: 1
@@ -392,34 +394,34 @@ inside its 3.0 mA with the drawn LO buffer, whose wiring costs about 0.4 mA.
      - ff_cold
    * - Supply current, iref included
      - at most 3.0 mA
-     - 2.81 mA
-     - 2.53 mA
-     - 2.30 mA
-     - 3.03 mA
+     - 2.63 mA
+     - 2.46 mA
+     - 2.34 mA
+     - 2.77 mA
    * - Conversion gain to the upper sideband
      - at least 0 dB
-     - 9.27 dB
-     - 5.40 dB
-     - 7.19 dB
-     - 9.40 dB
+     - 8.99 dB
+     - 5.30 dB
+     - 7.24 dB
+     - 9.03 dB
    * - LO leakage below the upper sideband
      - at least 30 dB
-     - 71.8 dB
-     - 74.7 dB
-     - 60.7 dB
-     - 67.2 dB
+     - 70.9 dB
+     - 70.3 dB
+     - 70.5 dB
+     - 68.4 dB
    * - LO-to-IF isolation
      -
-     - 83.2 dB
-     - 78.1 dB
-     - 67.5 dB
-     - 81.1 dB
+     - 84.9 dB
+     - 85.5 dB
+     - 84.0 dB
+     - 81.7 dB
    * - Largest Vgs, Vgd or Vds of a quad switch
      -
-     - 1.57 V
+     - 1.56 V
      - 1.16 V
-     - 1.16 V
-     - 1.86 V
+     - 1.21 V
+     - 1.84 V
 
 The supply current is held to 3.0 mA at tt only, like the normal mode's.
 
@@ -433,7 +435,7 @@ cross-coupled pairs sits on vddl, which a 400 um high-Vt header switches. In
 power-down the header is off and small nfets hold vddl and every chain node at
 vss. Every node is then held by a device that no PMOS can oppose, nothing is
 left to a latch, and both weak pairs rest unpowered. What remains is leakage,
-a few nA at the cold corners and 0.033 uA at ss_hot.
+a few nA at the cold corners and 0.034 uA at ss_hot.
 
 .. list-table:: Power-down current, LO and IF running, reference off (mixer_pd)
    :header-rows: 1
@@ -444,28 +446,26 @@ a few nA at the cold corners and 0.033 uA at ss_hot.
      - ss_cold
      - ff_cold
    * - at most 1 uA
+     - -0.000 uA
+     - 0.034 uA
      - -0.001 uA
-     - 0.033 uA
-     - -0.002 uA
-     - -0.001 uA
+     - -0.000 uA
 
 The running LO and IF leave an integration error of a few nA in the mean
 supply current, so the cold corners print a little below zero. The bench
 fails if ngspice falls back from its operating point to a transient one.
 
 **Wake-up.** When en rises, the reference charges the tail line, which
-settles within 1 % in 54 to 125 ns over the corners, and the gate level
-falls from vdd to its value in 74 to 192 ns. The header's gate falls through
-50 kohm into its own gate capacitance and 1 pF, so the gate swing reaches
-10 % at 44 to 114 ns and grows to 90 % in a further 6 to 31 ns, behind the
-coupling capacitors' 5 ns DC restore. The swing starts before the gate
-level has quite settled. The buffer side of each coupling capacitor rests at
-vss, so the first edges push the gates up, away from the drains, and the
-quad sees at most 5 mV more than in normal operation (1.971 V against
-1.966 V at ff_cold). The header's threshold sets
-when vddl starts, so the slow, cold corner wakes last. The times are those
-of mixer_wake (tail and gate level from its own figures, the swing's 10 and
-90 % points from its waveform per LO period).
+settles within 1 % in 54 to 118 ns over the corners, and the gate level
+falls from vdd to its value in 74 to 171 ns. The header's gate falls through
+50 kohm into its own gate capacitance and 1 pF, so the gate swing grows
+slowly against the coupling capacitors' 5 ns DC restore and settles within
+1 % in 65 to 188 ns. The swing starts before the gate level has quite
+settled. The buffer side of each coupling capacitor rests at vss, so the
+first edges push the gates up, away from the drains, and the quad sees at
+most 6 mV more than in normal operation (1.941 V against 1.935 V at
+ff_cold). The header's threshold sets when vddl starts, so the slow, cold
+corner wakes last. The times are mixer_wake's own figures.
 
 The curves are the four runs of ``signoff sim signoff/mixer.toml mixer_wake
 --corner CORNER --samples 0``, averaged over each LO period by
@@ -487,16 +487,16 @@ a radio's transmit ramp-up of tens of microseconds.
      - ff_cold
    * - Tail current, gate level and gate swing within 1 %
      - at most 320 ns
-     - 108 ns
-     - 206 ns
-     - 273 ns
+     - 103 ns
+     - 147 ns
+     - 188 ns
      - 74 ns
    * - Largest Vgs, Vgd or Vds of a quad switch over the wake-up
      - at most 1.98 V
-     - 1.62 V
-     - 1.35 V
+     - 1.61 V
+     - 1.37 V
      - 1.36 V
-     - 1.97 V
+     - 1.94 V
 
 **LO sequence.** The coupling capacitors hold the gates' DC, so the LO must
 already run when en rises, as it does in mixer_wake. An LO that stands still
@@ -759,10 +759,10 @@ the LO rate drive the core's gates with the LO buffer's own gate period,
 recorded by gate_drive and repeated as 24 harmonics. The switching
 efficiency is the transistors' LO-rate current against the model's, with
 the transistors driven by the model's own tanh edges, so it is what the law
-lacks. It reads 0.962 to 0.993 in the normal mode, the lowest at ss_hot,
+lacks. It reads 0.966 to 0.997 in the normal mode, the lowest at ss_hot,
 where the falling source node takes the input pair near its saturation
 edge, and 1.002 to 1.004 in the low-current mode. The edge factor is what
-the buffer's edge passes beyond that tanh edge, 1.009 to 1.027, the most at
+the buffer's edge passes beyond that tanh edge, 1.007 to 1.027, the most at
 ff_cold, where the edge is fastest.
 
 The fitted values read as device figures. The knee is 2 n kT/q and the
@@ -789,20 +789,20 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - gm_transfer
    * - Degeneration, effective
      - 122 ohm
+     - 139 ohm
      - 130 ohm
-     - 128 ohm
      - 102 ohm
      - gm_transfer
    * - Knee voltage
-     - 75.0 mV
-     - 139.7 mV
-     - 68.9 mV
+     - 74.9 mV
+     - 114.9 mV
+     - 62.8 mV
      - 63.0 mV
      - gm_transfer
    * - Transconductance at zero input
-     - 6.71 mS
-     - 5.56 mS
-     - 6.55 mS
+     - 6.72 mS
+     - 5.57 mS
+     - 6.57 mS
      - 7.97 mS
      - gm_transfer
    * - Gate level
@@ -812,70 +812,70 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - 1.294 V
      - bias_point
    * - Gate swing, differential peak to peak
-     - 3.23 V
-     - 2.69 V
-     - 2.34 V
-     - 3.52 V
+     - 3.28 V
+     - 2.95 V
+     - 2.97 V
+     - 3.55 V
      - gate_drive
    * - Gate edge, 10 to 90 %
-     - 81.4 ps
-     - 109.7 ps
-     - 100.0 ps
-     - 60.0 ps
+     - 65.4 ps
+     - 92.4 ps
+     - 85.9 ps
+     - 47.5 ps
      - gate_drive
    * - Switch specific current
-     - 40.4 uA
-     - 58.8 uA
-     - 27.3 uA
-     - 38.1 uA
+     - 40.3 uA
+     - 58.7 uA
+     - 26.8 uA
+     - 38.0 uA
      - switch_iv
    * - Switch threshold
      - 0.590 V
-     - 0.606 V
-     - 0.682 V
-     - 0.552 V
+     - 0.607 V
+     - 0.685 V
+     - 0.551 V
      - switch_iv
    * - Switch slope factor
      - 1.150
-     - 1.160
-     - 1.156
+     - 1.159
+     - 1.151
      - 1.148
      - switch_iv
    * - Source node capacitance
-     - 705 fF
-     - 1140 fF
-     - 1076 fF
-     - 623 fF
+     - 687 fF
+     - 879 fF
+     - 766 fF
+     - 620 fF
      - source_slew
    * - Switching efficiency
-     - 0.983
-     - 0.962
-     - 0.979
-     - 0.993
+     - 0.988
+     - 0.966
+     - 0.982
+     - 0.997
      - core_model_edge against lo_rate_model
    * - Edge factor
-     - 1.009
-     - 1.011
      - 1.010
+     - 1.007
+     - 1.021
      - 1.027
      - core_lo_rate against core_model_edge
    * - Compliance level
-     - 0.599 V
-     - 0.699 V
-     - 0.549 V
-     - 0.534 V
+     - 0.592 V
+     - 0.688 V
+     - 0.539 V
+     - 0.530 V
      - compliance
    * - Compliance width
-     - 85.4 mV
-     - 121.7 mV
-     - 77.6 mV
-     - 73.4 mV
+     - 84.3 mV
+     - 114.3 mV
+     - 73.8 mV
+     - 73.8 mV
      - compliance
    * - Compliance droop
+     - 0.008 /V
+     - -0.018 /V
      - 0.007 /V
-     - 0.009 /V
-     - 0.015 /V
-     - 0.025 /V
+     - 0.022 /V
      - compliance
    * - Coupling, lo_gp
      - -0.0099 fF
@@ -892,8 +892,8 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
    * - Inductance
      - 6.008 nH
      - 6.004 nH
-     - 6.006 nH
-     - 6.035 nH
+     - 6.007 nH
+     - 6.036 nH
      - tank_impedance
    * - Series resistance
      - 11.32 ohm
@@ -903,33 +903,33 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - tank_impedance
    * - Node capacitance, load excluded
      - 532 fF
-     - 593 fF
-     - 590 fF
-     - 482 fF
+     - 592 fF
+     - 589 fF
+     - 484 fF
      - tank_operating
    * - Node conductance
-     - 74 uS
-     - 45 uS
-     - 54 uS
-     - 273 uS
+     - 76 uS
+     - 48 uS
+     - 61 uS
+     - 279 uS
      - tank_operating
    * - Model gain
-     - 11.20 dB
-     - 7.01 dB
-     - 8.69 dB
-     - 11.57 dB
+     - 11.03 dB
+     - 7.35 dB
+     - 9.03 dB
+     - 11.35 dB
      - model run
    * - Transistor gain
-     - 11.29 dB
-     - 7.15 dB
-     - 8.79 dB
-     - 11.83 dB
+     - 11.13 dB
+     - 7.24 dB
+     - 9.09 dB
+     - 11.57 dB
      - mixer run
    * - Difference
-     - 0.09 dB
-     - 0.14 dB
      - 0.10 dB
-     - 0.25 dB
+     - 0.11 dB
+     - 0.06 dB
+     - 0.22 dB
      - 
 
 .. list-table:: Fitted parameters, low-current mode (``signoff sim signoff/mixer.toml model_cg_lp --corner CORNER --samples 0``)
@@ -944,8 +944,8 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
    * - Tail current, the law's limit
      - 0.96 mA
      - 0.99 mA
-     - 0.97 mA
-     - 0.94 mA
+     - 0.96 mA
+     - 0.93 mA
      - gm_transfer
    * - Degeneration, effective
      - 132 ohm
@@ -955,14 +955,14 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - gm_transfer
    * - Knee voltage
      - 73.2 mV
-     - 93.9 mV
+     - 93.8 mV
      - 60.9 mV
      - 61.0 mV
      - gm_transfer
    * - Transconductance at zero input
-     - 4.82 mS
-     - 4.01 mS
-     - 4.94 mS
+     - 4.81 mS
+     - 4.00 mS
+     - 4.92 mS
      - 5.62 mS
      - gm_transfer
    * - Gate level
@@ -972,70 +972,70 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - 1.275 V
      - bias_point
    * - Gate swing, differential peak to peak
-     - 3.24 V
-     - 2.72 V
-     - 2.38 V
-     - 3.52 V
+     - 3.28 V
+     - 2.97 V
+     - 2.97 V
+     - 3.55 V
      - gate_drive
    * - Gate edge, 10 to 90 %
-     - 79.7 ps
-     - 107.6 ps
-     - 97.4 ps
-     - 59.2 ps
+     - 63.8 ps
+     - 90.0 ps
+     - 82.7 ps
+     - 46.7 ps
      - gate_drive
    * - Switch specific current
      - 40.4 uA
-     - 54.7 uA
-     - 27.2 uA
-     - 38.7 uA
+     - 55.3 uA
+     - 26.8 uA
+     - 38.5 uA
      - switch_iv
    * - Switch threshold
-     - 0.596 V
-     - 0.601 V
-     - 0.687 V
-     - 0.568 V
+     - 0.595 V
+     - 0.602 V
+     - 0.689 V
+     - 0.567 V
      - switch_iv
    * - Switch slope factor
      - 1.145
      - 1.156
-     - 1.150
-     - 1.135
+     - 1.147
+     - 1.136
      - switch_iv
    * - Source node capacitance
-     - 653 fF
-     - 721 fF
-     - 721 fF
+     - 651 fF
+     - 703 fF
+     - 690 fF
      - 607 fF
      - source_slew
    * - Switching efficiency
      - 1.004
      - 1.002
-     - 1.004
+     - 1.003
      - 1.003
      - core_model_edge against lo_rate_model
    * - Edge factor
-     - 1.010
      - 1.012
-     - 1.011
-     - 1.023
+     - 1.009
+     - 1.019
+     - 1.026
      - core_lo_rate against core_model_edge
    * - Compliance level
-     - 0.594 V
-     - 0.650 V
+     - 0.588 V
+     - 0.649 V
      - 0.529 V
-     - 0.548 V
+     - 0.546 V
      - compliance
    * - Compliance width
-     - 79.0 mV
-     - 93.2 mV
-     - 72.4 mV
-     - 75.8 mV
+     - 77.3 mV
+     - 91.0 mV
+     - 74.7 mV
+     - 74.5 mV
      - compliance
    * - Compliance droop
-     - 0.025 /V
-     - 0.011 /V
-     - 0.010 /V
-     - 0.035 /V
+     - 0.028 /V
+     - 0.015 /V
+     - 0.022 /V
+     - 0.032 /V
      - compliance
    * - Coupling, lo_gp
      - -0.0048 fF
@@ -1050,46 +1050,46 @@ settling, so its transistor gains are mixer_tran's and mixer_lp's.
      - -0.0059 fF
      - coupling
    * - Inductance
-     - 6.003 nH
-     - 5.990 nH
-     - 5.996 nH
-     - 6.025 nH
+     - 6.004 nH
+     - 5.992 nH
+     - 5.997 nH
+     - 6.027 nH
      - tank_impedance
    * - Series resistance
      - 11.32 ohm
      - 11.31 ohm
-     - 11.31 ohm
+     - 11.32 ohm
      - 11.32 ohm
      - tank_impedance
    * - Node capacitance, load excluded
-     - 533 fF
-     - 598 fF
-     - 596 fF
-     - 473 fF
+     - 532 fF
+     - 597 fF
+     - 595 fF
+     - 475 fF
      - tank_operating
    * - Node conductance
-     - 40 uS
-     - -60 uS
-     - -21 uS
-     - 197 uS
+     - 43 uS
+     - -43 uS
+     - -11 uS
+     - 214 uS
      - tank_operating
    * - Model gain
-     - 9.01 dB
-     - 5.28 dB
-     - 7.03 dB
-     - 9.07 dB
+     - 8.73 dB
+     - 5.16 dB
+     - 7.04 dB
+     - 8.72 dB
      - model run
    * - Transistor gain
-     - 9.27 dB
-     - 5.40 dB
-     - 7.19 dB
-     - 9.40 dB
+     - 8.99 dB
+     - 5.30 dB
+     - 7.24 dB
+     - 9.03 dB
      - mixer run
    * - Difference
      - 0.26 dB
-     - 0.13 dB
-     - 0.16 dB
-     - 0.33 dB
+     - 0.14 dB
+     - 0.20 dB
+     - 0.32 dB
      - 
 
 
@@ -1104,21 +1104,24 @@ common centroid, and the switch quad with its crossing and landings at the top.
 
 .. image:: lo_buffer_layout.png
 
-The drawn LO buffer measures 103.7 um by 112.0 um. Its two chains are
-mirror images about the axis, stage 1 at the top by the LO pins, with the
-cross-coupled pairs and the power-down pulls on the axis. The coupling
-capacitors stand upright at the bottom edge, gate plates toward the core,
-and their bottom plates stay 12.46 um either side of the axis, clear of the
-core's output exits at 15 um. The gate resistors stand above them, joined
-by gate_cm. On its own it holds the gate skew to 2.95 ps at worst over the
-corners (``signoff run signoff/lo_buffer.toml``).
+The drawn LO buffer measures 103.7 um by 118.2 um. Its two chains are
+mirror images about the axis just above the coupling capacitors, stage 3 at
+the bottom. Each stage is an inverter across the well edge with its node on
+a metal2 bar a few microns long, and each row shares one tap strip. The
+coupling capacitors stand upright at the bottom edge, gate plates toward
+the core, and their bottom plates stay 12.46 um either side of the axis,
+clear of the core's output exits at 15 um. The gate resistors stand outside
+the chains, joined above them by gate_cm, and the header runs up the axis
+to the enable logic. On its own it holds the gate skew to 3.98 ps at worst
+over the corners, and the LO fundamental at 45 % duty with 100 ps edges to
+0.971 of its 50 % figure at worst (``signoff run signoff/lo_buffer.toml``).
 
 .. image:: bias_layout.png
 
 The drawn bias measures 73.56 um by 97 um and sits beside the core. The
 sensing resistors run up the core's side, interleaved in four segments a
 side. The diodes, the replica tail and the mirror leg share one row of
-7.62 um fingers with both diodes centred, the PMOS mirror is 12 and 18
-fingers in common centroid, and the MIMs line the outer edge. On its own it
+7.62 um fingers with both diodes centred, the PMOS mirror is 8 and 12
+fingers of 30 um in common centroid, and the MIMs line the outer edge. On its own it
 keeps vdd less gate_cm at 0.251 V at worst against 0.20 V (``signoff run
 signoff/bias.toml``).

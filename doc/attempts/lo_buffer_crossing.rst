@@ -141,3 +141,12 @@ The row lo_buffer_crossing in signoff/pending holds that figure. The next
 step is the compact drawing of attempt 2's conclusion, retrimmed from the
 schematic's first sizes, since its wiring would sit close to the estimates
 on which they were trimmed.
+
+Outcome
+-------
+
+The buffer was then redrawn compact, each stage an inverter across the well
+edge with its node on a short metal2 bar, and retrimmed on that extraction
+(doc/attempts/lo_buffer_compact.rst). Its skew reads 0.26, 2.69, 2.21 and
+4.35 ps at crossings 1 to 4, so the crossing that this record could not
+close holds 5 ps.

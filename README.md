@@ -69,24 +69,24 @@ The rows run on three drawn blocks, the core (transconductor and quad), the
 LO buffer and the bias, each extracted with its capacitance, and on the tank
 as a schematic, since its inductors are lumped parts. The wiring between the
 blocks is held by wire-load estimates in netlist/mixer.sp. The rows are in
-the normal mode (en high, lp low). Each column was made by
-`signoff sim signoff/mixer.toml BENCH --corner CORNER --samples 0`, and the
-mismatch column by `signoff sim signoff/mixer.toml mixer_tran --corner tt`
-with its 30 samples. The last two rows come from the model, whose offset is
+the normal mode (en high, lp low). Every figure comes from one whole
+`signoff run signoff/mixer.toml` in a clean clone (`bash .ci/run`), which
+runs each bench as `signoff sim signoff/mixer.toml BENCH --corner CORNER
+--samples 0` does, and mixer_tran at tt with its 30 mismatch samples. The last two rows come from the model, whose offset is
 zero to rounding because the extraction holds no resistance.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Worst of 30 mismatch samples at tt | Bench |
 |---|---|---|---|---|---|---|---|
 | Mixes (upper sideband above -10 dB, sidebands within 3 dB, LO 10 dB down) | 1 | 1 | 1 | 1 | 1 | 1 | mixer_tran |
-| Conversion gain to the upper sideband | at least 0 dB | 11.29 dB | 7.15 dB | 8.79 dB | 11.83 dB | 11.13 dB | mixer_tran |
-| LO leakage below the upper sideband | at least 30 dB | 61.3 dB | 65.9 dB | 61.0 dB | 60.4 dB | 44.4 dB | mixer_tran |
-| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 35.7 dB | | | | | mixer_tran |
-| LO-to-IF isolation | at least 40 dB | 79.4 dB | 74.2 dB | 65.0 dB | 77.9 dB | 66.5 dB | mixer_tran |
-| IF-referred 1 dB compression, peak differential | at least 200 mV | | 280 mV | | | | mixer_p1db |
-| Supply current, iref included | at most 8 mA | 4.70 mA | | | | 4.81 mA | mixer_tran |
-| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.62 V | 1.34 V | 1.29 V | 1.97 V | 1.65 V | mixer_tran |
-| LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.3 dB | | | | | mixer_tran |
-| Model against transistors, conversion gain | at most 0.5 dB | 0.09 dB | 0.14 dB | 0.10 dB | 0.25 dB | | model_cg |
+| Conversion gain to the upper sideband | at least 0 dB | 11.13 dB | 7.24 dB | 9.09 dB | 11.57 dB | 11.10 dB | mixer_tran |
+| LO leakage below the upper sideband | at least 30 dB | 61.1 dB | 61.2 dB | 59.9 dB | 61.7 dB | 45.2 dB | mixer_tran |
+| LO leakage, mean minus 3 sigma of 30 mismatch samples | at least 20 dB | 38.0 dB | | | | | mixer_tran |
+| LO-to-IF isolation | at least 40 dB | 82.7 dB | 83.0 dB | 81.5 dB | 79.8 dB | 68.5 dB | mixer_tran |
+| IF-referred 1 dB compression, peak differential | at least 200 mV | | 332 mV | | | | mixer_p1db |
+| Supply current, iref included | at most 8 mA | 4.53 mA | | | | 4.58 mA | mixer_tran |
+| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.33 V | 1.32 V | 1.93 V | 1.64 V | mixer_tran |
+| LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.1 dB | | | | | mixer_tran |
+| Model against transistors, conversion gain | at most 0.5 dB | 0.10 dB | 0.11 dB | 0.06 dB | 0.22 dB | | model_cg |
 | Transconductor offset fitted into the model | at most 1.6 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.000 mV | | model_offset |
 
 The extracted corners are symmetric except for the drawn wiring, so their LO
@@ -96,9 +96,8 @@ voltage row takes the magnitude of every gate-source, gate-drain and
 drain-source voltage of the four switches over the 50 ns window and keeps the
 largest. The gates swing above the supply, to about 2.2 V, and the worst pair
 is a gate at its low point against a drain at the top of the output swing (M3,
-lo_gn against out_p) at tt and ff_cold. The drawn LO buffer swings the gates a little further
-than the schematic did, and at ff_cold the quad reaches 1.966 V, 14 mV under
-the row (1.931 V with the schematic buffer).
+lo_gn against out_p) at tt and ff_cold, where the quad reaches 1.935 V,
+45 mV under the row.
 
 ## Modes
 
@@ -107,8 +106,8 @@ buffer and the bias, lp to the bias alone.
 
 | Mode | en | lp | Tail | Supply current at tt | Gain, worst corner | LO leakage, worst corner | Compression at ss_hot |
 |---|---|---|---|---|---|---|---|
-| Normal | high | low | about 2.8 mA | 4.70 mA | 7.15 dB (ss_hot) | 60.4 dB (ff_cold) | 280 mV |
-| Low current | high | high | about 0.96 mA | 2.81 mA | 5.40 dB (ss_hot) | 60.7 dB (ss_cold) | 241 mV |
+| Normal | high | low | about 2.8 mA | 4.53 mA | 7.24 dB (ss_hot) | 59.9 dB (ss_cold) | 332 mV |
+| Low current | high | high | about 0.96 mA | 2.63 mA | 5.30 dB (ss_hot) | 68.4 dB (ff_cold) | LP_P1DB mV |
 | Power-down | low | either | off | 0.033 uA at most (ss_hot) | | | |
 
 In power-down the bias pulls the tail's gate to vss and the gate-level
@@ -120,16 +119,17 @@ latch, and no device pulls against another. In the low-current mode lp
 switches two more reference-diode units beside the first, so the tail and the
 replicas run at a third of their current and the gain falls by about 2 dB,
 not 9.5 dB, because the degeneration sets most of the transconductance. A
-third rather than a half keeps the mode inside its 3.0 mA with the drawn LO
-buffer, whose wiring costs about 0.4 mA.
+third rather than a half kept the mode inside its 3.0 mA with the first
+drawing of the LO buffer, whose wiring cost about 0.4 mA. The compact
+drawing gives 0.18 mA of that back.
 
-At wake-up the tail settles within 1 % in 54 to 125 ns over the corners and
-the gate level, falling from vdd, in 74 to 192 ns. The header's gate falls
-through 50 kohm, so the gate swing reaches 10 % at 44 to 114 ns and grows to
-90 % in a further 6 to 31 ns, behind the coupling capacitors' 5 ns DC
-restore. The swing starts before the gate level has quite settled, and its
-first edges push the gates up, away from the drains, so the switch voltages
-stay within 5 mV of those of normal operation (mixer_wake).
+At wake-up the tail settles within 1 % in 54 to 118 ns over the corners,
+the gate level, falling from vdd, in 74 to 171 ns, and the gate swing in 65
+to 188 ns. The header's gate falls through 50 kohm, so the swing grows
+slowly against the coupling capacitors' 5 ns DC restore. The swing starts
+before the gate level has quite settled, and its first edges push the gates
+up, away from the drains, so the switch voltages stay within 6 mV of those
+of normal operation (mixer_wake).
 
 The LO must run before en rises and must never start while en is high, and en
 should fall before the LO stops. An LO that starts while the mixer is enabled
@@ -139,13 +139,13 @@ the datasheet records with the other orders.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Power-down current, LO and IF running, reference off | at most 1 uA | -0.001 uA | 0.033 uA | -0.002 uA | -0.001 uA | mixer_pd |
-| Wake-up, en to the tail current, gate level and gate swing within 1 % | at most 320 ns | 108 ns | 206 ns | 273 ns | 74 ns | mixer_wake |
-| Largest Vgs, Vgd or Vds of a quad switch over the wake-up | at most 1.98 V | 1.62 V | 1.35 V | 1.36 V | 1.97 V | mixer_wake |
-| Supply current in the low-current mode, iref included | at most 3.0 mA | 2.81 mA | | | | mixer_lp |
-| Conversion gain in the low-current mode | at least 0 dB | 9.27 dB | 5.40 dB | 7.19 dB | 9.40 dB | mixer_lp |
-| LO leakage in the low-current mode | at least 30 dB | 71.8 dB | 74.7 dB | 60.7 dB | 67.2 dB | mixer_lp |
-| Model against transistors in the low-current mode | at most 0.5 dB | 0.26 dB | 0.13 dB | 0.16 dB | 0.33 dB | model_cg_lp |
+| Power-down current, LO and IF running, reference off | at most 1 uA | -0.000 uA | 0.034 uA | -0.001 uA | -0.000 uA | mixer_pd |
+| Wake-up, en to the tail current, gate level and gate swing within 1 % | at most 320 ns | 103 ns | 147 ns | 188 ns | 74 ns | mixer_wake |
+| Largest Vgs, Vgd or Vds of a quad switch over the wake-up | at most 1.98 V | 1.61 V | 1.37 V | 1.36 V | 1.94 V | mixer_wake |
+| Supply current in the low-current mode, iref included | at most 3.0 mA | 2.63 mA | | | | mixer_lp |
+| Conversion gain in the low-current mode | at least 0 dB | 8.99 dB | 5.30 dB | 7.24 dB | 9.03 dB | mixer_lp |
+| LO leakage in the low-current mode | at least 30 dB | 70.9 dB | 70.3 dB | 70.5 dB | 68.4 dB | mixer_lp |
+| Model against transistors in the low-current mode | at most 0.5 dB | 0.26 dB | 0.14 dB | 0.20 dB | 0.32 dB | model_cg_lp |
 
 The power-down current is the leakage of the whole mixer, a few nA except at
 125 C. The running LO and IF leave an integration error of about the same
@@ -293,9 +293,12 @@ switch) and the enable logic sit in the middle. The reference diode, the
 second diode, the replica tail and the mirror leg share one row of 7.62 um
 fingers, in the order dummy, mirror leg, second diode twice, diode twice,
 replica tail twice, diode twice, second diode twice, replica tail, dummy,
-so that both diodes are centred. The PMOS mirror is 12 and 18 fingers of
-20 um in common centroid with a dummy at each end. The four MIMs line the
-outer edge on a vss spine.
+so that both diodes are centred. The PMOS mirror is 8 and 12 fingers of
+30 um, laid east to west in common centroid (A B B A B B A B B A) with a
+dummy at each end, the same widths as 12 and 18 fingers of 20 um in the
+same model bin with ten devices fewer. The low-current switch is eight
+4 um fingers, one for each finger of the second diode. The four MIMs line
+the outer edge on a vss spine.
 
 The unit finger is 7.62 um because the kit's nfet model takes its corner
 shift from the finger's width bin. A finger in the core tail's own 7 to
