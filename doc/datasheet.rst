@@ -361,7 +361,7 @@ enable.
      - 2.63 mA
      - 8.99 dB, 5.30 dB (ss_hot)
      - 68.4 dB (ff_cold)
-     - LP_P1DB mV
+     - 233 mV
    * - Power-down
      - low
      - either

@@ -107,7 +107,7 @@ buffer and the bias, lp to the bias alone.
 | Mode | en | lp | Tail | Supply current at tt | Gain, worst corner | LO leakage, worst corner | Compression at ss_hot |
 |---|---|---|---|---|---|---|---|
 | Normal | high | low | about 2.8 mA | 4.53 mA | 7.24 dB (ss_hot) | 59.9 dB (ss_cold) | 332 mV |
-| Low current | high | high | about 0.96 mA | 2.63 mA | 5.30 dB (ss_hot) | 68.4 dB (ff_cold) | LP_P1DB mV |
+| Low current | high | high | about 0.96 mA | 2.63 mA | 5.30 dB (ss_hot) | 68.4 dB (ff_cold) | 233 mV |
 | Power-down | low | either | off | 0.033 uA at most (ss_hot) | | | |
 
 In power-down the bias pulls the tail's gate to vss and the gate-level
