@@ -588,30 +588,30 @@ CORNER=ss_hot MODE=lp``) against the model's 246 mV.
      - ss_cold
      - ff_cold
    * - IF-referred 1 dB point, peak differential
-     - 351 mV
-     - 348 mV
-     - 398 mV
-     - 388 mV
+     - 363 mV
+     - 353 mV
+     - 392 mV
+     - 391 mV
    * - Gain at 100 mV
-     - 11.21 dB
-     - 7.04 dB
-     - 8.71 dB
-     - 11.56 dB
+     - 11.04 dB
+     - 7.38 dB
+     - 9.05 dB
+     - 11.34 dB
    * - Gain at 450 mV
      - 9.10 dB
-     - 5.28 dB
-     - 7.23 dB
-     - 9.93 dB
+     - 5.62 dB
+     - 7.50 dB
+     - 9.75 dB
    * - 1 dB point in the low-current mode
      - 201 mV
-     - 246 mV
-     - 205 mV
-     - 165 mV
+     - 245 mV
+     - 203 mV
+     - 164 mV
    * - Gain at 100 mV, low-current mode
-     - 9.02 dB
-     - 5.30 dB
+     - 8.74 dB
+     - 5.19 dB
      - 7.06 dB
-     - 9.06 dB
+     - 8.70 dB
 
 LO leakage and offset
 ---------------------
@@ -643,7 +643,7 @@ sweeps the offset with everything else fitted at each corner.
      - 36.3 dB
    * - 1.6 mV
      - 29.9 dB
-     - 29.5 dB
+     - 29.4 dB
      - 29.4 dB
      - 30.3 dB
    * - 3.0 mV
@@ -652,7 +652,7 @@ sweeps the offset with everything else fitted at each corner.
      - 24.0 dB
      - 24.8 dB
 
-The low-current mode reads within 0.2 dB of these at every offset and
+The low-current mode reads within 0.4 dB of these at every offset and
 corner, since the leakage goes with the offset over the IF amplitude.
 
 Mismatch alone gives an offset sigma of 0.146 mV on the extracted core
