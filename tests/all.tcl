@@ -754,15 +754,19 @@ foreach {order referenceP referenceN} {gp_longer 0.53 0.49 gn_longer 0.49 0.53} 
     }
 }
 
+# the gate column's duty in % over the 24 LO periods from 2 ns
+proc window_duty {path} {
+    set columns [measure::read_columns $path]
+    return [expr {100 * [measure::duty [dict get $columns time] [dict get $columns gate] [expr {1 / 2.4e9}] 2e-9 12e-9]}]
+}
+
 # A fast rise and a slow fall between 0.8 V and 1.9 V: only a threshold at half
 # swing reads 45 %, one at 0.9 V would read 69 %.
 check duty_half_swing {
     set path [file join $work duty_uneven.dat]
     set period [expr {1 / 2.4e9}]
     write_pulses $path 12e-9 [dict create gate [list 0.8 1.9 50e-12 200e-12 [expr {0.45 * $period}] 100e-12]]
-    set columns [measure::read_columns $path]
-    set share [measure::duty [dict get $columns time] [dict get $columns gate] $period 2e-9 12e-9]
-    near [expr {100 * $share}] 45 0.05 "duty"
+    near [window_duty $path] 45 0.05 "duty"
 }
 
 # a gate held high before the window must not count
@@ -782,6 +786,7 @@ check duty_glitch {
     dict set columns ref_gn [lreplace [dict get $columns ref_gn] $index $index 0.0]
     fails_with "*25 rising and 25 falling half-swing crossings in 24 periods*" { measure::buffer_duty $columns 2.4e9 10e-9 }
 }
+
 # A gate whose period is 1e-4 short of the LO's drifts 1 ps over the window,
 # so an edge 0.5 ps after the window's start comes again 0.5 ps before its
 # end. That is one edge seen twice, not a glitch, and the duty reads 45 %.
@@ -790,9 +795,7 @@ check duty_crossing_on_window_start {
     set period [expr {1 / 2.4e9}]
     set drifting [expr {(1 - 1e-4) * $period}]
     write_pulses $path 12e-9 [dict create gate [list 0.5 2.1 125e-12 125e-12 [expr {0.45 * $drifting}] [expr {2e-9 + 0.5e-12 - 62.5e-12}]]] $drifting
-    set columns [measure::read_columns $path]
-    set share [measure::duty [dict get $columns time] [dict get $columns gate] $period 2e-9 12e-9]
-    near [expr {100 * $share}] 45 0.05 "duty"
+    near [window_duty $path] 45 0.05 "duty"
 }
 
 # the same edge with a glitch elsewhere in the window is still refused
