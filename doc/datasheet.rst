@@ -503,10 +503,10 @@ already run when en rises, as it does in mixer_wake. An LO that stands still
 while en is high leaves each capacitor with a rail on its buffer side and the
 gate level on the quad side, and its first edges then reach the gates whole.
 lo_gp and lo_gn overshoot to about 3.0 V and -0.4 V, the tanks ring, and the
-quad sees up to 2.46 V for up to 9.6 ns, against 1.98 V in steady operation.
+quad sees up to 2.45 V for up to 9.1 ns, against 1.98 V in steady operation.
 The datasheet therefore requires the LO to run before en rises and never to
 start while en is high, and asks for en to fall before the LO stops. Stopping
-the LO first is harmless in itself (at most 1.86 V), but it leaves an enabled
+the LO first is harmless in itself (at most 1.82 V), but it leaves an enabled
 mixer whose LO must not start again until en has fallen.
 
 A radio starts its synthesizer and waits for lock, tens of microseconds,
@@ -528,27 +528,27 @@ would only move to a pause shorter than the detector's reaction.
      - ff_cold
    * - LO started with en high, worst resting state
      - 2.44 V
-     - 2.05 V
-     - 2.24 V
-     - 2.46 V
+     - 2.11 V
+     - 2.25 V
+     - 2.45 V
    * - Time above 1.98 V after the start
-     - 4.7 ns
-     - 2.3 ns
-     - 5.2 ns
-     - 9.6 ns
+     - 4.6 ns
+     - 1.4 ns
+     - 2.2 ns
+     - 9.1 ns
    * - en falling with the LO running, then the LO stopping
-     - 1.62 V
-     - 1.34 V
-     - 1.30 V
-     - 1.96 V
+     - 1.61 V
+     - 1.32 V
+     - 1.32 V
+     - 1.93 V
    * - LO stopping, then en falling 15 ns later
-     - 1.54 V
-     - 1.34 V
-     - 1.39 V
-     - 1.86 V
+     - 1.53 V
+     - 1.33 V
+     - 1.32 V
+     - 1.82 V
 
 The runs are ``signoff sim signoff/mixer.toml mixer_lo_start --corner CORNER
---samples 0 --at lo_rest=R`` for both resting states of the LO (within 13 mV
+--samples 0 --at lo_rest=R`` for both resting states of the LO (within 9 mV
 of each other), and mixer_lo_stop in both orders, all on the drawn blocks. The LO starts at 12.5 ns,
 at the IF's positive peak, where the output swing adds most to the first
 ring. A start near the IF's zero crossing reads up to 0.26 V less. The mixer
@@ -563,19 +563,36 @@ of tail current, and at large swings the outputs fall toward the quad source
 nodes, which cuts the current that the switches pass. The model carries both
 (the degenerated pair's law, limited by the tail current, and the output
 compliance), and ``make records`` sweeps it from 10 mV to 800 mV of IF at
-every corner in both modes. At ss_hot the transistors compress at 280 mV and
-the model at 348 mV. The model reads 0.14 dB below the transistors at 50 mV,
-but 0.44 dB above them at 350 mV and 0.55 dB at 450 mV (the transistor
-points are mixer_p1db's, ``signoff sim signoff/mixer.toml mixer_p1db
---corner ss_hot --samples 0``). With the schematic LO buffer the
-transistors compressed at 335 mV and the model stayed within 0.4 dB to
-450 mV. With the drawn buffer the model's compression is optimistic at
-ss_hot by about 70 mV. Which part of the law misses the drawn buffer's
-effect at large IF has not been found, and the model's gain at 100 mV
-stays within 0.25 dB of the transistors at every corner. In the
-low-current mode the tail is a third as large, so the pair runs out of it
-sooner, and the transistors compress at 241 mV at ss_hot (``make p1db
-CORNER=ss_hot MODE=lp``) against the model's 246 mV.
+every corner in both modes. At ss_hot the transistors compress at 332 mV and
+the model at 353 mV. The model reads 0.13 dB above the transistors at 50 mV,
+0.29 dB at 350 mV and 0.39 dB at 450 mV (the transistor points are
+mixer_p1db's, ``signoff sim signoff/mixer.toml mixer_p1db --corner ss_hot
+--samples 0``). With the first drawing of the LO buffer, whose smaller gate
+swing left the switches weaker, the transistors compressed at 280 mV
+against the model's 348 mV.
+
+The remaining 21 mV comes from the transconductor. Its law is fitted with
+the quad held still (gm_transfer), where the quad source nodes, which are
+the input pair's drains, sit at 0.97 V at balance and 0.83 V on the heavy
+side at 450 mV. In operation they are lower. With the outputs held at vdd
+and the LO commutating, the heavy side's source node falls to 0.65 V at the
+IF peak, and with the tanks, whose outputs swing down to 0.81 V, to 0.57 V,
+so the input device on that side runs near triode. Runs on a copy of the
+extracted mixer at ss_hot with the pair's current read through 0 V sources
+at the quad's sources (scratch decks, not kept in the repository) split the
+loss from 50 to 450 mV: the pair loses 1.76 dB in the transistors and
+0.52 dB in the model's law, while the model's compliance law takes 1.26 dB
+at the outputs where the transistors lose 0.28 dB. The two errors partly
+cancel. With the pair's drains forced to 0.82 V and the LO running, the
+pair compresses by 0.51 dB, exactly the held law, so the drain voltage's
+swing is the whole cause. A law refitted to compress 0.94 dB at 450 mV
+moves the model's 1 dB point to 340 mV, which accounts for about two thirds
+of the gap. The model does not yet tie the pair's current to its drain
+voltage, and its gain at 100 mV stays within 0.22 dB of the transistors at
+every corner. In the low-current mode the tail is a third as large, so the
+pair runs out of it sooner and its drains sit higher, and the transistors
+compress at 233 mV at ss_hot (``make p1db CORNER=ss_hot MODE=lp``) against
+the model's 245 mV.
 
 .. image:: gain_compression.png
 

@@ -134,7 +134,7 @@ of normal operation (mixer_wake).
 The LO must run before en rises and must never start while en is high, and en
 should fall before the LO stops. An LO that starts while the mixer is enabled
 passes its first edges whole through the coupling capacitors and takes the
-quad to 2.46 V for up to 9.6 ns (`make -j2 lo-start`, ff_cold), which
+quad to 2.45 V for up to 9.1 ns (`make -j2 lo-start`, ff_cold), which
 the datasheet records with the other orders.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
