@@ -713,6 +713,198 @@ cut each mode's run to about 6 minutes, but moved the model rows by up to
 0.080 dB), because the fitted output compliance and tank loading moved, so
 they stay at 2 ps.
 
+Cases from the review of the compact LO buffer
+----------------------------------------------
+
+The first drawing of the LO buffer met buffer_skew and every mixer row at
+50 % LO duty, but its wiring cost the mixer the gate swing as soon as the
+duty moved. A review of the plan to redraw it, worked by hand and on the
+landed design, gave the cases below. The buffer is now redrawn compact
+(layout/lo_buffer.tcl), each stage an inverter across the well edge with
+its node on a short metal2 bar, and retrimmed on the new extraction. B3's
+quad voltage, B4 and G2 belong to the balance of the quad's terminal
+voltages, which the drawing cannot change, and are left to that work.
+
+Each node's wiring is the sum of the capacitors on it in signoff's
+extraction (build/signoff/lo_buffer/netlists/lo_buffer.spice, after
+``signoff run signoff/lo_buffer.toml``). gp3 and gn3 each carry 18.7 fF to
+their own capacitor's top plate beside the MIM device, which a lone
+capacitor of the same size extracts as well. It adds to the coupling rather
+than loading the node, so the table gives it apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - First drawing
+     - Compact drawing
+     - Budget
+   * - gp1, gn1
+     - 15.0, 14.5 fF
+     - 4.99, 5.08 fF
+     - 4 fF
+   * - gp2, gn2
+     - 10.8, 10.8 fF
+     - 4.35, 4.35 fF
+     - 4 fF
+   * - gp3, gn3, less the 18.7 fF to their capacitor's top plate
+     - 31.3, 30.7 fF
+     - 19.4, 19.6 fF
+     - 20 fF
+
+The stage 1 and 2 nodes miss their budget by 0.35 to 1.08 fF after three
+attempts on their wiring (doc/attempts/lo_buffer_compact.rst). One attempt
+reached 4.10 fF on gp1 by contacting each drain only at the node bar, but
+the drain current would then run along the li strip, about 110 ohm in
+effect on the stage PMOS, which a capacitance-only extraction cannot see,
+so it was not kept. signoff/pending lists the miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - B1
+     - A row on the gate swing at 45 % against 50 % cannot see a chain that
+       narrows the pulse at full height.
+     - buffer_duty on the buffer alone: the LO bin of lo_gp less lo_gn at
+       45 % duty with 125 ps edges against the same at 50 %, after 20 ns of
+       settling, at least 0.89. The bench prints each gate's duty at half
+       swing, and its measurement is tested on square waves of known duty
+       (tests/all.tcl).
+     - The first drawing reads 0.959, 0.391, 0.426 and 0.984 at tt, ss_hot,
+       ss_cold and ff_cold, and the compact one 0.985, 0.971, 0.972 and
+       0.987 (``signoff run signoff/lo_buffer.toml``), 0.986 and 0.984 at
+       ss_cold+vdd=1.98 and ff_cold+vdd=1.62+temp=125.
+   * - B2
+     - The duty range was stated without the edge time it holds at, and a
+       45 % LO with 150 ps edges has no flat top.
+     - The datasheet pairs the 45 to 55 % duty with edges up to 100 ps 10 to
+       90 %, and up to 150 ps at 50 %. ``make conditions`` runs the duty's
+       two ends with 100 ps edges as joint points, and buffer_duty runs at
+       that edge.
+     - ``make -j4 conditions`` at the four corners: 76 runs, none failed.
+       The joint points read at least 7.08 dB of gain, 43.6 dB of leakage and
+       51.9 dB of isolation.
+   * - B3
+     - The duty error that both chains share costs about 20 mV of quad
+       voltage a percent at ff_cold.
+     - Retrimmed on the compact extraction, with the block bench and
+       buffer_duty printing each gate's duty.
+     - +0.16, -0.29, -0.40 and -0.93 % at the corners and +0.06, +0.62,
+       -0.50 and -1.04 % at the crossings (doc/attempts/lo_buffer_compact.rst).
+       Every size moves the two fast conditions the same way, so the 0.5 %
+       is missed at three of them, and signoff/pending lists it.
+   * - G1
+     - The first drawing lost the gate swing at ss_hot as soon as the duty
+       moved (0.55 V at 45 %, -0.63 dB of gain).
+     - The compact drawing and its retrim.
+     - lo_gp swings at least 1.41 V at ss_hot over 45 to 55 %, against
+       1.46 V at 50 %, and the gain stays within 0.16 dB of its 50 % figure
+       (``make -j4 conditions``).
+   * - G3
+     - The first drawing's smaller swing cost compression, 280 mV at ss_hot
+       against 360 mV with the schematic buffer, and left the model 70 mV
+       optimistic.
+     - The swing is restored. mixer_p1db and the model's records are
+       compared again.
+     - mixer_p1db at ss_hot reads 332 mV (233 mV in the low-current mode)
+       against the model's 353 mV (245 mV). The remaining 21 mV is the
+       transconductor's: its law is fitted with the quad held still, and in
+       operation the heavy side's source node falls to 0.57 V at the IF peak,
+       which takes that input device near triode. A copy of the extracted
+       mixer with the pair's drains forced to 0.82 V compresses exactly as the
+       held law does, and a law refitted to the operating compression moves
+       the model to 340 mV (scratch runs described in the datasheet's
+       compression section). The model does not yet carry it.
+   * - G4
+     - At ss_cold the first drawing missed leakage and isolation at 46 %, and
+       the stage-3 pair held gp3 low and gn3 high.
+     - The stages are sized so that no pair can hold a chain whose drive
+       has weakened. At ss_cold with a 45 % LO and 125 ps edges every chain
+       node must swing within 10 % of its rails in every period.
+     - The lowest high level is gn2's 1.489 V against vddl's 1.599 V, and
+       the highest low level gp2's 0.012 V (doc/attempts/lo_buffer_compact.rst).
+       ``make -j4 conditions`` at ss_cold: at least 8.93 dB of gain, 47.0 dB
+       of leakage and 58.6 dB of isolation over 45 to 55 %.
+
+The quad voltage over the duty range is the circuit's. At ff_cold it reads
+1.935 V at 50 %, 2.045 V at 45 % and 2.070 V at 55 % (``make -j4
+conditions``), so the datasheet holds the range at ff_cold to 48 to 51 %
+until the balance of the quad's terminal voltages is reworked.
+
+``signoff sim`` refuses ``--at res=low --at cap=low`` on buffer_skew,
+buffer_duty and bias_headroom ("the deck of bench buffer_skew never uses
+{cap}, which this row or its corners set"), so the two passive crossings
+of the buffer come from ``make crossing-lo_buffer-3 crossing-lo_buffer-4``
+on plain ngspice with the same extraction, and those of the bias from
+plain ngspice runs of signoff's own ss_hot and ff_cold decks with the
+passive sections swapped.
+
+CI time
+~~~~~~~
+
+CI's time is mostly whole-mixer transients on the drawn blocks' extractions,
+and about two thirds of each run goes to evaluating the BSIM devices, about
+0.1 s each a run. Three changes cut it, each checked against the rows at
+the four corners as the time step was:
+
+* The compact LO buffer extracts 56 devices instead of 90, its header eight
+  fingers of 50 um instead of 40 of 10 um. Both finger widths lie in the
+  hvt pfet's 7 to 100 um bin, and the header's on-resistance moves from
+  12.44 to 12.42 ohm at ss_hot and its off leakage from 0.83 to 0.66 nA.
+* The bias's PMOS mirror is 8 and 12 fingers of 30 um instead of 12 and 18
+  of 20 um, in the same bin (7 to 1010 um at l = 0.5), and bias_headroom
+  moves by under 0.1 mV at every corner and crossing. The low-current switch
+  grew from one to eight fingers (doc/failures.rst), so the bias saves three
+  devices net.
+* The whole-mixer benches (mixer_window.sp, mixer_wake, mixer_p1db,
+  mixer_pd) use KLU as the linear solver. It factors the same matrices, and
+  every figure of mixer_tran at the four corners reads the same to six
+  digits, for about 0.8 of the CPU. bypass=1 saved 16 % at tt but moved the
+  quad voltage at ff_cold by 9.4 mV against a tenth of its margin of
+  1.4 mV, and looser tolerances or Gear integration saved nothing, so none
+  was taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure
+     - Before (the first drawing, commit 2850b20)
+     - After
+   * - MOSFETs in one mixer run (subcircuit instances)
+     - 326 (403)
+     - 289 (366)
+   * - One mixer_tran at tt, one thread, CPU
+     - 66.8 s
+     - 57.7 s
+   * - ``bash .ci/run`` on a clean clone, 8 cores, CPU
+     - 115.8 minutes
+     - 103.4 minutes
+   * - The same, wall
+     - 20 min 0 s
+     - 20 min 4 s
+
+The two CI runs shared the machine with other simulations on two to three
+cores, so their wall times are an upper bound; their CPU times are not much
+affected. The previous landing's CI took 236 CPU-minutes on a slower
+machine of the same kind, on which the same commit 2850b20 now takes 115.8,
+so about 2 on that scale: the 103.4 CPU-minutes would be about 211 there.
+The next cut is the core's 144 input-pair fingers of 14.06 um, 45 % of the
+devices, which wider fingers in the same bin would halve.
+
+``make -j3 step-compare`` was run again on the drawn blocks for the 5 ps,
+40 ns window against 2 ps and 60 ns. The leakage at ss_hot reads 65.9 dB
+against 82.6 dB, 3.2 tenths of its margin on the safe side, and at ss_cold
+61.0 against 59.7 dB (0.46 of a tenth). The window stays, since the
+larger move lies on the safe side and the other is under half a tenth, and
+30 ns of settling would cost 10.9 dB of leakage at ss_hot for 7 % of the
+CPU.
+
+
 Changes found while designing
 -----------------------------
 
@@ -953,3 +1145,8 @@ the skew again, to 4.84 ps at ss_hot+res=low+cap=low, and the stages and both
 pairs were retrimmed once more with the supply header in place (M3). The table
 shows the buffer as it is now, with the bias in its gated form, and every
 mixer figure in the README was made again after that change.
+
+The LO buffer has since been redrawn compact and retrimmed. Its skew at the
+four crossings now reads 0.26, 2.69, 2.21 and 4.35 ps, and the bias's
+headroom 0.619, 0.306, 0.253 and 0.685 V ("Cases from the review of the
+compact LO buffer").
