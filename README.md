@@ -337,7 +337,7 @@ row. It has no logic, so it has no logic bench, logic fault or OpenROAD flow.
 ## Running it
 
 The main job is the whole mixer at one corner without mismatch, which prints
-every figure of the transient bench in about 2 minutes on the drawn blocks:
+every figure of the transient bench in about a minute on the drawn blocks:
 
     make tran CORNER=tt
 
