@@ -883,16 +883,17 @@ the four corners as the time step was:
      - 57.7 s
    * - ``bash .ci/run`` on a clean clone, 8 cores, CPU
      - 115.8 minutes
-     - 103.4 minutes
+     - 103.4 minutes (95.7 alone on the machine)
    * - The same, wall
      - 20 min 0 s
-     - 20 min 4 s
+     - 20 min 4 s (14 min 33 s alone)
 
-The two CI runs shared the machine with other simulations on two to three
-cores, so their wall times are an upper bound; their CPU times are not much
-affected. The previous landing's CI took 236 CPU-minutes on a slower
-machine of the same kind, on which the same commit 2850b20 now takes 115.8,
-so about 2 on that scale: the 103.4 CPU-minutes would be about 211 there.
+The before and after runs in the first column of figures shared the machine
+with other simulations on two to three cores, so their wall times are an
+upper bound, and the last run had the machine to itself. The previous
+landing's CI took 236 CPU-minutes on a slower machine of the same kind, on
+which the same commit 2850b20 now takes 115.8, about half. On that scale
+the new CI would take about 195 to 211 CPU-minutes.
 The next cut is the core's 144 input-pair fingers of 14.06 um, 45 % of the
 devices, which wider fingers in the same bin would halve.
 
