@@ -888,9 +888,9 @@ the four corners as the time step was:
      - 20 min 0 s
      - 20 min 4 s (14 min 33 s alone)
 
-The before and after runs in the first column of figures shared the machine
-with other simulations on two to three cores, so their wall times are an
-upper bound, and the last run had the machine to itself. The previous
+The runs of 115.8 and 103.4 CPU-minutes shared the machine with other
+simulations on two to three cores, so their wall times are an upper bound.
+The run of 95.7 CPU-minutes had the machine to itself. The previous
 landing's CI took 236 CPU-minutes on a slower machine of the same kind, on
 which the same commit 2850b20 now takes 115.8, about half. On that scale
 the new CI would take about 195 to 211 CPU-minutes.
