@@ -5,7 +5,7 @@
 * and the three stages enter the gates' shared duty with alternating signs. The sizes
 * below are trimmed together, with the header in place, on the compact drawing's
 * extraction, at the four corners and the four crossings. They hold buffer_skew to
-* 4.3 ps and the shared duty error to -1.0 to +0.6 % of the period. The rest is a
+* 4.4 ps and the shared duty error to -1.04 to +0.62 % of the period. The rest is a
 * spread of about 1.5 % between ff at 1.98 V, -40 C and ff at 1.62 V, 125 C. Every
 * size moves both ends the same way, by amounts within a factor of 2 of each other,
 * so no retrim has closed it (doc/attempts/lo_buffer_compact.rst).
@@ -24,9 +24,9 @@ xinv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 
 * supply header, off at once and on slowly
 * Every PMOS of the chains and pairs sits on vddl. The header's gate falls through
-* 50 kohm, so the gate swing grows from 10 to 90 % in 6 ns at ff_cold and 31 ns at
-* ss_cold, behind the coupling capacitors' 5 ns DC restore. It starts while the
-* gate level is still settling, and mixer_wake holds the quad's voltages over it.
+* 50 kohm, so the gate swing grows slowly against the coupling capacitors' 5 ns DC
+* restore and settles within 1 % in 65 to 188 ns over the corners. It starts while
+* the gate level is still settling, and mixer_wake holds the quad's voltages over it.
 * 100 kohm no longer settled the swing inside mixer_wake's window at ss_cold once
 * the drawn wiring added its current.
 xsoft_up header_g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
