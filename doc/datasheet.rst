@@ -95,7 +95,8 @@ Operating conditions
      - -40 C to 125 C
      - 27 C (tt), 125 C and -40 C (ss), -40 C (ff)
    * - IF amplitude
-     - up to the 1 dB point
+     - up to 100 mV peak differential. A larger IF, up to the 1 dB point,
+       takes the quad past 1.98 V at ff_cold and at tt.
      - 100 mV peak differential
    * - IF common mode
      - 1.0 V to 1.4 V (1.2 V to 1.4 V at ff_cold)
@@ -201,6 +202,15 @@ it the same way, to 2.10 V at 1.0 V and 2.02 V at 1.1 V, so the IF common
 mode range at ff_cold is 1.2 V to 1.4 V. At the other corners the quad
 stays within 1.78 V over every range.
 
+The IF amplitude is held to 100 mV peak differential, the level at which
+every row, the quad voltage included, has been run. The output swing grows
+with the IF, and the quad voltage with it: at 200 mV it reads 1.93 V at tt
+and 2.28 V at ff_cold, and at 300 mV 2.18 V at tt (``signoff sim
+signoff/mixer.toml mixer_tran --corner CORNER --samples 0 --at
+if_amp=AMPLITUDE``), while the gain, leakage and isolation still meet their
+rows. The compression figures below measure the gain; they are not an
+operating range.
+
 Results
 -------
 
@@ -275,7 +285,7 @@ extracted (the tanks as schematics), or from the model.
      -
      -
      - extracted
-   * - Largest Vgs, Vgd or Vds of a quad switch
+   * - Largest Vgs, Vgd or Vds of a quad switch, 100 mV IF
      - at most 1.98 V
      - 1.61 V
      - 1.33 V
@@ -416,7 +426,7 @@ about 0.4 mA, and the compact drawing gives 0.18 mA of that back.
      - 85.5 dB
      - 84.0 dB
      - 81.7 dB
-   * - Largest Vgs, Vgd or Vds of a quad switch
+   * - Largest Vgs, Vgd or Vds of a quad switch, 100 mV IF
      -
      - 1.56 V
      - 1.16 V
@@ -569,7 +579,9 @@ the model at 353 mV. The model reads 0.13 dB above the transistors at 50 mV,
 mixer_p1db's, ``signoff sim signoff/mixer.toml mixer_p1db --corner ss_hot
 --samples 0``). With the first drawing of the LO buffer, whose smaller gate
 swing left the switches weaker, the transistors compressed at 280 mV
-against the model's 348 mV.
+against the model's 348 mV. The quad voltage row holds only up to 100 mV
+of IF: it fails at 200 mV at ff_cold and at 300 mV at tt (see Operating
+conditions).
 
 The remaining 21 mV comes from the transconductor. Its law is fitted with
 the quad held still (gm_transfer), where the quad source nodes, which are

@@ -221,6 +221,12 @@ Cases from the review of the drawn core
      - Extracted at tt, the corner leakage is 61.6 dB and the worst of 30
        samples 44.5 dB. The isolation is 82.3 dB and the worst sample
        70.3 dB (``signoff sim signoff/mixer.toml mixer_tran --corner tt``).
+   * - V3
+     - The datasheet's IF range reached the 1 dB point, but quad_voltage
+       runs at 100 mV.
+     - The IF range is up to 100 mV peak differential.
+     - 2.28 V at 200 mV, ff_cold (``signoff sim signoff/mixer.toml mixer_tran
+       --corner ff_cold --samples 0 --at if_amp=0.2``).
 
 Cases from the review of the modes
 ----------------------------------

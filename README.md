@@ -84,7 +84,7 @@ zero to rounding because the extraction holds no resistance.
 | LO-to-IF isolation | at least 40 dB | 82.7 dB | 83.0 dB | 81.5 dB | 79.8 dB | 68.5 dB | mixer_tran |
 | IF-referred 1 dB compression, peak differential | at least 200 mV | | 332 mV | | | | mixer_p1db |
 | Supply current, iref included | at most 8 mA | 4.53 mA | | | | 4.58 mA | mixer_tran |
-| Largest Vgs, Vgd or Vds of a quad switch | at most 1.98 V | 1.61 V | 1.33 V | 1.32 V | 1.93 V | 1.64 V | mixer_tran |
+| Largest Vgs, Vgd or Vds of a quad switch, 100 mV IF | at most 1.98 V | 1.61 V | 1.33 V | 1.32 V | 1.93 V | 1.64 V | mixer_tran |
 | LO leakage, stretch goal (gates nothing) | at least 40 dB | 61.1 dB | | | | | mixer_tran |
 | Model against transistors, conversion gain | at most 0.5 dB | 0.10 dB | 0.11 dB | 0.06 dB | 0.22 dB | | model_cg |
 | Transconductor offset fitted into the model | at most 1.6 mV | 0.000 mV | 0.000 mV | 0.000 mV | 0.000 mV | | model_offset |
@@ -97,7 +97,12 @@ drain-source voltage of the four switches over the 50 ns window and keeps the
 largest. The gates swing above the supply, to about 2.2 V, and the worst pair
 is a gate at its low point against a drain at the top of the output swing (M3,
 lo_gn against out_p) at tt and ff_cold, where the quad reaches 1.935 V,
-45 mV under the row.
+45 mV under the row. These figures are at 100 mV peak differential of IF,
+where the datasheet's IF range ends. The output swing grows with the IF, so
+at 200 mV the quad reaches 2.28 V at ff_cold, and at 300 mV 2.18 V at tt
+(`signoff sim signoff/mixer.toml mixer_tran --corner CORNER --samples 0 --at
+if_amp=AMPLITUDE`), both below the model's 1 dB point at that corner. The
+compression row measures the gain, not an operating range.
 
 ## Modes
 
