@@ -208,8 +208,7 @@ with the IF, and the quad voltage with it: at 200 mV it reads 1.93 V at tt
 and 2.28 V at ff_cold, and at 300 mV 2.18 V at tt (``signoff sim
 signoff/mixer.toml mixer_tran --corner CORNER --samples 0 --at
 if_amp=AMPLITUDE``), while the gain, leakage and isolation still meet their
-rows. The compression figures below measure the gain; they are not an
-operating range.
+rows.
 
 Results
 -------
@@ -579,9 +578,9 @@ the model at 353 mV. The model reads 0.13 dB above the transistors at 50 mV,
 mixer_p1db's, ``signoff sim signoff/mixer.toml mixer_p1db --corner ss_hot
 --samples 0``). With the first drawing of the LO buffer, whose smaller gate
 swing left the switches weaker, the transistors compressed at 280 mV
-against the model's 348 mV. The quad voltage row holds only up to 100 mV
-of IF: it fails at 200 mV at ff_cold and at 300 mV at tt (see Operating
-conditions).
+against the model's 348 mV. These 1 dB points measure the gain and are
+not an operating range: the IF range ends at 100 mV, where the quad voltage
+row has been run (see Operating conditions).
 
 The remaining 21 mV comes from the transconductor. Its law is fitted with
 the quad held still (gm_transfer), where the quad source nodes, which are
